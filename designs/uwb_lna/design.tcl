@@ -1,0 +1,4 @@
+top uwb_lna
+pdk ihp-sg13g2
+uses {}
+benches {sp noise iip3 stab fbb}

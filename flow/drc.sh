@@ -1,0 +1,29 @@
+#!/bin/sh
+# drc.sh GDS TOPCELL RUNDIR -- full KLayout DRC deck of the kit (no density), prints the error count.
+# Exit status: 0 when clean, 1 when there are violations, 2 on a tool failure.
+set -u
+if [ $# -ne 3 ]; then echo "usage: drc.sh GDS TOPCELL RUNDIR" >&2; exit 2; fi
+gds=$1 top=$2 run=$3
+: "${PDK_ROOT:=/opt/pdk}" ; export PDK_ROOT PDK=ihp-sg13g2
+: "${PYTHON_EXE:=python3}"
+export KLAYOUT_PATH=${KLAYOUT_PATH:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}
+mkdir -p "$run"
+log=$run/drc.log
+rm -f "$run"/*_full.lyrdb   # never read a stale result
+"$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+    --path="$gds" --topcell="$top" --run_dir="$run" --no_density >"$log" 2>&1
+# Count items in the result databases ourselves, so a crashed run cannot read as clean.
+db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)
+if [ -z "$db" ]; then echo "DRC $top: no result database (see $log)"; exit 2; fi
+# Count rules and violations from the result database, so a crashed run cannot read as clean.
+"$PYTHON_EXE" - "$db" "$top" <<'PY'
+import sys, xml.etree.ElementTree as ET
+from collections import Counter
+r = ET.parse(sys.argv[1]).getroot()
+rules = [c.findtext('name') for c in r.find('categories').findall('category')]
+c = Counter(i.findtext('category').strip("'") for i in r.find('items').findall('item'))
+print(f"DRC {sys.argv[2]}: {len(rules)} rules checked, {sum(c.values())} errors")
+for k, v in sorted(c.items()):
+    print(f"  {k}: {v}")
+sys.exit(1 if c else 0)
+PY

@@ -1,0 +1,61 @@
+# corners: every bench of a block over a PVT grid, in parallel, worst case per spec row with its binding point
+namespace eval corners {}
+
+proc corners::ncpu {} {
+    if {[info exists ::env(AGBENCH_JOBS)]} { return $::env(AGBENCH_JOBS) }
+    if {![catch {exec nproc} n]} { return $n }
+    return 2
+}
+proc corners::cmd {argv} {
+    if {[llength $argv] < 1} { util::fail "usage: agbench corners <design> ?-corners tt,ss,ff,sf,fs? ?-temp -40,27,85? ?-benches b1,b2? ?-short 0|1?" }
+    set argv [lassign $argv block]
+    set design [util::design $block]
+    set o [util::options $argv [dict create corners tt,ss,ff,sf,fs temp -40,27,85 benches [join [dict get $design benches] ,] short 0] corners]
+    set cs [lmap c [split [dict get $o corners] ,] {string map {mos_ ""} $c}]
+    foreach c $cs { pdk::corner_sections $c }
+    set ts [lmap t [split [dict get $o temp] ,] {pdk::check_temp $t}]
+    set bs [split [dict get $o benches] ,]
+    foreach b $bs { if {$b ni [dict get $design benches]} { util::fail "design '$block' has no bench '$b'; benches: [join [dict get $design benches] {, }]" } }
+    return [sweep $design $cs $ts $bs [dict get $o short]]
+}
+# sweep: returns 1 on any failing row or crash; prints a worst-case table
+proc corners::sweep {design cs ts bs short} {
+    set block [dict get $design name]
+    set jobs {}
+    foreach c $cs { foreach t $ts { foreach b $bs {
+        lappend jobs [list $b $c $t] [list $b $c $t [dict create files {} csparam [dict create short $short]]]
+    } } }
+    set n [corners::ncpu]
+    puts "agbench corners $block: [llength $cs] corners x [llength $ts] temperatures, benches [join $bs ,], [expr {[llength $jobs]/2}] runs on $n cores[expr {$short ? " (short form)" : ""}]"
+    set t0 [clock milliseconds]
+    set results [bench::run_many $design $jobs $n corners::progress]
+    set perpoint [dict create]
+    set crashed {}
+    dict for {key res} $results {
+        lassign $key b c t
+        set pt "$c/${t}C"
+        if {[dict get $res status] ne "ok"} { lappend crashed $b; puts "CRASH $b at $pt: [lindex [dict get $res errors] 0] ([dict get $res run])" }
+        dict for {k v} [dict get $res figures] { dict set perpoint $pt $k $v }
+    }
+    set rows [spec::load $block]
+    set worst [spec::worst $rows $perpoint]
+    set ev [spec::evaluate $rows $worst $bs [lsort -unique $crashed]]
+    puts "\nWorst case over [dict size $perpoint] PVT points ([format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s):"
+    puts [spec::table $ev 1]
+    set csv "point,[join [lsort -unique [concat {*}[lmap {p f} $perpoint {dict keys $f}]]] ,]\n"
+    set keys [lrange [split [lindex [split $csv \n] 0] ,] 1 end]
+    dict for {p f} $perpoint { append csv "$p,[join [lmap k $keys {expr {[dict exists $f $k] ? [dict get $f $k] : ""}}] ,]\n" }
+    set out [util::fresh_dir [file join [util::build] corners] $block]
+    util::spit $out/corners.csv $csv
+    util::spit $out/worst.txt [spec::table $ev 1]
+    puts "per-point figures: $out/corners.csv"
+    set bad [expr {[spec::failed $ev] || [llength $crashed]}]
+    puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]
+    return $bad
+}
+proc corners::progress {key res k n} {
+    lassign $key b c t
+    set st [expr {[dict get $res status] eq "ok" ? "done" : "CRASHED"}]
+    puts "  \[$k/$n\] $b $c/${t}C $st"
+    flush stdout
+}

@@ -1,0 +1,75 @@
+# util: errors, design lookup, fresh run folders, tool lookup. Nothing RF here.
+namespace eval util {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# fail: a user-facing error; code 2 = bad input/usage, 1 = a check failed, 3 = tool/simulator crash
+proc util::fail {msg {code 2}} {
+    return -code error -errorcode [list AGBENCH $code] $msg
+}
+proc util::home {} { variable home; return $home }
+proc util::build {} {
+    if {[info exists ::env(AGBENCH_BUILD)]} { return $::env(AGBENCH_BUILD) }
+    return [file join [home] build]
+}
+proc util::need_tool {name} {
+    set p [auto_execok $name]
+    if {$p eq ""} { fail "tool '$name' not found on PATH; install it or add it to PATH (agbench needs ngspice, magic, klayout, netgen, openvaf)" 3 }
+    return [lindex $p 0]
+}
+proc util::designs_dir {} {
+    if {[info exists ::env(AGBENCH_DESIGNS)]} { return $::env(AGBENCH_DESIGNS) }
+    return [file join [home] designs]
+}
+proc util::design_dir {block} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $block]} {
+        fail "bad design name '$block'; a name starts with a letter and holds letters, digits and _"
+    }
+    set d [file join [designs_dir] $block]
+    if {![file isdirectory $d]} {
+        set known [lsort [lmap f [glob -nocomplain -type d [designs_dir]/*] {file tail $f}]]
+        fail "missing design '$block' (no folder $d); known designs: [join $known {, }]; create one with: agbench init $block -pdk ihp-sg13g2"
+    }
+    return $d
+}
+# design: reads designs/<block>/design.tcl (a dict: top uses benches ...) into a dict
+proc util::design {block} {
+    set d [design_dir $block]
+    set f [file join $d design.tcl]
+    if {![file exists $f]} { fail "design '$block' has no design.tcl in $d" }
+    set design [dict create top $block uses {} benches {}]
+    set in [open $f]; set txt [read $in]; close $in
+    if {[catch {set design [dict merge $design $txt]} err]} { fail "malformed $f: $err" }
+    dict set design name $block
+    dict set design dir $d
+    return $design
+}
+# fresh_dir: a new run folder that never reuses an old one (runs write into fresh folders)
+proc util::fresh_dir {parent stem} {
+    file mkdir $parent
+    set n 1
+    while {[file exists [file join $parent $stem-$n]]} { incr n }
+    set d [file join $parent $stem-$n]
+    file mkdir $d
+    return $d
+}
+proc util::slurp {f} { set in [open $f]; set t [read $in]; close $in; return $t }
+proc util::spit {f text} { file mkdir [file dirname $f]; set o [open $f w]; puts -nonewline $o $text; close $o }
+# parse options of the form -name value against a dict of defaults; unknown option = usage error
+proc util::options {argv defaults cmd} {
+    set opts $defaults
+    foreach {k v} $argv {
+        set key [string trimleft $k -]
+        if {![string match -* $k] || ![dict exists $defaults $key]} {
+            fail "unknown option '$k' for '$cmd'; valid options: [join [lmap x [dict keys $defaults] {string cat - $x}] {, }]"
+        }
+        if {$v eq ""} { fail "option '$k' of '$cmd' needs a value" }
+        dict set opts $key $v
+    }
+    if {[llength $argv] % 2} { fail "option '[lindex $argv end]' of '$cmd' needs a value" }
+    return $opts
+}
+proc util::fmt {v} {
+    if {![string is double -strict $v]} { return $v }
+    return [format %.4g $v]
+}

@@ -1,0 +1,4 @@
+top @BLOCK@
+pdk @PDK@
+uses {}
+benches {sp}

@@ -1,0 +1,56 @@
+source [file join [file dirname [info script]] common.tcl]
+test cli-help {help lists the brief's commands} -body {
+    lassign [agb help] rc out
+    list $rc [expr {[string match *corners* $out] && [string match *signoff* $out] && [string match *datasheet* $out]}]
+} -result {0 1}
+test cli-unknown {an unknown command: one-line error, usage, exit 2} -body {
+    lassign [agb frobnicate] rc out
+    list $rc [string match "*unknown command 'frobnicate'*usage:*" $out]
+} -result {2 1}
+test cli-missing-design {a missing design is named, exit 2} -body {
+    lassign [agb run sp no_such_block] rc out
+    list $rc [string match "*missing design 'no_such_block'*" $out]
+} -result {2 1}
+test cli-missing-arg {a missing argument gives the usage} -body {
+    lassign [agb run] rc out; list $rc [string match "*usage: agbench run*" $out]
+} -result {2 1}
+test cli-bad-option {an unknown option is named with the valid ones} -body {
+    lassign [agb hand uwb_lna -colour red] rc out; list $rc [string match "*unknown option '-colour'*-corner*" $out]
+} -result {2 1}
+test cli-bad-corner {an unknown corner lists the valid ones} -body {
+    lassign [agb run sp uwb_lna -corner xx] rc out; list $rc [string match "*unknown corner 'xx'; valid corners: tt, ss, ff, sf, fs*" $out]
+} -result {2 1}
+test cli-bad-temp {a temperature out of range is an error} -body {
+    lassign [agb run sp uwb_lna -temp 300] rc out; list $rc [string match "*temperature '300' out of range*" $out]
+} -result {2 1}
+test cli-later {stages not built yet say so and exit non-zero} -body {
+    lassign [agb datasheet uwb_lna] rc out; list [expr {$rc != 0}] [string match "*not built yet*" $out]
+} -result {1 1}
+
+set d [tmpdir init]
+set env(AGBENCH_DESIGNS) $d
+test init-new {init creates a design from the template} -body {
+    lassign [agb init x -pdk ihp-sg13g2] rc out
+    list $rc [file exists $d/x/x.spice] [file exists $d/x/spec.tcl] [file exists $d/x/benches/sp.cir]
+} -result {0 1 1 1}
+test init-twice {init refuses to overwrite and leaves the design unchanged} -body {
+    set f [open $d/x/x.spice a]; puts $f "* my own edit"; close $f
+    set before [exec md5sum $d/x/x.spice]
+    lassign [agb init x -pdk ihp-sg13g2] rc out
+    list $rc [string match "*already exists*" $out] [expr {[exec md5sum $d/x/x.spice] eq $before}]
+} -result {2 1 1}
+test init-bad-pdk {an unknown PDK is refused with the known ones} -body {
+    lassign [agb init y -pdk sky130A] rc out
+    list $rc [string match "*unknown PDK 'sky130A'; known PDKs: ihp-sg13g2*" $out] [file exists $d/y]
+} -result {2 1 0}
+test init-lna-bias {init works for lna_bias, with its own ports} -body {
+    lassign [agb init lna_bias -pdk ihp-sg13g2] rc out
+    list $rc [string match "*.subckt lna_bias VDD GND VG1 VBS*" [util::slurp $d/lna_bias/lna_bias.spice]]
+} -result {0 1}
+test init-uwb-lna {init works for uwb_lna} -body {
+    lassign [agb init uwb_lna -pdk ihp-sg13g2] rc out
+    list $rc [string match "*.subckt uwb_lna IN OUT VDD GND*" [util::slurp $d/uwb_lna/uwb_lna.spice]]
+} -result {0 1}
+unset env(AGBENCH_DESIGNS)
+file delete -force $d
+cleanupTests

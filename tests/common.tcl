@@ -1,0 +1,16 @@
+# shared by the tests: load agbench's library and run the command line as a user would
+package require tcltest
+namespace import -force ::tcltest::*
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {util spec plot bench run corners mc hand handcmd init spiral stages} { source $::root/lib/$f.tcl }
+source $::root/pdk/ihp-sg13g2.tcl
+set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+pdk::init
+# agb: run bin/agbench, return {exitcode output}
+proc agb {args} {
+    set rc [catch {exec tclsh $::root/bin/agbench {*}$args 2>@1} out opts]
+    set code 0
+    if {$rc} { set ec [dict get $opts -errorcode]; set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}] }
+    return [list $code $out]
+}
+proc tmpdir {stem} { set d [file join $::root build test-$stem-[pid]]; file delete -force $d; file mkdir $d; return $d }
