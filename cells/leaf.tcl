@@ -173,9 +173,10 @@ proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} {
         rect polycont 0.07 $y0 [expr {$w-0.07}] $y1
         lappend bars [list 0.07 $y0 [expr {$w-0.07}] $y1]
     }
-    # Mark both head contacts as bar contacts (ContBar) for Magic's GDS output.
+    # Mark both head contacts as bar contacts (ContBar) for Magic's GDS output. The hint
+    # rectangles are in lambda (0.01 um); Magic keeps them in memory only (not in the .mag).
     set hint {}
-    foreach b $bars { foreach v $b { lappend hint [expr {round($v/0.005)}] } }
+    foreach b $bars { foreach v $b { lappend hint [expr {round($v/0.01)}] } }
     property MASKHINTS_CONTBAR [join $hint " "]
     lassign [lindex $bars 0] a b c d
     pin B metal1 [expr {$a-0.05}] [expr {$b-0.05}] [expr {$c+0.05}] [expr {$d+0.05}]

@@ -13,20 +13,23 @@ proc init::cmd {argv} {
     pdk::init
     set dest [file join [util::designs_dir] $block]
     if {[file exists $dest]} { util::fail "design '$block' already exists ($dest); init never overwrites a design: pick another name or remove it yourself" }
-    set tdir [file join [util::home] templates $block]
-    if {![file isdirectory $tdir]} { set tdir [file join [util::home] templates generic] }
+    # the generic template, overlaid by a block-specific one where it exists (e.g. lna_bias ports)
+    set tdirs [list [file join [util::home] templates generic]]
+    if {[file isdirectory [file join [util::home] templates $block]]} { lappend tdirs [file join [util::home] templates $block] }
     # build in a temporary folder, then rename: a failure leaves nothing half-made
     set tmp $dest.init-[pid]
     file mkdir $tmp
     if {[catch {
-        foreach f [files $tdir] {
-            set rel [string range $f [string length $tdir]+1 end]
-            set text [string map [list @BLOCK@ $block @PDK@ $pdkname] [util::slurp $f]]
-            util::spit [file join $tmp [string map [list @BLOCK@ $block] $rel]] $text
+        foreach tdir $tdirs {
+            foreach f [files $tdir] {
+                set rel [string range $f [string length $tdir]+1 end]
+                set text [string map [list @BLOCK@ $block @PDK@ $pdkname] [util::slurp $f]]
+                util::spit [file join $tmp [string map [list @BLOCK@ $block] $rel]] $text
+            }
         }
         file rename $tmp $dest
     } err]} { file delete -force $tmp; util::fail "init failed: $err" 3 }
-    puts "created design $block in $dest from template [file tail $tdir] (PDK $pdkname, kit $pdk::root)"
+    puts "created design $block in $dest from template [join [lmap t $tdirs {file tail $t}] +] (PDK $pdkname, kit $pdk::root)"
     foreach f [files $dest] { puts "  [string range $f [string length $dest]+1 end]" }
     return 0
 }

@@ -8,9 +8,12 @@
 .csparam short=0
 * ramp time of the supply for the start-up transient (changed with alterparam)
 .param tramp=1u
+* dead-state test: supply already at v0 at t=0 with the reference forced off (vp at vpic, vn at 0)
+.param v0=0 vpic=0
 * M1 of the LNA: w (total), l, ng, and its drain voltage in the LNA (current-reuse node)
 .param vds_m1=0.6
-VDD vdd 0 dc 1.2 pwl(0 0 {tramp} 1.2)
+VDD vdd 0 dc 1.2 pwl(0 {v0} {tramp} 1.2)
+.ic v(xbias.vp)={vpic} v(xbias.vn)=0
 XBIAS vdd 0 vg1 vbs lna_bias
 * LNA-side gate resistor: no DC current, kept so the gate node is the LNA's
 XRg1 vg1 g1 0 rppd w=0.5u l=20u b=0
@@ -50,25 +53,39 @@ set s_id = "$&id_lna_ma"
 set s_pdc = "$&pdc_bias_mw"
 set s_irefa = "$&iref"
 
-* start-up: supply ramps from 0 V (all-zero state) in 1 us and in 1 ms, check Iref at the end
+* start-up: supply ramps from 0 V (all-zero state) in 1 us and in 1 ms, then a dead-state
+* release at full supply; each must end within 5 % of the op reference current
 alterparam tramp=1u
 reset
 tran 10n 21u
-let ife = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-let ifast = ife[length(ife)-1]
-let dfast = 100*abs(ifast/$s_irefa - 1)
-set s_ifast = "$&ifast"
-set s_dfast = "$&dfast"
+let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+set s_dfast = "$&dev"
 alterparam tramp=1m
 reset
 tran 2u 1.05m
-let ise = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-let islow = ise[length(ise)-1]
-let dslow = 100*abs(islow/$s_irefa - 1)
-* both ramps must end within 5 % of the op reference current
-let startup_ok = ($s_dfast lt 5) * (dslow lt 5)
+let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+set s_dslow = "$&dev"
+alterparam v0=1.2
+alterparam vpic=1.2
+alterparam tramp=1u
+reset
+tran 10n 21u
+let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+set s_ddead = "$&dev"
+let ith = 0.95*$s_irefa
+* without the start-up devices the model still leaks itself awake after ~15 us: require < 1 us
+let t_dead = 1
+meas tran t_dead when itr=$&ith cross=1
+set s_tdead = "$&t_dead"
+alterparam v0=0
+alterparam vpic=0
+reset
+let startup_ok = ($s_dfast lt 5) * ($s_dslow lt 5) * ($s_ddead lt 5) * ($s_tdead lt 1e-6)
 set s_su = "$&startup_ok"
-echo "AGB-INFO iref_fast_a $s_ifast dev_pct $s_dfast ; iref_slow_a $&islow dev_pct $&dslow"
+echo "AGB-INFO startup_dev_pct fast_1us $s_dfast slow_1ms $s_dslow dead_state $s_ddead ; dead-state release reaches 95 % at $s_tdead s"
 echo "AGB startup_ok $&startup_ok"
 * body current at 85 C: M1 copy + replica copy (current into the p-well)
 option temp=85

@@ -1,0 +1,68 @@
+* lna_bias Monte Carlo (device mismatch): LNA drain current set by the replica, reference current
+* The M1 copy is netlisted here and carries its own mismatch, as M1 in the LNA would.
+.lib cornerMOSlv.lib mos_tt_mismatch
+.lib cornerRES.lib res_typ_mismatch
+.lib cornerCAP.lib cap_typ_mismatch
+.include lna_bias.spice
+.temp 27
+.csparam short=0
+.csparam nruns=40
+.csparam seed=11
+.param vds_m1=0.6
+VDD vdd 0 1.2
+XBIAS vdd 0 vg1 vbs lna_bias
+XRg1 vg1 g1 0 rppd w=0.5u l=20u b=0
+XM1 d1 g1 0 vbs sg13_lv_nmos w=60u l=0.13u ng=30
+VD1 d1 0 {vds_m1}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* short form (CI): 10 runs
+let nrun = nruns
+if short > 0
+  let nrun = 10
+end
+setseed $&seed
+let iref = unitvec(nrun)
+let vg1 = unitvec(nrun)
+let vbs = unitvec(nrun)
+let id_lna = unitvec(nrun)
+let k = 0
+dowhile k < nrun
+  mc_source
+  op
+  let iref[k] = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+  let vg1[k] = v(vg1)
+  let vbs[k] = v(vbs)
+  let id_lna[k] = -i(VD1)
+  let k = k + 1
+  echo "AGB-PROGRESS $&k $&nrun"
+  destroy all
+end
+let run = vector(nrun)
+let iref_ua = iref*1e6
+let id_lna_ma = id_lna*1e3
+wrdata mc.csv iref_ua vg1 vbs id_lna_ma
+* sample statistics (n-1)
+let id_mean_ma = mean(id_lna_ma)
+let id_sigma_ma = sqrt(sum((id_lna_ma-id_mean_ma)^2)/(nrun-1))
+let id_spread_pct = 300*id_sigma_ma/id_mean_ma
+let iref_mean = mean(iref_ua)
+let iref_sigma = sqrt(sum((iref_ua-iref_mean)^2)/(nrun-1))
+let iref_spread_pct = 300*iref_sigma/iref_mean
+let vg1_mean_v = mean(vg1)
+let vg1_sigma_mv = 1e3*sqrt(sum((vg1-vg1_mean_v)^2)/(nrun-1))
+let vbs_mean_v = mean(vbs)
+let vbs_sigma_mv = 1e3*sqrt(sum((vbs-vbs_mean_v)^2)/(nrun-1))
+echo "AGB id_mean_ma $&id_mean_ma"
+echo "AGB id_sigma_ma $&id_sigma_ma"
+echo "AGB id_spread_pct $&id_spread_pct"
+echo "AGB iref_spread_pct $&iref_spread_pct"
+echo "AGB-INFO iref_mean_ua $&iref_mean iref_sigma_ua $&iref_sigma"
+echo "AGB vg1_mean_v $&vg1_mean_v"
+echo "AGB vg1_sigma_mv $&vg1_sigma_mv"
+echo "AGB vbs_mean_v $&vbs_mean_v"
+echo "AGB vbs_sigma_mv $&vbs_sigma_mv"
+.endc
+.end

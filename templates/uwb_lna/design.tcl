@@ -1,4 +1,0 @@
-top @BLOCK@
-pdk @PDK@
-uses {}
-benches {sp}

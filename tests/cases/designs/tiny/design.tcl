@@ -1,0 +1,3 @@
+top tiny
+uses {}
+benches {op crash nofig}
