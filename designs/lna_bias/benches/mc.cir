@@ -25,36 +25,41 @@ if short > 0
 end
 setseed $&seed
 let iref = unitvec(nrun)
-let vg1 = unitvec(nrun)
-let vbs = unitvec(nrun)
+let a_vg1 = unitvec(nrun)
+let a_vbs = unitvec(nrun)
 let id_lna = unitvec(nrun)
 let k = 0
 dowhile k < nrun
   mc_source
   op
   let iref[k] = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-  let vg1[k] = v(vg1)
-  let vbs[k] = v(vbs)
+  let a_vg1[k] = v(vg1)
+  let a_vbs[k] = v(vbs)
   let id_lna[k] = -i(VD1)
   let k = k + 1
   echo "AGB-PROGRESS $&k $&nrun"
-  destroy all
+* (no "destroy all" here: with the OSDI models it corrupts the heap after a few runs)
 end
+* one row per run: run number as the scale
+setplot new
 let run = vector(nrun)
+setscale run
 let iref_ua = iref*1e6
+let vg1_v = a_vg1
+let vbs_v = a_vbs
 let id_lna_ma = id_lna*1e3
-wrdata mc.csv iref_ua vg1 vbs id_lna_ma
+wrdata mc.csv iref_ua vg1_v vbs_v id_lna_ma
 * sample statistics (n-1)
 let id_mean_ma = mean(id_lna_ma)
-let id_sigma_ma = sqrt(sum((id_lna_ma-id_mean_ma)^2)/(nrun-1))
+let id_sigma_ma = sqrt(mean((id_lna_ma-id_mean_ma)^2)*nrun/(nrun-1))
 let id_spread_pct = 300*id_sigma_ma/id_mean_ma
 let iref_mean = mean(iref_ua)
-let iref_sigma = sqrt(sum((iref_ua-iref_mean)^2)/(nrun-1))
+let iref_sigma = sqrt(mean((iref_ua-iref_mean)^2)*nrun/(nrun-1))
 let iref_spread_pct = 300*iref_sigma/iref_mean
-let vg1_mean_v = mean(vg1)
-let vg1_sigma_mv = 1e3*sqrt(sum((vg1-vg1_mean_v)^2)/(nrun-1))
-let vbs_mean_v = mean(vbs)
-let vbs_sigma_mv = 1e3*sqrt(sum((vbs-vbs_mean_v)^2)/(nrun-1))
+let vg1_mean_v = mean(vg1_v)
+let vg1_sigma_mv = 1e3*sqrt(mean((vg1_v-vg1_mean_v)^2)*nrun/(nrun-1))
+let vbs_mean_v = mean(vbs_v)
+let vbs_sigma_mv = 1e3*sqrt(mean((vbs_v-vbs_mean_v)^2)*nrun/(nrun-1))
 echo "AGB id_mean_ma $&id_mean_ma"
 echo "AGB id_sigma_ma $&id_sigma_ma"
 echo "AGB id_spread_pct $&id_spread_pct"
