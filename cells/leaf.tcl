@@ -35,6 +35,9 @@ proc leaf::ring {layer x0 y0 x1 y1 wd} {
 
 # A labelled port: paints the layer under the label so the port connects (see notes section 1).
 proc leaf::pin {name layer x0 y0 x1 y1} {
+    variable pins
+    variable cur
+    lappend pins($cur) [list $name [list $layer $x0 $y0 $x1 $y1]]
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.1 0 0 0 c $layer
     port make
@@ -42,11 +45,27 @@ proc leaf::pin {name layer x0 y0 x1 y1} {
 
 # Open (or create) cell name as the edit cell and clear it.
 proc leaf::start {name} {
+    variable pins
+    variable cur $name
     load $name -quiet
-    # Clear whatever an earlier run left in the cell.
+    set pins($name) {}
+    # Clear whatever an earlier run left in the cell (paint, labels, sub-cells).
     box -1000um -1000um 1000um 1000um
-    erase *
-    erase labels
+    select area
+    delete
+    select clear
+}
+
+# Make an existing cell the edit cell again (after drawing a sub-cell).
+proc leaf::open {name} {
+    variable cur $name
+    load $name
+}
+
+# Place cell c in the edit cell at its own coordinates (no offset).
+proc leaf::place {c {x 0} {y 0}} {
+    box 0 0 0 0
+    getcell $c child 0 0 parent [g $x]um [g $y]um
 }
 
 proc leaf::finish {name} {
@@ -145,9 +164,19 @@ proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0}} {
 
 # p+ substrate-tie ring (active 0.30, contact 0.16, Metal1 0.26) around the box x0 y0 x1 y1
 # (outer edge of the ring); optional pin name on its left side.
-proc leaf::ptie_ring {x0 y0 x1 y1 {pinname ""}} {
+#   bars 1: four separate contact strips, 0.36 um apart at the corners, so that the ring is
+#   legal even when Magic writes its contacts as ContBar (cells carrying a CONTBAR hint).
+proc leaf::ptie_ring {x0 y0 x1 y1 {pinname ""} {bars 0}} {
     ring psd $x0 $y0 $x1 $y1 0.30
-    ring psc [expr {$x0+0.07}] [expr {$y0+0.07}] [expr {$x1-0.07}] [expr {$y1-0.07}] 0.16
+    if {$bars} {
+        set a [expr {$x0+0.07}] ; set b [expr {$x1-0.07}]
+        rect psc $a [expr {$y0+0.07}] $b [expr {$y0+0.23}]
+        rect psc $a [expr {$y1-0.23}] $b [expr {$y1-0.07}]
+        rect psc $a [expr {$y0+0.59}] [expr {$a+0.16}] [expr {$y1-0.59}]
+        rect psc [expr {$b-0.16}] [expr {$y0+0.59}] $b [expr {$y1-0.59}]
+    } else {
+        ring psc [expr {$x0+0.07}] [expr {$y0+0.07}] [expr {$x1-0.07}] [expr {$y1-0.07}] 0.16
+    }
     ring metal1 [expr {$x0+0.02}] [expr {$y0+0.02}] [expr {$x1-0.02}] [expr {$y1-0.02}] 0.26
     if {$pinname ne ""} {
         set cy [expr {($y0+$y1)/2.0}]
@@ -173,10 +202,14 @@ proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} {
         rect polycont 0.07 $y0 [expr {$w-0.07}] $y1
         lappend bars [list 0.07 $y0 [expr {$w-0.07}] $y1]
     }
-    # Mark both head contacts as bar contacts (ContBar) for Magic's GDS output. The hint
-    # rectangles are in lambda (0.01 um); Magic keeps them in memory only (not in the .mag).
+    # Mark the head contacts as bar contacts (ContBar) for Magic's GDS output. Measured in
+    # Magic 8.3.629: the hint values act in units of 0.02 um, are kept in memory only (not in
+    # the .mag), and a rectangle over the top head alone was not honoured, so one rectangle
+    # covers both heads and the body, 0.1-0.2 um beyond the poly (short of the tie ring).
     set hint {}
-    foreach b $bars { foreach v $b { lappend hint [expr {round($v/0.01)}] } }
+    foreach v [list -0.2 [expr {-$hd-0.1}] [expr {$w+0.2}] [expr {$l+$hd+0.1}]] {
+        lappend hint [expr {round($v/0.02)}]
+    }
     property MASKHINTS_CONTBAR [join $hint " "]
     lassign [lindex $bars 0] a b c d
     pin B metal1 [expr {$a-0.05}] [expr {$b-0.05}] [expr {$c+0.05}] [expr {$d+0.05}]
@@ -187,8 +220,119 @@ proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} {
         set t [expr {$tie_gap + 0.30}]
         set bb [list [expr {-$t}] [expr {-$hd-$t}] [expr {$w+$t}] [expr {$l+$hd+$t}]]
         rect pwell {*}$bb
-        ptie_ring {*}$bb SUB
+        ptie_ring {*}$bb SUB 1
     }
     finish $name
     return $bb
+}
+
+# ---------------------------------------------------------------------------
+# cap_cmim unit: MIM plate w x l (um) between Metal5 (bottom, pin MINUS) and TopMetal1
+# (top, pin PLUS, through the MIM via field). Metal5 encloses MIM by 0.6 um (Mim.c) and
+# carries a 1.0 um tab on the right for MINUS; the MIM via field is inset 0.2 um.
+# ---------------------------------------------------------------------------
+proc leaf::cmim {name w l {tab 1.0}} {
+    start $name
+    rect metal5 -0.6 -0.6 [expr {$w+0.6+$tab}] [expr {$l+0.6}]
+    rect mimcap 0 0 $w $l
+    rect mimcc 0.2 0.2 [expr {$w-0.2}] [expr {$l-0.2}]
+    # PLUS: label on the TopMetal1 that the via field implies (no extra paint over the contact).
+    box [g [expr {$w/2.0-0.5}]]um [g [expr {$l/2.0-0.5}]]um [g [expr {$w/2.0+0.5}]]um [g [expr {$l/2.0+0.5}]]um
+    label PLUS FreeSans 0.1 0 0 0 c metal6
+    port make
+    pin MINUS metal5 [expr {$w+0.6}] 0 [expr {$w+0.6+$tab}] $l
+    finish $name
+    return [list -0.6 -0.6 [expr {$w+0.6+$tab}] [expr {$l+0.6}]]
+}
+
+# ---------------------------------------------------------------------------
+# Guard-ring leaves, for tiling. kind p = p+ substrate tie (psd, no well);
+# kind n = n+ tap in its own NWell band (NWell 0.24 um beyond the n+ active, NW.e).
+# Ring band width: p 0.30 um, n 0.78 um. Active and Metal1 are 0.30 wide, flush.
+# Corners carry no contact, straights stop their contact strip 0.2 um short of each end,
+# so abutted leaves never put two contacts closer than 0.4 um.
+# ---------------------------------------------------------------------------
+proc leaf::ring_band {kind} { return [expr {$kind eq "n" ? 0.78 : 0.30}] }
+
+# Corner piece; which = ll lr ul ur names the ring corner it sits in (the n+ arms point
+# toward the two neighbouring straights, so NWell keeps its 0.24 um enclosure).
+proc leaf::ring_corner {name kind {which ll}} {
+    start $name
+    set t [ring_band $kind]
+    set o [expr {$kind eq "n" ? 0.24 : 0.0}]
+    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
+    if {$kind eq "n"} { rect nwell 0 0 $t $t }
+    set fx [string match *r $which] ; set fy [string match u* $which]
+    # arms drawn for the ll corner, then mirrored
+    foreach {a0 b0 a1 b1} [list $o $o $t [expr {$o+0.30}]  $o $o [expr {$o+0.30}] $t] {
+        if {$fx} { lassign [list [expr {$t-$a1}] [expr {$t-$a0}]] a0 a1 }
+        if {$fy} { lassign [list [expr {$t-$b1}] [expr {$t-$b0}]] b0 b1 }
+        rect $d $a0 $b0 $a1 $b1
+        rect metal1 $a0 $b0 $a1 $b1
+    }
+    finish $name
+    return [list 0 0 $t $t]
+}
+
+# Straight piece of length len (um): dir h runs along x, dir v along y.
+proc leaf::ring_straight {name kind len {dir h}} {
+    start $name
+    set t [ring_band $kind]
+    set o [expr {$kind eq "n" ? 0.24 : 0.0}]
+    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set c [expr {$kind eq "n" ? "nsc" : "psc"}]
+    # rectangle helper in (along, across) coordinates
+    set r [list apply {{dir layer a0 c0 a1 c1} {
+        if {$dir eq "h"} { leaf::rect $layer $a0 $c0 $a1 $c1 } else { leaf::rect $layer $c0 $a0 $c1 $a1 }
+    }} $dir]
+    if {$kind eq "n"} { {*}$r nwell 0 0 $len $t }
+    {*}$r $d 0 $o $len [expr {$o+0.30}]
+    {*}$r metal1 0 $o $len [expr {$o+0.30}]
+    {*}$r $c 0.20 [expr {$o+0.07}] [expr {$len-0.20}] [expr {$o+0.23}]
+    finish $name
+    return [expr {$dir eq "h" ? [list 0 0 $len $t] : [list 0 0 $t $len]}]
+}
+
+# Assemble a guard ring of kind p|n in the current edit cell around the clear area
+# x0 y0 x1 y1 (um). Sides are tiled with straights of nominal length seg; a side is
+# rounded up to a whole number of 0.01 um-grid pieces, so the clear area may grow by
+# < n*0.01 um on the upper/right side. Optional pin: label on the left side's Metal1.
+# Returns the outer box of the ring in um.
+proc leaf::guard_ring {kind x0 y0 x1 y1 {pinname ""} {seg 2.0}} {
+    variable cur
+    set parent $cur
+    set t [ring_band $kind]
+    set pieces {}
+    foreach {dir L} [list h [expr {$x1-$x0}] v [expr {$y1-$y0}]] {
+        set n [expr {max(1, int(ceil($L/$seg - 1e-9)))}]
+        set s [expr {ceil($L/$n/0.01 - 1e-9)*0.01}]
+        set nm [format "ring_%s_%s_%03d" $kind $dir [expr {round($s*100)}]]
+        if {[lsearch [cellname list allcells] $nm] < 0} { ring_straight $nm $kind $s $dir }
+        lappend pieces $dir $n $s $nm
+    }
+    foreach w {ll lr ul ur} {
+        set cn ring_${kind}_corner_$w
+        if {[lsearch [cellname list allcells] $cn] < 0} { ring_corner $cn $kind $w }
+    }
+    open $parent
+    lassign $pieces - nh sh cellh - nv sv cellv
+    set X1 [expr {$x0 + $nh*$sh}] ; set Y1 [expr {$y0 + $nv*$sv}]
+    set ox0 [expr {$x0-$t}] ; set oy0 [expr {$y0-$t}]
+    foreach {w cx cy} [list ll $ox0 $oy0 lr $X1 $oy0 ul $ox0 $Y1 ur $X1 $Y1] {
+        place ring_${kind}_corner_$w $cx $cy
+    }
+    for {set i 0} {$i < $nh} {incr i} {
+        place $cellh [expr {$x0+$i*$sh}] $oy0
+        place $cellh [expr {$x0+$i*$sh}] $Y1
+    }
+    for {set i 0} {$i < $nv} {incr i} {
+        place $cellv $ox0 [expr {$y0+$i*$sv}]
+        place $cellv $X1 [expr {$y0+$i*$sv}]
+    }
+    if {$pinname ne ""} {
+        set o [expr {$kind eq "n" ? 0.24 : 0.0}]
+        set cy [expr {($y0+$Y1)/2.0}]
+        pin $pinname metal1 [expr {$ox0+$o}] [expr {$cy-0.2}] [expr {$ox0+$o+0.30}] [expr {$cy+0.2}]
+    }
+    return [list $ox0 $oy0 [expr {$X1+$t}] [expr {$Y1+$t}]]
 }
