@@ -37,6 +37,12 @@ proc hand::iip3_dbm {g1 g3coef} {
     set A2 [expr {4.0/3.0*abs($g1/$g3coef)}]
     expr {10.0*log10($A2/(2*50.0)/1e-3)}
 }
+# cascade IIP3 (input-referred amplitudes): 1/A^2 = 1/A1^2 + Av^2/A2^2, Av = port-to-M2-gate voltage gain
+proc hand::iip3_cascade_dbm {A1sq A2sq Av} {
+    set A2 [expr {1.0/(1.0/$A1sq + $Av*$Av/$A2sq)}]
+    expr {10.0*log10($A2/(2*50.0)/1e-3)}
+}
+proc hand::a2_iip3 {g1 g3coef} { expr {4.0/3.0*abs($g1/$g3coef)} }
 # Taylor coefficients g1, g2, g3 of Id(Vgs) from three-point central differences at step h
 proc hand::taylor {im2 im1 i0 ip1 ip2 h} {
     set g1 [expr {($ip1 - $im1)/(2*$h)}]
@@ -154,9 +160,10 @@ proc hand::kit_op {devs corner temp} {
     dict for {k v} $out {
         set st [dict get $steps $k]
         lassign [taylor [dict get $st -2] [dict get $st -1] [dict get $st 0] [dict get $st 1] [dict get $st 2] $h] g1 g2 g3
-        # gate-source: intrinsic + overlap; gate-drain: overlap + intrinsic (PSP reports cgd as -dQg/dVd)
-        dict set out $k Cgs [expr {[dict get $v cgs] + [dict get $v cgsol]}]
+        # gate-drain: overlap + intrinsic; gate-source from the model's own unity-gain frequency,
+        # Cgg = gm / (2 pi fug), less Cgd (PSP's split of intrinsic charge is not a small-signal Cgs)
         dict set out $k Cgd [expr {[dict get $v cgdol] + abs([dict get $v cgd])}]
+        dict set out $k Cgs [expr {[dict get $v gm] / (2*3.14159265358979*[dict get $v fug]) - [dict get $out $k Cgd]}]
         dict set out $k g3 $g3
         dict set out $k g1 $g1
     }
@@ -204,13 +211,16 @@ proc hand::analyse {block {corner tt} {temp 27}} {
     set s21 [db [s21 $gm1 $Ai $RL]]
     set Rg [expr {40.0 / [dict get $devs m1 dev count]}]
     set nf [nf50 $gm1 [dict get $v Rfb] $Rg]
-    set iip3 [iip3_dbm [dict get $v m1.g1] [dict get $v m1.g3]]
+    set iip3_1 [iip3_dbm [dict get $v m1.g1] [dict get $v m1.g3]]
+    # current reuse: id1 drives Cgs2 through the series LC, so vgs2 = gm1 vgs1 / (w Cgs2) at the tones (6.87 GHz)
+    set Av2 [expr {$gm1 / (2*$pi*6.869e9*$Cgs2)}]
+    set iip3 [iip3_cascade_dbm [a2_iip3 [dict get $v m1.g1] [dict get $v m1.g3]] [a2_iip3 [dict get $v m2.g1] [dict get $v m2.g3]] $Av2]
     set vdd [dict get $P vdd]
     set idd [expr {[dict get $P stacked] ? [dict get $v m1.id] : [dict get $v m1.id] + [dict get $v m2.id]}]
     set pdc [expr {1e3*$vdd*$idd + [dict get $P pbias_mw]}]
     set res [dict create corner $corner temp $temp values $v spirals $spirals devs $devs \
                  w02 $w02 f02 [expr {$w02/2/$pi}] wT1 $wT1 fT1 [expr {$wT1/2/$pi}] Ai $Ai \
-                 fnotch1 $fn1 fnotch2 $fn2 s21_db $s21 nf50_db $nf iip3_dbm $iip3 pdc_mw $pdc Rg $Rg]
+                 fnotch1 $fn1 fnotch2 $fn2 s21_db $s21 nf50_db $nf iip3_dbm $iip3 iip3_m1_dbm $iip3_1 av2 $Av2 pdc_mw $pdc Rg $Rg]
     return $res
 }
 
@@ -222,7 +232,8 @@ proc hand::report {r} {
         set d [dict get $r devs $k dev]
         lappend rows [list "$k W/L (ng, instances)" "[util::fmt [expr {[dict get $d w]*1e6}]]u/[util::fmt [expr {[dict get $d l]*1e6}]]u ([dict get $d ng], [dict get $d count])" "netlist"]
         lappend rows [list "$k gm, Id" "[util::fmt [expr {[dict get $v $k.gm]*1e3}]] mS, [util::fmt [expr {[dict get $v $k.id]*1e3}]] mA" "kit .op (PSP, rfmode=1)"]
-        lappend rows [list "$k Cgs, Cgd, gds" "[util::fmt [expr {[dict get $v $k.Cgs]*1e15}]] fF, [util::fmt [expr {[dict get $v $k.Cgd]*1e15}]] fF, [util::fmt [expr {[dict get $v $k.gds]*1e3}]] mS" "kit .op: cgs+cgsol, cgdol+|cgd|"]
+        lappend rows [list "$k Cgs, Cgd, gds" "[util::fmt [expr {[dict get $v $k.Cgs]*1e15}]] fF, [util::fmt [expr {[dict get $v $k.Cgd]*1e15}]] fF, [util::fmt [expr {[dict get $v $k.gds]*1e3}]] mS" "kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|"]
+        lappend rows [list "$k fT (kit fug)" "[util::fmt [expr {[dict get $v $k.fug]/1e9}]] GHz" "kit .op"]
     }
     foreach k [lsort [dict keys $v]] {
         if {[string match m?.* $k]} continue
@@ -238,7 +249,9 @@ proc hand::report {r} {
     lappend rows [list "S11 notch 2 (inter-stage LC)" "[util::fmt [expr {[dict get $r fnotch2]/$g}]] GHz" "1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))"]
     lappend rows [list "S21 estimate" "[util::fmt [dict get $r s21_db]] dB" "gm1 (wT1/w02) (RL||50)"]
     lappend rows [list "NF50 estimate" "[util::fmt [dict get $r nf50_db]] dB" "1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances"]
-    lappend rows [list "IIP3 estimate (input device)" "[util::fmt [dict get $r iip3_dbm]] dBm" "sqrt(4/3 g1/g3) at the gate, 50 ohm"]
+    lappend rows [list "IIP3 of M1 alone" "[util::fmt [dict get $r iip3_m1_dbm]] dBm" "A^2 = 4/3 g1/g3 at the gate, P = A^2/(2*50)"]
+    lappend rows [list "port-to-M2-gate gain" "[util::fmt [dict get $r av2]] ([util::fmt [db [dict get $r av2]]] dB)" "gm1/(w Cgs2) at 6.869 GHz"]
+    lappend rows [list "IIP3 estimate (cascade)" "[util::fmt [dict get $r iip3_dbm]] dBm" "1/A^2 = 1/A1^2 + Av^2/A2^2"]
     lappend rows [list "P_DC estimate" "[util::fmt [dict get $r pdc_mw]] mW" "VDD Id (stacked: one current) + bias block"]
     return [spec::columns $rows]
 }

@@ -21,3 +21,7 @@ hand::rppd {2e-6 10e-6} 1335.0
 hand::cmim {10e-6 10e-6} 151.6e-15
 # Taylor of Id = Vgs^3 about 0 with h = 0.1: g1 = h^2 (central-difference bias), g3 = 1
 hand::taylor {-0.008 -0.001 0 0.001 0.008 0.1} {0.01 0.0 1.0}
+# cascade: A1^2 = 4, A2^2 = 1, Av = 1: A^2 = 1/(1/4 + 1) = 0.8 V^2 -> 0.8/100 W = 8 mW -> 9.0309 dBm
+hand::iip3_cascade_dbm {4.0 1.0 1.0} 9.0309
+# A^2 of one device: 4/3 * |0.03/-0.01| = 4
+hand::a2_iip3 {0.03 -0.01} 4.0
