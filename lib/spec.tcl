@@ -6,6 +6,9 @@ namespace eval spec {}
 proc spec::load {block} {
     set f [file join [util::design_dir $block] spec.tcl]
     if {![file exists $f]} { util::fail "design '$block' has no spec table ($f)" }
+    return [load_file $f]
+}
+proc spec::load_file {f} {
     set i [interp create -safe]
     $i eval {set ::rows {}}
     $i alias row spec::_row $i

@@ -3,5 +3,4 @@ namespace eval stages {}
 proc stages::later {what issue} { util::fail "'$what' is not built yet in this release (issue #$issue); nothing was run" 4 }
 proc stages::tile {argv}      { later tile 5 }
 proc stages::signoff {argv}   { later signoff 6 }
-proc stages::fault {argv}     { later fault 7 }
 proc stages::datasheet {argv} { later datasheet 8 }
