@@ -7,26 +7,38 @@ proc corners::ncpu {} {
     return 2
 }
 proc corners::cmd {argv} {
-    if {[llength $argv] < 1} { util::fail "usage: agbench corners <design> ?-corners tt,ss,ff,sf,fs? ?-temp -40,27,85? ?-benches b1,b2? ?-short 0|1?" }
+    if {[llength $argv] < 1} { util::fail "usage: agbench corners <design> ?-corners tt,ss,ff,sf,fs? ?-temp -40,27,85? ?-points tt/27,ss/85? ?-benches b1,b2? ?-short 0|1?" }
     set argv [lassign $argv block]
     set design [util::design $block]
-    set o [util::options $argv [dict create corners tt,ss,ff,sf,fs temp -40,27,85 benches [join [dict get $design benches] ,] short 0] corners]
+    set o [util::options $argv [dict create corners tt,ss,ff,sf,fs temp -40,27,85 points "" benches [join [dict get $design benches] ,] short 0] corners]
     set cs [lmap c [split [dict get $o corners] ,] {string map {mos_ ""} $c}]
     foreach c $cs { pdk::corner_sections $c }
     set ts [lmap t [split [dict get $o temp] ,] {pdk::check_temp $t}]
+    # the grid, or a list of single points (corner/temp) such as the CI's tt/27,ss/85,ff/-40
+    set pts {}
+    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    if {[dict get $o points] ne ""} {
+        set pts {}
+        foreach p [split [dict get $o points] ,] {
+            if {![regexp {^(\w+)/(-?[0-9.]+)$} $p -> c t]} { util::fail "bad point '$p'; write corner/temp, e.g. ss/85" }
+            set c [string map {mos_ ""} $c]
+            pdk::corner_sections $c; pdk::check_temp $t
+            lappend pts [list $c $t]
+        }
+    }
     set bs [split [dict get $o benches] ,]
     foreach b $bs { if {$b ni [dict get $design benches]} { util::fail "design '$block' has no bench '$b'; benches: [join [dict get $design benches] {, }]" } }
-    return [sweep $design $cs $ts $bs [dict get $o short]]
+    return [sweep $design $pts $bs [dict get $o short]]
 }
 # sweep: returns 1 on any failing row or crash; prints a worst-case table
-proc corners::sweep {design cs ts bs short} {
+proc corners::sweep {design pts bs short {files {}}} {
     set block [dict get $design name]
     set jobs {}
-    foreach c $cs { foreach t $ts { foreach b $bs {
-        lappend jobs [list $b $c $t] [list $b $c $t [dict create files {} csparam [dict create short $short]]]
-    } } }
+    foreach p $pts { lassign $p c t; foreach b $bs {
+        lappend jobs [list $b $c $t] [list $b $c $t [dict create files $files csparam [dict create short $short]]]
+    } }
     set n [corners::ncpu]
-    puts "agbench corners $block: [llength $cs] corners x [llength $ts] temperatures, benches [join $bs ,], [expr {[llength $jobs]/2}] runs on $n cores[expr {$short ? " (short form)" : ""}]"
+    puts "agbench corners $block: [llength $pts] PVT points ([join [lmap p $pts {join $p /}] {, }]), benches [join $bs ,], [expr {[llength $jobs]/2}] runs on $n cores[expr {$short ? " (short form)" : ""}]"
     set t0 [clock milliseconds]
     set results [bench::run_many $design $jobs $n corners::progress]
     set perpoint [dict create]
