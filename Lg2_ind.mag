@@ -1,11 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797385822
+timestamp 1797386326
 << checkpaint >>
-rect -8600 -9800 8600 8600
-rect -7800 -11000 -3000 -9800
-rect 3000 -11000 7800 -9800
+rect -8600 -11000 8600 8600
 << metal6 >>
 rect 4200 -200 5000 200
 rect 5400 -200 6200 200

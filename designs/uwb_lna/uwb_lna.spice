@@ -1,6 +1,6 @@
 * uwb_lna.spice -- two-stage resistive-feedback / current-reuse UWB LNA (Guo & Lin topology)
-* VG1 and VBS provisional from the bench until lna_bias lands
-.subckt uwb_lna_core IN OUT VDD GND VG1 VBS
+* ISNS = node DR (VDD side of Ld2): lna_bias senses the drop across XRd and servoes VG1 (ID = k*VDD/Rd)
+.subckt uwb_lna_core IN OUT VDD GND VG1 VBS ISNS
 XCin IN G1A cap_cmim w=44.72u l=44.72u
 XLg1 G1A G1 GND spiral_Lg1
 * M1 gate bias from VG1 through a high-ohmic rppd; cap_cmim on VG1 filters bias-source noise
@@ -47,12 +47,7 @@ XM2_9 D2 G2 S2 B2 sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XM2_10 D2 G2 S2 B2 sg13_lv_nmos w=10u l=0.13u ng=5 rfmode=1
 XRb4 VDD B2 GND rppd w=0.5u l=7.42u b=0 m=1
 XRb5 B2 GND GND rppd w=0.5u l=30.50u b=0 m=1
-XRd VDD DR GND rppd w=4u l=0.35u b=0 m=1
-XLd2 DR D2 GND spiral_Ld2
+XRd VDD ISNS GND rppd w=4u l=0.35u b=0 m=1
+XLd2 ISNS D2 GND spiral_Ld2
 XCout D2 OUT cap_cmim w=36.51u l=36.51u
 .ends uwb_lna_core
-
-* top block: the core for now (lna_bias will be swapped in here by the lead)
-.subckt uwb_lna IN OUT VDD GND VG1 VBS
-Xcore IN OUT VDD GND VG1 VBS uwb_lna_core
-.ends uwb_lna

@@ -1,19 +1,20 @@
-* lna_bias Monte Carlo (device mismatch): LNA drain current set by the replica, reference current
-* The M1 copy is netlisted here and carries its own mismatch, as M1 in the LNA would.
+* lna_bias Monte Carlo (device mismatch): LNA drain current held by the current servo, reference current
+* The real LNA core (uwb_lna_core, with its own mismatch) closes the loop through its ISNS pin.
 .lib cornerMOSlv.lib mos_tt_mismatch
 .lib cornerRES.lib res_typ_mismatch
 .lib cornerCAP.lib cap_typ_mismatch
 .include lna_bias.spice
+.include uwb_lna.spice
+.include spirals.spice
 .temp 27
 .csparam short=0
 .csparam nruns=40
 .csparam seed=11
-.param vds_m1=0.6
 VDD vdd 0 1.2
-XBIAS vdd 0 vg1 vbs lna_bias
-XRg1 vg1 g1 0 rppd w=0.5u l=20u b=0
-XM1 d1 g1 0 vbs sg13_lv_nmos w=60u l=0.13u ng=30
-VD1 d1 0 {vds_m1}
+XBIAS vdd 0 vg1 vbs isns lna_bias
+XLNA in out vdd 0 vg1 vbs isns uwb_lna_core
+RIN in 0 50
+ROUT out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,6 +29,7 @@ let iref = unitvec(nrun)
 let a_vg1 = unitvec(nrun)
 let a_vbs = unitvec(nrun)
 let id_lna = unitvec(nrun)
+let a_drop = unitvec(nrun)
 let k = 0
 dowhile k < nrun
   mc_source
@@ -35,7 +37,9 @@ dowhile k < nrun
   let iref[k] = @n.xbias.xmn1.nsg13_lv_nmos[ids]
   let a_vg1[k] = v(vg1)
   let a_vbs[k] = v(vbs)
-  let id_lna[k] = -i(VD1)
+* LNA drain current = current through the Ld2 spiral into the M2 drains (Rd current less the sense string)
+  let id_lna[k] = l.xlna.xld2.l1#branch
+  let a_drop[k] = v(vdd) - v(isns)
   let k = k + 1
   echo "AGB-PROGRESS $&k $&nrun"
 * (no "destroy all" here: with the OSDI models it corrupts the heap after a few runs)
@@ -48,7 +52,8 @@ let iref_ua = iref*1e6
 let vg1_v = a_vg1
 let vbs_v = a_vbs
 let id_lna_ma = id_lna*1e3
-wrdata mc.csv iref_ua vg1_v vbs_v id_lna_ma
+let vrd_mv = a_drop*1e3
+wrdata mc.csv iref_ua vg1_v vbs_v id_lna_ma vrd_mv
 * sample statistics (n-1)
 let id_mean_ma = mean(id_lna_ma)
 let id_sigma_ma = sqrt(mean((id_lna_ma-id_mean_ma)^2)*nrun/(nrun-1))
@@ -60,11 +65,14 @@ let vg1_mean_v = mean(vg1_v)
 let vg1_sigma_mv = 1e3*sqrt(mean((vg1_v-vg1_mean_v)^2)*nrun/(nrun-1))
 let vbs_mean_v = mean(vbs_v)
 let vbs_sigma_mv = 1e3*sqrt(mean((vbs_v-vbs_mean_v)^2)*nrun/(nrun-1))
+let vrd_mean_mv = mean(vrd_mv)
+let vrd_sigma_mv = sqrt(mean((vrd_mv-vrd_mean_mv)^2)*nrun/(nrun-1))
 echo "AGB id_mean_ma $&id_mean_ma"
 echo "AGB id_sigma_ma $&id_sigma_ma"
 echo "AGB id_spread_pct $&id_spread_pct"
 echo "AGB iref_spread_pct $&iref_spread_pct"
 echo "AGB-INFO iref_mean_ua $&iref_mean iref_sigma_ua $&iref_sigma"
+echo "AGB-INFO vrd_mean_mv $&vrd_mean_mv vrd_sigma_mv $&vrd_sigma_mv (drop across Rd: servo accuracy without Rd)"
 echo "AGB vg1_mean_v $&vg1_mean_v"
 echo "AGB vg1_sigma_mv $&vg1_sigma_mv"
 echo "AGB vbs_mean_v $&vbs_mean_v"

@@ -1,33 +1,32 @@
-* lna_bias op: operating point, supply-ramp start-up (1 us and 1 ms), body current at 85 C
-* Stand-alone: the M1 copy below is netlisted here (not the LNA core), biased as in the LNA.
+* lna_bias op: operating point with the real LNA core in the loop, start-up (supply ramps 1 us and 1 ms,
+* dead-state release), loop gain / phase margin of the current servo, body current at 85 C
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include lna_bias.spice
+.include uwb_lna.spice
+.include spirals.spice
 .temp 27
 .csparam short=0
 * ramp time of the supply for the start-up transient (changed with alterparam)
 .param tramp=1u
-* dead-state test: supply already at v0 at t=0 with the reference forced off (vp at vpic, vn at 0)
+* dead-state test: supply already at v0 at t=0 with the reference forced off (vp at vpic, vn at 0) and VG1 at 0
 .param v0=0 vpic=0
-* M1 of the LNA: w (total), l, ng, and its drain voltage in the LNA (current-reuse node)
-.param vds_m1=0.6
 VDD vdd 0 dc 1.2 pwl(0 {v0} {tramp} 1.2)
-.ic v(xbias.vp)={vpic} v(xbias.vn)=0
-XBIAS vdd 0 vg1 vbs lna_bias
-* LNA-side gate resistor: no DC current, kept so the gate node is the LNA's
-XRg1 vg1 g1 0 rppd w=0.5u l=20u b=0
-XM1 d1 g1 0 b1 sg13_lv_nmos w=60u l=0.13u ng=30
-VD1 d1 0 {vds_m1}
-* zero-volt probe: current into the M1-copy body (forward-biased p-well)
-VB1 vbs b1 0
-* keep the reference-transistor current in transient results
-.save all @n.xbias.xmn1.nsg13_lv_nmos[ids]
-* copy of the two replica fingers, drain/gate at VG1-level, to log their body current
-XMrc1 drc drc 0 brc sg13_lv_nmos w=2u l=0.13u ng=1
-XMrc2 drc drc 0 brc sg13_lv_nmos w=2u l=0.13u ng=1
-VDRC drc 0 0.62
-VBRC vbs brc 0
+.ic v(xbias.vp)={vpic} v(xbias.vn)=0 v(vg1)=0
+* zero-volt probe: supply current of the bias block alone
+VDDB vdd vddb 0
+XBIAS vddb 0 vg1 vbsb isnsb lna_bias
+* loop-gain probe: voltage injection between the LNA sense node (40 ohm source) and the bias sense
+* input (~90 kohm string): T = -v(isns)/v(isnsb); dc 0 so it does not move the operating point
+VINJ isnsb isns dc 0 ac 1
+* zero-volt probe: body current drawn by the LNA from VBS
+VBSP vbsb vbs 0
+XLNA in out vdd 0 vg1 vbs isns uwb_lna_core
+RIN in 0 50
+ROUT out 0 50
+* keep the reference-transistor current and the LNA drain current (Ld2 spiral branch) in transient results
+.save all @n.xbias.xmn1.nsg13_lv_nmos[ids] l.xlna.xld2.l1#branch
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,66 +35,90 @@ op
 let iref = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let vg1 = v(vg1)
 let vbs = v(vbs)
-let idl = -i(VD1)
-let pdc = -i(VDD)*1.2
+* LNA drain current = current through the Ld2 spiral into the M2 drains
+let idl = l.xlna.xld2.l1#branch
+* bias power: its own supply pin plus the sense string it hangs on ISNS (fed from VDD through Rd)
+let pdc = 1.2*(i(VDDB) - i(VINJ))
 let iref_ua = iref*1e6
 let id_lna_ma = idl*1e3
 let pdc_bias_mw = pdc*1e3
+let vrd_mv = 1e3*(v(vdd)-v(isns))
 echo "AGB iref_ua $&iref_ua"
 echo "AGB vg1_v $&vg1"
 echo "AGB vbs_v $&vbs"
 echo "AGB id_lna_ma $&id_lna_ma"
 echo "AGB pdc_bias_mw $&pdc_bias_mw"
+echo "AGB-INFO vrd_mv $&vrd_mv (drop across Rd, target k*VDD)"
 set s_iref = "$&iref_ua"
 set s_vg1 = "$&vg1"
 set s_vbs = "$&vbs"
 set s_id = "$&id_lna_ma"
 set s_pdc = "$&pdc_bias_mw"
 set s_irefa = "$&iref"
+set s_ida = "$&idl"
 
-* start-up: supply ramps from 0 V (all-zero state) in 1 us and in 1 ms, then a dead-state
-* release at full supply; each must end within 5 % of the op reference current
+* loop gain of the servo (loop broken at ISNS by VINJ), phase margin at the unity-gain frequency
+ac dec 40 1k 1g
+let tloop = -v(isns)/v(isnsb)
+let tdb = db(tloop)
+let tph = 180/PI*cph(tloop)
+let t0_db = tdb[0]
+let fu_hz = 0
+let pm_deg = -999
+meas ac fu_hz when tdb=0 fall=1
+meas ac phu find tph at=fu_hz
+let pm_deg = 180 + phu
+echo "AGB-INFO loop_t0_db $&t0_db loop_fu_hz $&fu_hz"
+echo "AGB pm_deg $&pm_deg"
+set s_pm = "$&pm_deg"
+
+* start-up: supply ramps from 0 V (all-zero state) in 1 us and in 1 ms, then a dead-state release at full
+* supply; each must end within 5 % of the op reference current and of the op LNA current
 alterparam tramp=1u
 reset
-tran 10n 21u
+tran 10n 41u
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let idt = l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dfast = "$&dev"
+set s_lfast = "$&devl"
 alterparam tramp=1m
 reset
 tran 2u 1.05m
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let idt = l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dslow = "$&dev"
+set s_lslow = "$&devl"
 alterparam v0=1.2
 alterparam vpic=1.2
 alterparam tramp=1u
 reset
-tran 10n 21u
+tran 10n 41u
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
+let idt = l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
+let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_ddead = "$&dev"
+set s_ldead = "$&devl"
 let ith = 0.95*$s_irefa
-* without the start-up devices the model still leaks itself awake after ~15 us: require < 1 us
+* the reference must wake within 1 us (without the start-up devices it leaks awake only after ~15 us)
 let t_dead = 1
 meas tran t_dead when itr=$&ith cross=1
 set s_tdead = "$&t_dead"
 alterparam v0=0
 alterparam vpic=0
 reset
-let startup_ok = ($s_dfast lt 5) * ($s_dslow lt 5) * ($s_ddead lt 5) * ($s_tdead lt 1e-6)
+let startup_ok = ($s_dfast lt 5) * ($s_dslow lt 5) * ($s_ddead lt 5) * ($s_tdead lt 1e-6) * ($s_lfast lt 5) * ($s_lslow lt 5) * ($s_ldead lt 5)
 set s_su = "$&startup_ok"
-echo "AGB-INFO startup_dev_pct fast_1us $s_dfast slow_1ms $s_dslow dead_state $s_ddead ; dead-state release reaches 95 % at $s_tdead s"
+echo "AGB-INFO startup_dev_pct iref: fast_1us $s_dfast slow_1ms $s_dslow dead $s_ddead ; id_lna: fast $s_lfast slow $s_lslow dead $s_ldead ; reference at 95 % after $s_tdead s"
 echo "AGB startup_ok $&startup_ok"
-* body current at 85 C: M1 copy + replica copy (current into the p-well)
+* body current at 85 C: everything the LNA draws from VBS (M1 p-well), current into the wells
 option temp=85
 op
-let ib1 = i(VB1)
-let ibr = i(VBRC)
-let ibody85_ua = (ib1 + ibr)*1e6
-let ibody85_m1_ua = ib1*1e6
-let ibody85_rep_ua = ibr*1e6
-echo "AGB-INFO ibody85_m1_ua $&ibody85_m1_ua ibody85_rep_ua $&ibody85_rep_ua"
+let ibody85_ua = i(VBSP)*1e6
 echo "AGB ibody85_ua $&ibody85_ua"
 set s_ib = "$&ibody85_ua"
 setplot new
@@ -106,6 +129,7 @@ let id_lna_ma = $s_id
 let pdc_bias_mw = $s_pdc
 let startup_ok = $s_su
 let ibody85_ua = $s_ib
-wrdata op.csv iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw startup_ok ibody85_ua
+let pm_deg = $s_pm
+wrdata op.csv iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw startup_ok ibody85_ua pm_deg
 .endc
 .end

@@ -1,0 +1,714 @@
+# tile: block layouts from the netlist + a placement description, drawn by our own Magic Tcl.
+#
+#   agbench tile <block>      -> build/tile/<block>/<block>.gds (+ .mag), area report; returns 0/1
+#
+# Data in:  designs/<block>/<block>.spice   device sizes (w, l, ng; rppd w l; cap_cmim w l) per instance
+#           designs/uwb_lna/spirals.tcl     spiral geometry
+#           designs/<block>/place.tcl       rows of instance names / groups (see designs/uwb_lna/place.tcl)
+# Two halves: tile::cmd runs in tclsh (writes a driver, runs Magic, post-steps, DRC/LVS if asked);
+# the rest (tile::build ...) runs inside Magic, where the leaf procs return their boxes and pins.
+#
+# Routing scheme (simple, checkable): every device pin is lifted by a via stack to Metal4 and runs as a
+# vertical Metal4 stub to a horizontal Metal3 trunk of its net in the channel below/above its row
+# (one track per net per channel). Nets that touch several channels, and block ports, get a vertical
+# Metal4 spine left of the rows; spines of ports reach the block's bottom and top edge, where the port
+# labels sit (the parent cell connects there). Substrate terminals (rppd, spiral sub) are not routed:
+# they are the substrate, tied to GND by the p+ guard rings.
+
+namespace eval tile {
+    variable home [file dirname [file dirname [file normalize [info script]]]]
+    variable sp_track 0.6     ;# um between Metal3 tracks (M3.b 0.21; margin for wide-metal rules)
+    variable sp_spine 0.8     ;# um between Metal4 spines
+    variable w_narrow 1.0     ;# um trunk/spine width of signal nets
+    variable w_wide 4.0       ;# um trunk/spine width of nets listed as wide in place.tcl
+    variable stub 0.30        ;# um Metal4 stub width of small device pins
+}
+
+# ---------------------------------------------------------------------------------------------------
+# netlist and placement (plain Tcl: usable from tclsh and from Magic)
+# ---------------------------------------------------------------------------------------------------
+
+# SI value -> um (for lengths) ; "5u" -> 5.0, "130n" -> 0.13, "2" -> 2 (plain numbers: counts)
+proc tile::um {v} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[munpfk])?$} $v -> n s]} {
+        set m [dict get {"" 1e6 u 1 n 1e-3 p 1e-6 m 1e3 k 1e9 f 1e-9 meg 1e12} [string tolower $s]]
+        if {$s eq ""} { return [expr {double($n)}] }
+        return [expr {double($n) * $m}]
+    }
+    error "tile: cannot read value '$v'"
+}
+
+# read_netlist: dict subckt -> {pins {..} insts {{name nodes model params} ...}}
+proc tile::read_netlist {file} {
+    set in [open $file]; set text [read $in]; close $in
+    set text [regsub -all {\n\+} $text " "]
+    set subs [dict create]; set cur ""
+    foreach line [split $text \n] {
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set l [regsub -all {\s*=\s*} $l =]
+        set words [regexp -all -inline {\S+} $l]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set cur [lindex $words 1]
+            dict set subs $cur [dict create pins [lrange $words 2 end] insts {}]
+            continue
+        }
+        if {[string match -nocase .ends* $l]} { set cur ""; continue }
+        if {$cur eq "" || [string index $l 0] ni {x X}} continue
+        set nodes {}; set params [dict create]
+        foreach w [lrange $words 1 end] {
+            if {[string match *=* $w]} { lassign [split $w =] k v; dict set params [string tolower $k] $v } else { lappend nodes $w }
+        }
+        set model [lindex $nodes end]
+        dict with subs $cur { lappend insts [list [lindex $words 0] [lrange $nodes 0 end-1] $model $params] }
+    }
+    return $subs
+}
+
+proc tile::read_place {file} {
+    set place {}
+    source $file
+    return $place
+}
+
+proc tile::read_spirals {file} {
+    set spirals [dict create]
+    if {[file exists $file]} { source $file }
+    return $spirals
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Magic side: leaves, terminals, placement, routing
+# ---------------------------------------------------------------------------------------------------
+proc tile::g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc tile::r {layer x0 y0 x1 y1} {
+    box [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    paint $layer
+}
+proc tile::tag {v} { return [string map {. p - m} [format %g $v]] }
+
+# pin rectangle of a leaf cell: {layer x0 y0 x1 y1}
+proc tile::pinrect {cell pin} {
+    set e [lsearch -inline -index 0 $::leaf::pins($cell) $pin]
+    if {$e eq ""} { error "tile: cell $cell has no pin $pin" }
+    return [lindex $e 1]
+}
+
+# a point via stack from metal level a to b (1..4) at x y: 0.30 x 0.50 pads (M2-M4 min area 0.144)
+proc tile::stack_paint {x y a b} {
+    set out {}
+    set x0 [expr {$x-0.15}]; set x1 [expr {$x+0.15}]; set y0 [expr {$y-0.25}]; set y1 [expr {$y+0.25}]
+    for {set m $a} {$m <= $b} {incr m} { lappend out [list metal$m $x0 $y0 $x1 $y1] }
+    for {set m $a} {$m < $b} {incr m} {
+        lappend out [list via$m $x0 [expr {$y0+0.1}] $x1 [expr {$y1-0.1}]]
+    }
+    return $out
+}
+
+# build (once) the leaf cell of an instance; return dict: cell bbox terms paint
+#   terms: list of {net x y side width} in cell coordinates (x y = start of the Metal4 stub)
+#   paint: list of {layer x0 y0 x1 y1} drawn in the parent over the instance (escapes, stacks)
+proc tile::leaf_for {inst spirals blocks} {
+    variable stub
+    variable built
+    variable escaped
+    lassign $inst name nodes model params
+    set terms {}; set paint {}
+    switch -glob -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+            set w [expr {[um [dict get $params w]] / $ng}]
+            set l [um [dict get $params l]]
+            set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng
+            if {![info exists built($cell)]} {
+                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng] : [leaf::pmos $cell $w $l $ng]}]
+            }
+            lassign $nodes nD nG nS nB
+            lassign [pinrect $cell S] - sx0 sy0 sx1 sy1
+            lassign [pinrect $cell D] - dx0 dy0 dx1 dy1
+            lassign [pinrect $cell G] - gx0 gy0 gx1 gy1
+            lassign [pinrect $cell B] - bx0 by0 bx1 by1
+            set xs0 [expr {$sx0 + 0.13}]; set xe [expr {$sx1 - 0.13}]; set xo [expr {$dx1 - 0.13}]
+            # gate: Metal1 bar extended over the first source contact column, Via1 there (between D strips)
+            # (pad from the bar's bottom edge upward: below it the S fingers are 0.22 um away)
+            set gy [expr {$gy0 + 0.25}]
+            lappend paint [list metal1 [expr {$xs0-0.15}] $gy0 [expr {$gx0+0.01}] $gy1]
+            lappend paint [list metal1 [expr {$xs0-0.15}] $gy0 [expr {$xs0+0.15}] [expr {$gy0+0.5}]]
+            lappend paint {*}[stack_paint $xs0 $gy 1 4]
+            lappend terms [list $nG $xs0 $gy up $stub]
+            set dy [expr {($dy0+$dy1)/2.0}]
+            lappend paint {*}[stack_paint $xo $dy 2 4]
+            lappend terms [list $nD $xo $dy up $stub]
+            set sy [expr {($sy0+$sy1)/2.0}]
+            lappend paint {*}[stack_paint $xe $sy 1 4]
+            lappend terms [list $nS $xe $sy down $stub]
+            set bxc [expr {($bx0+$bx1)/2.0}]; set byc [expr {($by0+$by1)/2.0}]
+            lappend paint {*}[stack_paint $bxc $byc 1 4]
+            lappend terms [list $nB $bxc $byc down $stub]
+            if {$kind eq "nmos"} {
+                # NWell ring of the isolated p-well: VDD (the net named VDD of this block)
+                lassign [pinrect $cell NW] - nx0 ny0 nx1 ny1
+                set nxc [expr {($nx0+$nx1)/2.0}]; set nyc [expr {($ny0+$ny1)/2.0}]
+                lappend paint {*}[stack_paint $nxc $nyc 1 4]
+                lappend terms [list VDD $nxc $nyc down $stub]
+            }
+            set bb $built($cell)
+        }
+        rppd {
+            set w [um [dict get $params w]]; set l [um [dict get $params l]]
+            set cell rppd_w[tag $w]_l[tag $l]
+            if {![info exists built($cell)]} { set built($cell) [leaf::rppd $cell $w $l] }
+            lassign $nodes nA nB
+            foreach {p n side} [list A $nA up B $nB down] {
+                lassign [pinrect $cell $p] - x0 y0 x1 y1
+                set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
+                lappend paint {*}[stack_paint $xc $yc 1 4]
+                lappend terms [list $n $xc $yc $side $stub]
+            }
+            set bb $built($cell)
+        }
+        cap_cmim {
+            set w [um [dict get $params w]]; set l [um [dict get $params l]]
+            set cell cmim_w[tag $w]_l[tag $l]
+            if {![info exists built($cell)]} { set built($cell) [leaf::cmim $cell $w $l] }
+            lassign $nodes nP nM
+            # both plates escape below the cap: MINUS as a Metal5 strip (left), PLUS as a TopMetal1 strip
+            # (right) with TopVia1 to a Metal5 pad, each with Via4 to Metal4; vias >= 2.5 um from the MIM.
+            set a [expr {min(4.0, ($w + 1.2) / 3.0)}]
+            set yb -4.6
+            set m0 -0.6; set m1 [expr {-0.6 + $a}]
+            lappend paint [list metal5 $m0 $yb $m1 -0.6] [list metal4 $m0 $yb $m1 [expr {$yb+1.5}]]
+            lappend paint [list via4 [expr {$m0+0.05}] [expr {$yb+0.05}] [expr {$m1-0.05}] [expr {$yb+1.45}]]
+            lappend terms [list $nM [expr {($m0+$m1)/2}] [expr {$yb+0.75}] down $a]
+            set p1 [expr {$w - 0.2}]; set p0 [expr {$p1 - $a}]
+            lappend paint [list metal6 $p0 $yb $p1 1.0] [list metal5 $p0 $yb $p1 [expr {$yb+1.5}]]
+            lappend paint [list metal4 $p0 $yb $p1 [expr {$yb+1.5}]]
+            lappend paint [list via4 [expr {$p0+0.05}] [expr {$yb+0.05}] [expr {$p1-0.05}] [expr {$yb+1.45}]]
+            lappend paint [list via5 [expr {$p0+0.35}] [expr {$yb+0.35}] [expr {$p1-0.35}] [expr {$yb+1.15}]]
+            lappend terms [list $nP [expr {($p0+$p1)/2}] [expr {$yb+0.75}] down $a]
+            lassign $built($cell) x0 y0 x1 y1
+            set bb [list $x0 $yb $x1 $y1]
+        }
+        spiral_* {
+            set s [string range $model 7 end]
+            if {![dict exists $spirals $s]} { error "tile: spiral $s (instance $name) is not in spirals.tcl" }
+            set g [dict get $spirals $s]
+            set cell spiral_$s
+            set geo [spiral::geometry [dict get $g shape] [dict get $g turns] [dict get $g width] [dict get $g spacing] [dict get $g din]]
+            if {![info exists built($cell)]} {
+                spiral::draw $cell $geo
+                set built($cell) [lmap v [dict get $geo bbox] {expr {$v / 1000.0}}]
+            }
+            lassign $nodes nA nB
+            foreach {p n} [list padA $nA padB $nB] {
+                lassign [lmap v [dict get $geo $p] {expr {$v / 1000.0}}] x0 y0 x1 y1
+                # TopMetal2 lead pad -> TopVia2, TopVia1, Via4 stacked -> Metal4
+                lappend paint [list via6 $x0 $y0 $x1 $y1] [list metal5 $x0 $y0 $x1 $y1] [list metal4 $x0 $y0 $x1 $y1]
+                lappend paint [list via5 [expr {$x0+0.35}] [expr {$y0+0.35}] [expr {$x1-0.35}] [expr {$y1-0.35}]]
+                lappend paint [list via4 [expr {$x0+0.05}] [expr {$y0+0.05}] [expr {$x1-0.05}] [expr {$y1-0.05}]]
+                lappend terms [list $n [expr {($x0+$x1)/2}] [expr {($y0+$y1)/2}] down [expr {$x1-$x0}]]
+            }
+            set bb $built($cell)
+        }
+        default {
+            if {![dict exists $blocks $model]} { error "tile: instance $name: model $model is neither a kit device nor a block built here" }
+            set cell $model
+            set info [dict get $blocks $model]
+            set bb [dict get $info bbox]
+            lassign $bb bx0 by0 bx1 by1
+            set pins [dict get $info pins]
+            foreach pn [dict get $info ports] n $nodes {
+                if {![dict exists $pins $pn]} continue
+                lassign [dict get $pins $pn] xc wd
+                # the spine of port pn reaches the bottom edge: the parent connects from the channel below
+                lappend terms [list $n $xc $by0 down $wd edge]
+            }
+        }
+    }
+    # The escapes are painted into the leaf cell itself, once: paint in a parent over a leaf's contacts
+    # makes Magic regenerate those contacts in the parent (measured: 0.6 um wide Cont shapes, CntB.a).
+    if {$paint ne {} && ![info exists escaped($cell)]} {
+        set escaped($cell) 1
+        load $cell
+        foreach p $paint { r {*}$p }
+        save $cell
+    }
+    return [dict create cell $cell bbox $bb terms $terms paint {}]
+}
+
+# build one block cell from netlist subckt `sub`, placement `place`. blocks: already built sub-blocks.
+# Returns dict bbox ports pins (pins: port -> {x width} of its spine) and stats.
+proc tile::build_block {sub subckt place spirals blocks wide} {
+    variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
+    set insts [dict get $subckt insts]
+    set ports [dict get $subckt pins]
+    set byname [dict create]
+    foreach i $insts { dict set byname [lindex $i 0] $i }
+    # rows: expand globs, collect unplaced instances into an extra row (reported)
+    set rows {}; set placed {}
+    foreach row [dict get $place rows] {
+        set items {}
+        foreach it $row {
+            if {[lindex $it 0] eq "group"} {
+                set names {}
+                foreach pat [lindex $it 2] {
+                    set m [lsort -dictionary [lsearch -all -inline -glob [dict keys $byname] $pat]]
+                    if {$m eq ""} { puts "TILE $sub: warning: group [lindex $it 1]: no instance matches $pat" }
+                    foreach n $m { if {$n ni $names} { lappend names $n } }
+                }
+                set names [lmap n $names {expr {$n in $placed ? [continue] : $n}}]
+                lappend placed {*}$names
+                if {[llength $names]} { lappend items [list group [lindex $it 1] $names {*}[lrange $it 3 end]] }
+            } else {
+                # a plain item may be a glob: every not yet placed instance it matches, in name order
+                set m [lsort -dictionary [lsearch -all -inline -glob [dict keys $byname] $it]]
+                if {$m eq ""} { puts "TILE $sub: warning: $it in place.tcl matches no instance (skipped)"; continue }
+                foreach n $m {
+                    if {$n in $placed} continue
+                    lappend placed $n
+                    lappend items [list inst $n]
+                }
+            }
+        }
+        lappend rows $items
+    }
+    set extra {}
+    foreach n [dict keys $byname] { if {$n ni $placed} { lappend extra [list inst $n] } }
+    if {[llength $extra]} {
+        puts "TILE $sub: warning: not in place.tcl, put in an extra top row: [join [lmap e $extra {lindex $e 1}]]"
+        lappend rows $extra
+    }
+    # leaves first (each leaf proc switches the edit cell)
+    set L [dict create]
+    foreach n $placed { dict set L $n [leaf_for [dict get $byname $n] $spirals $blocks] }
+    foreach e $extra { set n [lindex $e 1]; dict set L $n [leaf_for [dict get $byname $n] $spirals $blocks] }
+    set gap [expr {[dict exists $place gap] ? [dict get $place gap] : 2.0}]
+    # x placement: items left to right; a group is a row of abutted instances inside a p+ guard ring
+    set objs {}     ;# {name cell dx dy(row-relative) terms paint}
+    set rings {}    ;# {row x0 y0 x1 y1 (row-relative clear box)}
+    set rowh {}; set rowbot {}
+    set terms {}    ;# {net x yrel row side width edge?}
+    set ri 0
+    foreach row $rows {
+        set x 0.0; set h 0.0
+        foreach it $row {
+            if {[lindex $it 0] eq "inst"} {
+                set n [lindex $it 1]; set lf [dict get $L $n]
+                lassign [dict get $lf bbox] x0 y0 x1 y1
+                set dx [expr {$x - $x0}]; set dy [expr {-$y0}]
+                lappend objs [list $n [dict get $lf cell] $dx $dy $ri [dict get $lf paint]]
+                foreach t [dict get $lf terms] {
+                    lassign $t net tx ty side wd ed
+                    lappend terms [list $net [expr {$tx+$dx}] [expr {$ty+$dy}] $ri $side $wd $ed]
+                }
+                set x [expr {$x + ($x1-$x0) + [expr {[string match spiral_* [dict get $lf cell]] ? max($gap, 10.0) : $gap}]}]
+                set h [expr {max($h, $y1-$y0)}]
+            } else {
+                lassign $it - gname names
+                set opt [dict create ring p rgap 0.5 pitch 0]
+                foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
+                set t [leaf::ring_band p]
+                set rg [dict get $opt rgap]
+                set gx0 [expr {$x + $t}]; set x [expr {$gx0 + $rg}]
+                set gh 0.0
+                foreach n $names {
+                    set lf [dict get $L $n]
+                    lassign [dict get $lf bbox] x0 y0 x1 y1
+                    set gh [expr {max($gh, $y1-$y0)}]
+                }
+                foreach n $names {
+                    set lf [dict get $L $n]
+                    lassign [dict get $lf bbox] x0 y0 x1 y1
+                    set dx [expr {$x - $x0}]; set dy [expr {$t + $rg - $y0}]
+                    lappend objs [list $n [dict get $lf cell] $dx $dy $ri [dict get $lf paint]]
+                    foreach tt [dict get $lf terms] {
+                        lassign $tt net tx ty side wd
+                        lappend terms [list $net [expr {$tx+$dx}] [expr {$ty+$dy}] $ri $side $wd]
+                    }
+                    set x [expr {$x + ($x1-$x0)}]
+                }
+                set x [expr {$x + $rg}]
+                set cy1 [expr {$t + 2*$rg + $gh}]
+                if {[dict get $opt ring] ne "none"} {
+                    lappend rings [list $ri $gx0 $t $x $cy1]
+                    # the ring is the substrate tie of the group: GND, lifted on its left side
+                    set gxc [expr {$gx0 - $t/2.0}]
+                    set gyc [expr {$t + $rg + 1.0}]
+                    lappend objs [list ring_$gname "" 0 0 $ri [stack_paint $gxc $gyc 1 4]]
+                    lappend terms [list GND $gxc $gyc $ri down [variable stub; set stub]]
+                }
+                set h [expr {max($h, $cy1 + $t)}]
+                set x [expr {$x + $t + $gap}]
+            }
+        }
+        lappend rowh $h
+        incr ri
+    }
+    set nrow [llength $rows]
+    # channels: channel c lies below row c (c = 0..nrow, channel nrow above the top row)
+    set netw [dict create]
+    foreach t $terms { lassign $t net; dict set netw $net [expr {$net in $wide ? $w_wide : $w_narrow}] }
+    foreach p $ports { if {![dict exists $netw $p]} { dict set netw $p [expr {$p in $wide ? $w_wide : $w_narrow}] } }
+    set chnets [dict create]
+    foreach t $terms {
+        lassign $t net x y row side
+        set c [expr {$side eq "down" ? $row : $row + 1}]
+        dict lappend chnets $c $net
+    }
+    # nets that need a spine: ports, and nets in more than one channel
+    set netch [dict create]
+    dict for {c ns} $chnets { foreach n [lsort -unique $ns] { dict lappend netch $n $c } }
+    set spines {}
+    foreach p $ports { lappend spines $p }
+    dict for {n cs} $netch { if {[llength $cs] > 1 && $n ni $spines} { lappend spines $n } }
+    # spine columns left of x = 0
+    set sx [expr {-2.0}]
+    set spinex [dict create]
+    foreach n $spines {
+        set wd [dict get $netw $n]
+        dict set spinex $n [expr {$sx - $wd/2.0}]
+        set sx [expr {$sx - $wd - $sp_spine}]
+    }
+    set xleft [expr {$sx - 1.0}]
+    # track order per channel: nets reached only from above on top, only from below at the bottom
+    set tracks [dict create]; set chh [dict create]
+    for {set c 0} {$c <= $nrow} {incr c} {
+        set ns [expr {[dict exists $chnets $c] ? [lsort -unique [dict get $chnets $c]] : {}}]
+        set rank [dict create]
+        foreach n $ns {
+            set up 0; set dn 0
+            foreach t $terms {
+                lassign $t net x y row side
+                if {$net ne $n} continue
+                if {$side eq "down" && $row == $c} { set dn 1 }
+                if {$side eq "up" && $row + 1 == $c} { set up 1 }
+            }
+            dict set rank $n [expr {$dn && !$up ? 2 : ($up && !$dn ? 0 : 1)}]
+        }
+        set ns [lsort -command [list apply {{r a b} {expr {[dict get $r $a] - [dict get $r $b]}}} $rank] $ns]
+        set y $sp_track; set tl {}
+        foreach n $ns {
+            set wd [dict get $netw $n]
+            lappend tl $n [expr {$y + $wd/2.0}]
+            set y [expr {$y + $wd + $sp_track}]
+        }
+        dict set tracks $c $tl
+        dict set chh $c [expr {max($y, 2.0)}]
+    }
+    # y placement
+    set y 0.0; set chy [dict create]; set rowy {}
+    for {set c 0} {$c <= $nrow} {incr c} {
+        dict set chy $c $y
+        set y [expr {$y + [dict get $chh $c]}]
+        if {$c < $nrow} { lappend rowy $y; set y [expr {$y + [lindex $rowh $c]}] }
+    }
+    set ytop $y
+    set xright 0.0
+    foreach t $terms { set xright [expr {max($xright, [lindex $t 1] + [lindex $t 5])}] }
+    foreach o $objs {
+        lassign $o n cell dx dy row
+        if {$cell ne ""} {
+            set lf [dict get $L $n]; lassign [dict get $lf bbox] x0 y0 x1 y1
+            set xright [expr {max($xright, $x1 + $dx)}]
+        }
+    }
+    foreach rg $rings { set xright [expr {max($xright, [lindex $rg 3] + 0.5)}] }
+    set xright [expr {$xright + 1.0}]
+
+    # ---- draw
+    leaf::start $sub
+    foreach o $objs {
+        lassign $o n cell dx dy row paint
+        set oy [expr {[lindex $rowy $row] + $dy}]
+        if {$cell ne ""} { leaf::place $cell $dx $oy }
+        foreach p $paint {
+            lassign $p layer x0 y0 x1 y1
+            r $layer [expr {$x0+$dx}] [expr {$y0+$oy}] [expr {$x1+$dx}] [expr {$y1+$oy}]
+        }
+    }
+    foreach rg $rings {
+        lassign $rg row x0 y0 x1 y1
+        set ry [lindex $rowy $row]
+        # p+ tie ring painted flat in the block (no contacts of a sub-cell under the GND stack)
+        set t [leaf::ring_band p]
+        leaf::ptie_ring [expr {$x0-$t}] [expr {$y0+$ry-$t}] [expr {$x1+$t}] [expr {$y1+$ry+$t}]
+    }
+    # trunks: per channel, per net, from its leftmost to rightmost stub (to the spine when it has one)
+    set trunk [dict create]
+    dict for {c tl} $tracks {
+        foreach {n ty} $tl {
+            set ty [expr {$ty + [dict get $chy $c]}]
+            set xs {}
+            foreach t $terms {
+                lassign $t net x y row side wd
+                set tc [expr {$side eq "down" ? $row : $row + 1}]
+                if {$net eq $n && $tc == $c} { lappend xs [expr {$x - $wd/2.0}] [expr {$x + $wd/2.0}] }
+            }
+            if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
+            set wd [dict get $netw $n]
+            r metal3 [tcl::mathfunc::min {*}$xs] [expr {$ty-$wd/2}] [tcl::mathfunc::max {*}$xs] [expr {$ty+$wd/2}]
+            dict set trunk $c,$n $ty
+        }
+    }
+    # stubs (Metal4) from each terminal to its trunk, Via3 onto the trunk
+    set stubs {}
+    foreach t $terms {
+        lassign $t net x y row side wd edge
+        set c [expr {$side eq "down" ? $row : $row + 1}]
+        set yy [expr {$y + [lindex $rowy $row]}]
+        if {$edge eq "edge"} { set yy [expr {$yy + ($side eq "down" ? 0.5 : -0.5)}] }
+        set ty [dict get $trunk $c,$net]
+        set tw [dict get $netw $net]
+        set ya [expr {min($yy, $ty - $tw/2)}]; set yb [expr {max($yy, $ty + $tw/2)}]
+        r metal4 [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb
+        r via3 [expr {$x-$wd/2}] [expr {$ty-$tw/2}] [expr {$x+$wd/2}] [expr {$ty+$tw/2}]
+        lappend stubs [list $net [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb]
+    }
+    # spines and via3 onto their trunks; ports: full height, labelled at both ends
+    set pins [dict create]
+    foreach n $spines {
+        set xc [dict get $spinex $n]; set wd [dict get $netw $n]
+        set ys {}
+        dict for {k ty} $trunk { if {[lindex [split $k ,] 1] eq $n} { lappend ys $ty } }
+        if {$n in $ports} { lappend ys 0.0 $ytop }
+        set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
+        if {$n ni $ports} { set y0 [expr {$y0 - $wd/2}]; set y1 [expr {$y1 + $wd/2}] }
+        r metal4 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
+        dict for {k ty} $trunk {
+            if {[lindex [split $k ,] 1] eq $n} { r via3 [expr {$xc-$wd/2}] [expr {$ty-$wd/2}] [expr {$xc+$wd/2}] [expr {$ty+$wd/2}] }
+        }
+        lappend stubs [list $n [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1]
+        if {$n in $ports} {
+            r metal4 [expr {$xc-$wd/2}] 0.0 [expr {$xc+$wd/2}] 0.5
+            label $n FreeSans 0.3 0 0 0 c metal4
+            port make
+            dict set pins $n [list $xc $wd]
+        }
+    }
+    # Metal4 conflicts between different nets (the router's own check; DRC is the final word)
+    set conflicts 0
+    for {set i 0} {$i < [llength $stubs]} {incr i} {
+        lassign [lindex $stubs $i] na ax0 ay0 ax1 ay1
+        for {set j [expr {$i+1}]} {$j < [llength $stubs]} {incr j} {
+            lassign [lindex $stubs $j] nb bx0 by0 bx1 by1
+            if {$na eq $nb} continue
+            if {$ax0 < $bx1 + 0.205 && $bx0 < $ax1 + 0.205 && $ay0 < $by1 + 0.205 && $by0 < $ay1 + 0.205} {
+                incr conflicts
+                if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f" $sub $na $nb $ax0 $ay0] }
+            }
+        }
+    }
+    leaf::finish $sub
+    set bbox [list $xleft 0.0 $xright $ytop]
+    return [dict create bbox $bbox ports $ports pins $pins conflicts $conflicts rows $nrow]
+}
+
+# all cells to build for a design, in order: cells of the designs it `uses`, then its own.
+# Returns a list of {design cell celldict}.
+proc tile::cells_of {block} {
+    variable home
+    set place [read_place [file join $home designs $block place.tcl]]
+    set out {}
+    if {[dict exists $place uses]} { foreach d [dict get $place uses] { lappend out {*}[cells_of $d] } }
+    dict for {c cd} [dict get $place cells] { lappend out [list $block $c $cd] }
+    return $out
+}
+
+# the subckt to draw for cell c: from the merged netlists; a cell with `compose` (instance model ...)
+# whose netlist lacks one of those models is synthesized: ports `ports`, nets joined by pin name.
+proc tile::subckt_for {c cd nets} {
+    set have [expr {[dict exists $nets $c] ? [lmap i [dict get [dict get $nets $c] insts] {lindex $i 2}] : {}}]
+    if {[dict exists $cd compose]} {
+        set missing 0
+        foreach {i m} [dict get $cd compose] { if {$m ni $have} { set missing 1 } }
+        if {$missing} {
+            set insts {}
+            foreach {i m} [dict get $cd compose] {
+                lappend insts [list $i [dict get [dict get $nets $m] pins] $m {}]
+            }
+            puts "TILE $c: netlist has no [join [dict values [dict get $cd compose]] { + }] instance set: top synthesized (pins joined by name)"
+            return [dict create pins [dict get $cd ports] insts $insts synthesized 1]
+        }
+    }
+    if {![dict exists $nets $c]} { error "tile: subckt $c is in no netlist" }
+    return [dict get $nets $c]
+}
+
+proc tile::all_netlists {block} {
+    variable home
+    set nets [dict create]
+    set seen {}
+    foreach e [cells_of $block] {
+        set d [lindex $e 0]
+        if {$d in $seen} continue
+        lappend seen $d
+        set nets [dict merge $nets [read_netlist [file join $home designs $d $d.spice]]]
+    }
+    return $nets
+}
+
+# Magic entry: build every cell of the block into outdir; writes <block>.gds; returns the top cell name
+proc tile::build {block outdir} {
+    variable home
+    uplevel #0 [list source [file join $home cells leaf.tcl]]
+    uplevel #0 [list source [file join $home cells pmos.tcl]]
+    uplevel #0 [list source [file join $home cells spiral.tcl]]
+    file mkdir $outdir
+    cd $outdir
+    set spirals [read_spirals [file join $home designs uwb_lna spirals.tcl]]
+    set nets [all_netlists $block]
+    set blocks [dict create]
+    set rep {}
+    foreach e [cells_of $block] {
+        lassign $e d c cd
+        set subckt [subckt_for $c $cd $nets]
+        set wide [expr {[dict exists $cd wide] ? [dict get $cd wide] : {}}]
+        set t0 [::tcl::clock::milliseconds]
+        set info [build_block $c $subckt $cd $spirals $blocks $wide]
+        dict set blocks $c $info
+        lassign [dict get $info bbox] x0 y0 x1 y1
+        set line [format "TILE-BLOCK %s %.2f x %.2f um = %.4f mm2 (m4 conflicts %d, %d ms)" $c \
+            [expr {$x1-$x0}] [expr {$y1-$y0}] [expr {($x1-$x0)*($y1-$y0)*1e-6}] [dict get $info conflicts] \
+            [expr {[::tcl::clock::milliseconds]-$t0}]]
+        puts $line
+        lappend rep $line
+        set top $c
+    }
+    load $top
+    writeall force
+    # No hierarchical fix-up shapes: over leaf cells the parent carries Metal4/Via3 only, and the
+    # fix-ups re-draw the leaves' contact rings in the parent as wide Cont shapes (measured: CntB.a).
+    cif *hier write disable
+    gds write $top.gds
+    set f [open $top.tile w]; puts $f [join $rep \n]; close $f
+    return $top
+}
+
+# ---------------------------------------------------------------------------------------------------
+# tclsh side: agbench tile <block> [-check 0|1] [-png 0|1]
+# ---------------------------------------------------------------------------------------------------
+
+# LVS netlist of the block: signoff::lvs_netlist of every design file it uses; a synthesized top
+# (see subckt_for) replaces the netlist's own subckt of that name.
+proc tile::lvs_cdl {block} {
+    variable home
+    set nets [all_netlists $block]
+    set text "* LVS netlist of $block for agbench tile\n"
+    set drop {}; set add ""
+    foreach e [cells_of $block] {
+        lassign $e d c cd
+        set s [subckt_for $c $cd $nets]
+        if {[dict exists $s synthesized]} {
+            lappend drop $c
+            append add ".subckt $c [join [dict get $s pins]]\n"
+            foreach i [dict get $s insts] { append add "[lindex $i 0] [join [lindex $i 1]] [lindex $i 2]\n" }
+            append add ".ends $c\n"
+        }
+    }
+    set spirals [read_spirals [file join $home designs uwb_lna spirals.tcl]]
+    set seen {}
+    foreach e [cells_of $block] {
+        set d [lindex $e 0]
+        if {$d in $seen} continue
+        lappend seen $d
+        set skip 0
+        foreach l [split [signoff::lvs_netlist [file join $home designs $d $d.spice] $spirals] \n] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> n] && $n in $drop} { set skip 1 }
+            if {!$skip} { append text $l\n }
+            if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
+        }
+    }
+    return $text$add
+}
+
+proc tile::cmd {argv} {
+    variable home
+    if {[llength $argv] < 1} { util::fail "usage: agbench tile <design> \[-check 0|1\] \[-png 0|1\]" }
+    set block [lindex $argv 0]
+    set opts [util::options [lrange $argv 1 end] {check 1 png 0} tile]
+    util::design_dir $block
+    if {![file exists [file join $home designs $block place.tcl]]} { util::fail "design '$block' has no place.tcl" }
+    set magic [util::need_tool magic]
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set out [file join [util::build] tile $block]
+    file delete -force $out
+    file mkdir $out
+    set drv [file join $out run_magic.tcl]
+    util::spit $drv "source [file join $home lib tile.tcl]\nif {\[catch {tile::build $block $out} e\]} { puts \"TILE-ERROR \$e\"; puts \$::errorInfo }\nquit -noprompt\n"
+    set t0 [clock milliseconds]
+    catch {exec $magic -dnull -noconsole -rcfile [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $drv 2>@1} log
+    util::spit [file join $out magic.log] $log
+    foreach l [split $log \n] { if {[string match TILE* $l]} { puts $l } }
+    set top [lindex [cells_of $block] end 1]
+    set gds [file join $out $top.gds]
+    if {[string match *TILE-ERROR* $log] || ![file exists $gds]} { puts "TILE $block: build failed (see $out/magic.log)"; return 1 }
+    exec $py [file join $home flow fix_polyres.py] $gds
+    catch {exec $py [file join $home flow spiral_marks.py] $gds}
+    util::spit [file join $out $top.cdl] [lvs_cdl $block]
+    puts [format "TILE %s: built %s in %.1f s" $block $gds [expr {([clock milliseconds]-$t0)/1000.0}]]
+    set rc 0
+    if {[dict get $opts check]} {
+        set env(PYTHON_EXE) $py
+        catch {exec sh [file join $home flow drc.sh] $gds $top [file join $out drc]} r; puts $r
+        if {![regexp {, 0 errors} $r]} { set rc 1 }
+        # LVS on a flat copy: the kit deck extracts a spiral inside a sub-block in the top cell (measured),
+        # which breaks a hierarchical compare; the schematic's subckts are flattened to match.
+        set flat [file join $out ${top}_flat.gds]
+        # Labels of the leaf and sub-block cells are dropped (they would rename the top nets), except the
+        # inductor recognition texts (27/*, 63/0), which stay in the spiral core cells.
+        set fpy [file join $out flatten.py]
+        util::spit $fpy {import klayout.db as db, sys
+ly = db.Layout(); ly.read(sys.argv[1]); top = ly.cell(sys.argv[3])
+for c in ly.each_cell():
+    if c.cell_index() == top.cell_index():
+        continue
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.layer == 27 or (info.layer, info.datatype) == (63, 0):
+            continue
+        for sh in list(c.shapes(li).each()):
+            if sh.is_text():
+                c.shapes(li).erase(sh)
+# flatten everything but the spiral cores (<name>_ind): their LA/LB texts must stay in a sub-cell
+keep = lambda c: c.name.endswith('_ind')
+while True:
+    insts = [i for i in top.each_inst() if not keep(ly.cell(i.cell_index))]
+    if not insts:
+        break
+    for i in insts:
+        i.flatten(1)
+used = set(i.cell_index for i in top.each_inst())
+for x in [x for x in ly.each_cell() if x.cell_index() != top.cell_index() and x.cell_index() not in used]:
+    x.delete()
+ly.write(sys.argv[2])
+}
+        exec $py $fpy $gds $flat $top
+        catch {exec sh [file join $home flow lvs.sh] $flat [file join $out $top.cdl] $top [file join $out lvs]} r; puts $r
+        if {![regexp {: match} $r]} { set rc 1 }
+    }
+    if {[dict get $opts png]} { catch {png $block $gds $top} r; puts $r }
+    return $rc
+}
+
+# PNG view of the layout, rendered by KLayout in batch (pya LayoutView), saved beside the design
+proc tile::png {block gds top} {
+    variable home
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set png [file join $home designs $block layout.png]
+    set scr [file join [file dirname $gds] png.py]
+    util::spit $scr [string map [list @GDS@ $gds @PNG@ $png @TOP@ $top @LYP@ [file join $pdk ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]] {
+import pya, os
+v = pya.LayoutView()
+v.load_layout("@GDS@", 0)
+if os.path.exists("@LYP@"):
+    v.load_layer_props("@LYP@")
+v.max_hier()
+v.zoom_fit()
+v.save_image("@PNG@", 900, 700)
+print("TILE png @PNG@")
+}]
+    set ::env(KLAYOUT_PATH) [file join $pdk ihp-sg13g2 libs.tech klayout]
+    return [exec klayout -zz -r $scr 2>@1]
+}
