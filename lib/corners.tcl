@@ -62,6 +62,11 @@ proc corners::sweep {design pts bs short {files {}}} {
     util::spit $out/worst.txt [spec::table $ev 1]
     puts "per-point figures: $out/corners.csv"
     set bad [expr {[spec::failed $ev] || [llength $crashed]}]
+    set runs [dict create]
+    dict for {key res} $results { dict set runs $key [dict get $res run] }
+    util::save_result $block [expr {$files eq "" ? "corners" : "post"}] \
+        [dict create when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S] short $short \
+             points $pts evaluation $ev perpoint $perpoint runs $runs failed $bad]
     puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]
     return $bad
 }

@@ -45,5 +45,7 @@ proc mc::montecarlo {design runs seed kind} {
         puts "(global process statistics: printed as information, not held against the spec)"
         return [expr {[dict get $res status] ne "ok"}]
     }
-    return [run::report $block $bench $res "mc $runs runs seed $seed"]
+    set bad [run::report $block $bench $res "mc $runs runs seed $seed"]
+    util::save_result $block mc [dict create runs $runs seed $seed figures [dict get $res figures] run $run failed $bad status [dict get $res status]]
+    return $bad
 }

@@ -37,6 +37,7 @@ proc plot::curves {file title xlabel ylabel xs series {hlines {}}} {
     set ylo [tcl::mathfunc::min {*}$all]; set yhi [tcl::mathfunc::max {*}$all]
     if {$yhi == $ylo} { set yhi [expr {$ylo+1}] }
     set xlo [tcl::mathfunc::min {*}$xs]; set xhi [tcl::mathfunc::max {*}$xs]
+    if {$xhi == $xlo} { set xhi [expr {$xlo + 1}] }
     set X [list apply {{x xlo xhi x0 pw} {expr {$x0 + ($x-$xlo)/double($xhi-$xlo)*$pw}}}]
     set Y [list apply {{y ylo yhi y0 ph} {expr {$y0 - ($y-$ylo)/double($yhi-$ylo)*$ph}}}]
     set s "<svg xmlns='http://www.w3.org/2000/svg' width='$W' height='$H' font-family='sans-serif' font-size='11'>\n<rect width='$W' height='$H' fill='white'/>\n"

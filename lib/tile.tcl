@@ -160,13 +160,21 @@ proc tile::leaf_for {inst spirals blocks} {
             set cell rppd_w[tag $w]_l[tag $l]
             if {![info exists built($cell)]} { set built($cell) [leaf::rppd $cell $w $l] }
             lassign $nodes nA nB
-            foreach {p n side} [list A $nA up B $nB down] {
-                lassign [pinrect $cell $p] - x0 y0 x1 y1
-                set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
-                lappend paint {*}[stack_paint $xc $yc 1 4]
-                lappend terms [list $n $xc $yc $side $stub]
-            }
-            set bb $built($cell)
+            # both ends go down to the channel below: B straight down, A by a Metal2 jog over the tie
+            # ring to a stack 0.6 um left of the cell (so a chain of resistors stays in one channel)
+            lassign $built($cell) cx0 cy0 cx1 cy1
+            lassign [pinrect $cell B] - x0 y0 x1 y1
+            set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
+            lappend paint {*}[stack_paint $xc $yc 1 4]
+            lappend terms [list $nB $xc $yc down $stub]
+            lassign [pinrect $cell A] - x0 y0 x1 y1
+            set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
+            set xl [expr {$cx0 - 0.6}]
+            lappend paint {*}[stack_paint $xc $yc 1 2]
+            lappend paint [list metal2 [expr {$xl-0.15}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
+            lappend paint {*}[stack_paint $xl $yc 2 4]
+            lappend terms [list $nA $xl $yc down $stub]
+            set bb [list [expr {$xl-0.35}] $cy0 $cx1 $cy1]
         }
         cap_cmim {
             set w [um [dict get $params w]]; set l [um [dict get $params l]]
@@ -387,10 +395,33 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             dict set rank $n [expr {$dn && !$up ? 2 : ($up && !$dn ? 0 : 1)}]
         }
         set ns [lsort -command [list apply {{r a b} {expr {[dict get $r $a] - [dict get $r $b]}}} $rank] $ns]
-        set y $sp_track; set tl {}
+        # pack nets into tracks: a net shares a track with nets whose x-spans (plus 2 um) do not overlap
+        set trk {}   ;# list of {width spans nets}
         foreach n $ns {
+            set xs {}
+            foreach t $terms {
+                lassign $t net x y row side wd
+                set tc [expr {$side eq "down" ? $row : $row + 1}]
+                if {$net eq $n && $tc == $c} { lappend xs [expr {$x - $wd/2.0}] [expr {$x + $wd/2.0}] }
+            }
+            if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
+            set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
             set wd [dict get $netw $n]
-            lappend tl $n [expr {$y + $wd/2.0}]
+            set done 0
+            for {set k 0} {$k < [llength $trk]} {incr k} {
+                lassign [lindex $trk $k] tw spans tn
+                # share only with nets of the same width and the same rank (keeps the top/bottom order)
+                if {$tw != $wd || [dict get $rank [lindex $tn 0]] != [dict get $rank $n]} continue
+                set free 1
+                foreach {p q} $spans { if {$a < $q && $p < $b} { set free 0; break } }
+                if {$free} { lset trk $k [list $tw [concat $spans $a $b] [concat $tn $n]]; set done 1; break }
+            }
+            if {!$done} { lappend trk [list $wd [list $a $b] [list $n]] }
+        }
+        set y $sp_track; set tl {}
+        foreach tr $trk {
+            lassign $tr wd spans tn
+            foreach n $tn { lappend tl $n [expr {$y + $wd/2.0}] }
             set y [expr {$y + $wd + $sp_track}]
         }
         dict set tracks $c $tl
@@ -404,6 +435,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         if {$c < $nrow} { lappend rowy $y; set y [expr {$y + [lindex $rowh $c]}] }
     }
     set ytop $y
+    puts "TILE $sub: row heights [lmap h $rowh {format %.1f $h}], channel heights [lmap c [dict keys $chh] {format %.1f [dict get $chh $c]}], [llength $spines] spines"
     set xright 0.0
     foreach t $terms { set xright [expr {max($xright, [lindex $t 1] + [lindex $t 5])}] }
     foreach o $objs {
@@ -648,6 +680,16 @@ proc tile::cmd {argv} {
     catch {exec $py [file join $home flow spiral_marks.py] $gds}
     util::spit [file join $out $top.cdl] [lvs_cdl $block]
     puts [format "TILE %s: built %s in %.1f s" $block $gds [expr {([clock milliseconds]-$t0)/1000.0}]]
+    # area per cell from the GDS itself (bounding boxes, no pads): the brief's area row reads the top
+    set apy [file join $out area.py]
+    util::spit $apy "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv\[1\])\nfor c in ly.each_cell():\n    b = c.dbbox()\n    print(c.name, b.width(), b.height())\n"
+    set areas [dict create]
+    foreach line [split [exec $py $apy $gds] \n] {
+        lassign $line name w h
+        if {$name in [lmap c [cells_of $block] {lindex $c 1}]} { dict set areas $name [list $w $h [expr {$w*$h*1e-6}]] }
+    }
+    dict for {n a} $areas { puts [format "TILE AREA %-14s %8.2f x %8.2f um = %.4f mm2" $n {*}$a] }
+    util::save_result $block tile [dict create top $top areas $areas core_area_mm2 [lindex [dict get $areas $top] 2] gds $gds]
     set rc 0
     if {[dict get $opts check]} {
         set env(PYTHON_EXE) $py

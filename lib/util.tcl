@@ -73,3 +73,12 @@ proc util::fmt {v} {
     if {![string is double -strict $v]} { return $v }
     return [format %.4g $v]
 }
+# results store: each stage leaves its measured figures under build/results/<block>/<key>.dict for the datasheet
+proc util::save_result {block key value} {
+    spit [file join [build] results $block $key.dict] $value
+}
+proc util::load_result {block key} {
+    set f [file join [build] results $block $key.dict]
+    if {![file exists $f]} { return "" }
+    return [slurp $f]
+}

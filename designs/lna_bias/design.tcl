@@ -1,4 +1,4 @@
 top lna_bias
 pdk ihp-sg13g2
-uses {}
+uses {uwb_lna}
 benches {op mc mc_stat}

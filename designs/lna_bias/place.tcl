@@ -9,9 +9,7 @@ set place {
         lna_bias {
             rows {
                 {{group n {XMN*}} {group p {XMP1 XMP2 XMPS1 XMPT}} {group pdiff {XMPA XMPB}}}
-                {XRref XRbs* XC*}
-                {XRk* XRra* XRrb*}
-                {XRsa* XRsb*}
+                {XRref XRbs* XC* XRk* XRra* XRrb* XRsa* XRsb*}
             }
             wide {VDD GND}
             gap 2.0

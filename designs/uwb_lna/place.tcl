@@ -12,15 +12,16 @@ set place {
         uwb_lna_core {
             rows {
                 {{group m1 {XM1_*}} {group m2 {XM2_*}} XR*}
-                {XCin XCfb XCvg1 XCg2 XCbyp XCout}
-                {XLg1 XLs1 XLd1 XLg2 XLd2}
+                {XCin XCfb XCvg1 XCg2 XCbyp XCout XLd1}
+                {XLg1 XLs1 XLg2 XLd2}
             }
-            wide {IN OUT VDD GND D1 S1 S2 D2 DR G1A G2A FB G1 G2}
+            wide {IN OUT VDD GND D1 S1 S2 D2 DR}
             gap 2.0
         }
         uwb_lna {
             rows {
-                {Xcore Xbias}
+                {Xbias}
+                {Xcore}
             }
             compose {Xcore uwb_lna_core Xbias lna_bias}
             ports {IN OUT VDD GND}

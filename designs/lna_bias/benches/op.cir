@@ -83,6 +83,8 @@ let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dfast = "$&dev"
 set s_lfast = "$&devl"
+* short form (CI): the slow 1 ms ramp is left out; the 1 us ramp and the dead-state release stay
+if short = 0
 alterparam tramp=1m
 reset
 tran 2u 1.05m
@@ -92,6 +94,11 @@ let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dslow = "$&dev"
 set s_lslow = "$&devl"
+else
+set s_dslow = 0
+set s_lslow = 0
+echo "AGB-INFO short form: 1 ms ramp not run"
+end
 alterparam v0=1.2
 alterparam vpic=1.2
 alterparam tramp=1u

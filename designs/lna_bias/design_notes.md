@@ -1,107 +1,102 @@
-# lna_bias — design notes (first pass, measured with ngspice-45, IHP SG13G2 models)
+# lna_bias — design notes (second version: current servo; ngspice-45, IHP SG13G2 models)
 
-Status: **works and starts up at every corner, but fails the bias-current-spread row (15.5 % vs 5 %, 3 sigma).**
-Its supply power is also above the 0.3 mW target at hot and ff corners (0.29 mW at tt 27 C, up to 0.43 mW at ff 85 C).
-The LNA netlist did not exist while this was written. Every figure below assumes M1 = sg13_lv_nmos
-w=60u l=0.13u ng=30 (2 um fingers), VDS(M1) = 0.6 V (`.param vds_m1` in the benches) and ID ≈ 3 mA at VBS = 0.5 V.
-Re-check all of it once designs/uwb_lna/uwb_lna.spice exists.
+Status: **meets every row with the real uwb_lna_core in the loop.** MC spread (mismatch, 40 runs, seed 11)
+= **2.98 %** (limit 5 %), start-up OK at all 15 PVT points, phase margin 70.7-77.0 deg, P_bias 0.064-0.113 mW,
+ibody85 0.17 uA. The first version (beta multiplier + M1 replica, open loop) failed the spread row with 15.5 %
+because every mV of replica-to-M1 VT offset became 0.76 % of ID.
 
-## Topology (`.subckt lna_bias VDD GND VG1 VBS`, kit devices only)
+## Principle
+The LNA's whole current flows VDD -> XRd (rppd, ~40 ohm) -> ISNS -> Ld2 -> M2 -> Ld1 -> M1 -> Ls1 -> GND.
+An OTA compares the drop across XRd with k*VDD and drives VG1 (M1 gate, via the LNA's own XRb1/XCvg1), so
+`I_LNA = k*VDD/Rd`. ID no longer depends on MOS corner or mismatch; it depends on the rppd ratio k (matched units),
+the OTA offset and XRd's own value (sheet resistance and mismatch; XRd belongs to uwb_lna).
+
+## Topology (`.subckt lna_bias VDD GND VG1 VBS ISNS`, kit devices only, literal sizes)
 | Part | Devices | Why |
 |---|---|---|
-| Beta-multiplier core | XMN1 2u/6u; XMN2 8u/6u (K=4, ng=4); XRref rppd w=1u l=52u (about 13.6 kohm); XMP1/XMP2 pmos 8u/1u | Self-biased constant-gm reference, Iref = 17.9 uA (tt 27 C). Long-L devices to reduce mismatch. |
-| Start-up | XMPS1 pmos 0.3u/8u (weak pull-up of node su); XMNS2 1u/1u (pulls su low once vn is up); XMNS3 0.5u/1u (pulls vp low while su is high) | Guarantees a fast exit from the zero-current state. |
-| Replica | XMP3 pmos 88u/1u (11 × MP2) feeds about 197 uA into XMrep1 + XMrep2, each w=2u l=0.13u ng=1. They are diode-connected, body on VBS, same L and finger width as M1. | VGS of the replica = VG1, so ID(M1) ≈ 15 × I_rep (W ratio 60/4). |
-| VG1 output | XRvg1 rppd 0.5u/20u (about 10 kohm) + XCvg1 cmim 20×20 um | Isolates the LNA gate from the replica; RF decoupling. |
-| VBS | rppd divider XRbs1/XRbs2/XRbs3 (0.5u × 140u/56u/140u, about 7 uA), XCvbs cmim 20×20 | 1.2 V × 140/336 = 0.50 V. The ratio is set by resistor matching, so it is flat over corners and temperature. Thevenin resistance ≈ 50 kohm, so a body-current fault pulls VBS down, which limits the fault itself. |
+| Reference tap, **k = 3/20** | XRk1..3 (3 units) from VDD to vrf, then the 17-unit attenuator to GND; unit = rppd w=3u l=60u (~5.2 kohm) | vrf = VDD*(1-k) = 1.02 V; the ratio is set only by unit counts. To change k, change the number of XRk units vs. the 17 below (k = Nk/(Nk+17)). |
+| Matched attenuators, r = 9/17 | XRra1..8 + XRrb1..9 (vrf -> inm), XRsa1..8 + XRsb1..9 (ISNS -> inp), same unit | Bring the 1.02 V sense level to 0.54 V, inside the PMOS-pair input range with room for VG1 at the output. Same unit strings, so the attenuation cancels. The sense string draws ~11 uA through XRd (0.25 % of ID, constant). |
+| OTA | PMOS pair XMPA/XMPB w=60u l=6u ng=6 (body = tail); NMOS mirror XMNA/XMNB w=10u l=20u with cascodes XMNCA/XMNCB w=4u l=2u; tail XMPT w=2u l=1u (4.4 uA, mirrored from the reference) | Large long devices for low offset (pmos Avt 2.2 mV um, nmos 3.9 mV um). The cascodes lift the gain: the plain L=10u..20u NMOS mirror has gds ~0.5-0.7 uS at 2 uA in this model. Loop gain 45 dB at tt 27 C. |
+| Compensation | XCc cmim 30x30 um on VG1 (plus the LNA's XCvg1 36.5x36.5 um) | Dominant pole at the OTA output; the XRb1 x (Cin, Cfb, Cgs) pole of the LNA gate sits well above the 0.26-0.45 MHz unity-gain frequency. |
+| Reference | beta multiplier from the first version: XMN1/XMN2 (K=4, L=6u), XRref rppd w=1u l=52u, XMP1/XMP2 8u/1u, start-up XMPS1/XMNS2/XMNS3 | Self-biased tail current for the OTA (17.9 uA at tt 27 C, PTAT-like; only sets the OTA's gm, not ID). |
+| VBS | rppd divider XRbs1/2/3 (140/56/140 x 0.5 um), XCvbs cmim 20x20 | 1.2 V*140/336 = 0.5 V, about 7 uA, Thevenin ~50 kohm (a VBS-to-VDD fault limits itself and still shows in ibody). |
 
-The replica and M1 both take VBS from the same node, so a VBS error moves both the same way and ID still tracks.
-No extra pins are needed.
+Loop polarity: inp (ISNS side) is the gate of the diode-side PMOS, so VG1 rises when V(ISNS) is above the
+tap (current too low). At power-up VG1 starts at 0, ISNS = VDD > tap, so the loop drives the current up: no
+extra dead state beyond the reference, which has its own start-up.
 
-## Operating point (benches/op.cir, tt, 27 C)
-iref 17.91 uA, VG1 0.622 V, VBS 0.4997 V, ID(M1 copy) 2.968 mA, P_DC(bias) 0.293 mW, startup_ok 1.
-ibody85: 0.067 uA in total. Of that, 0.058 uA is the M1 copy and 0.009 uA is the replica. The limit is 5 uA.
+## Benches
+- `benches/op.cir`: real `uwb_lna_core` (`.include uwb_lna.spice`, `.include spirals.spice`; **design.tcl must say
+  `uses {uwb_lna}`** so agbench copies them). Figures iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw **pm_deg** startup_ok ibody85_ua
+  (+ AGB-INFO vrd_mv, loop_t0_db, loop_fu_hz, start-up deviations). ID = current in the Ld2 spiral branch
+  (`l.xlna.xld2.l1#branch`) = M2 drain current = XRd current minus the sense string.
+  - pm_deg: loop broken at ISNS by a series ac source VINJ (40 ohm source side, ~90 kohm load side, so the voltage
+    injection is exact to <0.1 %), T = -v(isns)/v(isnsb), PM = 180 + phase(T) at |T| = 1. The LNA's own XRb1/XCvg1,
+    Cin, Cfb, Cbyp and spirals are in the loop.
+  - startup_ok: VDD ramps 0 -> 1.2 V in 1 us and 1 ms, and a dead-state release (VDD at 1.2 V, reference held off
+    with vp = 1.2 V, vn = 0, VG1 = 0); each must end within 5 % of the op iref **and** of the op LNA current, and
+    the reference must reach 95 % within 1 us. Can fail: without XMNS3 the dead-state reference needs 10.6 us
+    and the bench prints startup_ok 0 (checked).
+  - pdc_bias_mw = 1.2 V x (own supply current + sense-string current taken at ISNS).
+  - ibody85_ua: current the LNA draws from VBS (M1 p-well) at 85 C.
+- `benches/mc.cir`: mos_tt_mismatch / res_typ_mismatch / cap_typ_mismatch, mc_source each run, real LNA (its M1, M2,
+  XRd carry their own mismatch). mc.csv: run, iref_ua, vg1_v, vbs_v, id_lna_ma, vrd_mv. short=1 -> 10 runs.
+- `benches/mc_stat.cir`: same with the *_stat sections (global process, information only).
 
-## 15 PVT points (op.cir with the corner lines of docs/flow.md; each run includes the start-up check)
-| corner | T (C) | iref (uA) | VG1 (V) | VBS (V) | ID M1 (mA) | P_DC (mW) | startup | ibody85 (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 12.85 | 0.615 | 0.500 | 2.111 | 0.211 | 1 | 0.067 |
-| tt | 27 | 17.91 | 0.622 | 0.500 | 2.968 | 0.293 | 1 | 0.067 |
-| tt | 85 | 22.01 | 0.631 | 0.497 | 3.724 | 0.365 | 1 | 0.067 |
-| ss | -40 | 10.89 | 0.652 | 0.500 | 1.759 | 0.179 | 1 | 0.067 |
-| ss | 27 | 15.14 | 0.659 | 0.500 | 2.468 | 0.248 | 1 | 0.067 |
-| ss | 85 | 18.87 | 0.669 | 0.496 | 3.128 | 0.311 | 1 | 0.067 |
-| ff | -40 | 15.42 | 0.577 | 0.500 | 2.577 | 0.253 | 1 | 0.068 |
-| ff | 27 | 21.56 | 0.587 | 0.500 | 3.630 | 0.352 | 1 | 0.068 |
-| ff | 85 | 25.79 | 0.597 | 0.497 | 4.467 | 0.431 | 1 | 0.068 |
-| sf | -40 | 13.05 | 0.644 | 0.500 | 2.121 | 0.214 | 1 | 0.067 |
-| sf | 27 | 18.14 | 0.653 | 0.500 | 2.976 | 0.297 | 1 | 0.067 |
-| sf | 85 | 22.12 | 0.664 | 0.497 | 3.729 | 0.369 | 1 | 0.067 |
-| fs | -40 | 12.64 | 0.585 | 0.500 | 2.104 | 0.208 | 1 | 0.067 |
-| fs | 27 | 17.67 | 0.591 | 0.500 | 2.960 | 0.289 | 1 | 0.067 |
-| fs | 85 | 21.76 | 0.598 | 0.497 | 3.703 | 0.359 | 1 | 0.067 |
+## 15 PVT points (op.cir, real uwb_lna_core; ibody85 is at 85 C with that corner's models)
+| corner | T (C) | VG1 (V) | VBS (V) | ID (mA) | P_bias (mW) | startup | PM (deg) | iref (uA) | ibody85 (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.650 | 0.500 | 4.370 | 0.073 | 1 | 73.2 | 12.85 | 0.170 |
+| tt | 27 | 0.623 | 0.500 | 4.471 | 0.086 | 1 | 74.0 | 17.91 | 0.170 |
+| tt | 85 | 0.603 | 0.493 | 4.555 | 0.098 | 1 | 75.2 | 22.01 | 0.170 |
+| ss | -40 | 0.701 | 0.500 | 4.144 | 0.064 | 1 | 75.1 | 10.89 | 0.168 |
+| ss | 27 | 0.678 | 0.500 | 4.231 | 0.075 | 1 | 76.0 | 15.14 | 0.168 |
+| ss | 85 | 0.661 | 0.492 | 4.302 | 0.085 | 1 | 77.0 | 18.87 | 0.168 |
+| ff | -40 | 0.595 | 0.500 | 4.624 | 0.084 | 1 | 70.7 | 15.42 | 0.172 |
+| ff | 27 | 0.568 | 0.500 | 4.740 | 0.100 | 1 | 71.7 | 21.56 | 0.172 |
+| ff | 85 | 0.547 | 0.493 | 4.840 | 0.113 | 1 | 73.2 | 25.79 | 0.172 |
+| sf | -40 | 0.679 | 0.500 | 4.372 | 0.074 | 1 | 73.1 | 13.05 | 0.170 |
+| sf | 27 | 0.655 | 0.500 | 4.473 | 0.087 | 1 | 74.0 | 18.14 | 0.170 |
+| sf | 85 | 0.637 | 0.493 | 4.560 | 0.098 | 1 | 75.4 | 22.12 | 0.170 |
+| fs | -40 | 0.619 | 0.500 | 4.370 | 0.072 | 1 | 73.3 | 12.64 | 0.170 |
+| fs | 27 | 0.591 | 0.500 | 4.470 | 0.085 | 1 | 74.1 | 17.67 | 0.170 |
+| fs | 85 | 0.570 | 0.493 | 4.553 | 0.097 | 1 | 75.2 | 21.76 | 0.170 |
 
-The ibody85 column is always taken at 85 C with that corner's models. Even at ff it is 0.068 uA, about 70 times below 5 uA.
-VG1 stays between 0.577 and 0.669 V and VBS between 0.496 and 0.500 V.
+- The drop across XRd is 180.1 mV at tt 27 C (target k*VDD = 180 mV); loop gain 45 dB, unity gain at 0.29 MHz.
+- ID now moves only with XRd: 4.14 mA (ss = res_wcs) to 4.84 mA (ff = res_bcs), and +4 % from -40 to 85 C
+  (rppd tc1 and the 0.25 % sense-string share). MOS corners at equal RES corner (tt/sf/fs) agree within 0.1 %.
+  The VG1 spread over PVT (0.547-0.701 V) is now the servo doing its job.
+- Robustness: with the LNA's XCvg1 removed, ff -40 C still has PM 69.5 deg (fu 0.45 MHz).
 
-The reference is PTAT-like, which is the usual behaviour of a constant-gm bias. ID(M1) goes from 1.76 mA (ss, -40 C)
-to 4.47 mA (ff, 85 C), about -40 %/+50 % around 2.97 mA. The LNA helper must confirm that it can live with this,
-both for gain and for P_DC ≤ 6 mW at ff 85 C.
-An earlier sizing (MN 0.5u/3u, R 70u) came within ±6 % of the 27 C value over temperature, but it put vn at about
-1.0 V and left the PMOS mirror only about 0.16 V of VSD. I gave it up for headroom. It is the way to go if flat
-current matters more than headroom (for example with a PTAT plus VGS/R sum).
-
-## Start-up
-op.cir runs three transients and checks Iref at the end of each against the op value, with a 5 % window:
-1. VDD ramp 0 → 1.2 V in 1 us;
-2. VDD ramp 0 → 1.2 V in 1 ms;
-3. a dead-state release: VDD already at 1.2 V, and `.ic` holds vp at 1.2 V and vn at 0 V at t=0.
-   Iref must reach 95 % within 1 us.
-
-All 15 PVT points pass (deviation < 0.001 %). At tt 27 C the dead state recovers in 4.6 ns.
-
-The check can fail. With XMNS3 removed, the ramps still settle, because in the PSP model the loop gain at
-near-zero current (K=4) wakes the reference through leakage. But the dead-state release then takes 14.9 us,
-and the bench prints `startup_ok 0`.
-
-## Monte Carlo, mismatch (benches/mc.cir: mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, 40 runs, seed 11, 27 C)
+## Monte Carlo, mismatch (mc.cir, 40 runs, seed 11, tt 27 C, real LNA)
 | figure | value |
 |---|---|
-| id_mean_ma | 2.930 |
-| id_sigma_ma | 0.1516 |
-| **id_spread_pct (3σ/mean)** | **15.5 % — FAILS the 5 % limit** |
-| iref (mean / σ) | 17.91 uA / 0.497 uA |
-| iref_spread_pct | 8.3 % |
-| vg1 mean / σ | 0.6206 V / 5.48 mV |
-| vbs mean / σ | 0.4997 V / 0.83 mV |
+| id_mean_ma | 4.4234 |
+| id_sigma_ma | 0.04392 |
+| **id_spread_pct (3 sigma/mean)** | **2.98 %** (limit 5 %) |
+| iref_spread_pct | 7.88 % (only sets the OTA tail) |
+| vg1 mean / sigma | 0.62168 V / 1.80 mV |
+| vbs mean / sigma | 0.49975 V / 1.02 mV |
+| drop across XRd (AGB-INFO) | 180.20 mV, sigma 0.773 mV (0.43 % = servo accuracy alone) |
 
-- Seed 12 gives id_spread 15.1 % and iref_spread 7.3 %.
-- With the M1 copy's own mismatch switched off (mm_ok=0), the spread is 14.1 %. So the bias block is almost all of it.
-- Reproducibility: `setseed $&seed` (the `.csparam seed`) works. Two seed-11 runs give byte-identical mc.csv files, and seed 12 gives a different one.
-- `destroy all` inside the loop crashes ngspice-45 with these OSDI models (free(): invalid size) after 2–3 runs, so the loop keeps the plots.
-- The short form (`short=1`) runs 10 runs.
+- Reproducible to the digit: two seed-11 runs give byte-identical mc.csv. short=1 (10 runs): 3.63 %.
+- Budget: servo (OTA offset + unit-string ratios) 0.43 % sigma; the rest is **XRd's own mismatch**: a lone rppd
+  w=4u l=0.35u has sigma(R)/R = 1.08 % (200-run MC of the resistor alone), i.e. 3.2 % at 3 sigma by itself.
+  The LNA owner can halve it at the same 40 ohm: w=8u l~0.96u (sigma ~0.55 %, contact heads ~18 ohm/w scale 1/w)
+  or w=12u l~1.58u (~0.39 %); that would bring id_spread to about 2 %. Offset contributions measured by switching
+  mm_ok off per group (noisy at 40 runs): PMOS pair, NMOS mirror and the rppd strings each ~0.5 mV sigma
+  referred to ISNS.
+- Global process (mc_stat.cir, information only, 40 runs seed 11): id_spread 5.80 %, almost all of it the rppd
+  sheet resistance of XRd (servo drop sigma 0.18 mV); iref_spread 17.3 %, VG1 sigma 46 mV.
 
-### Why 5 % is not met
-1. M1 runs at gm/ID ≈ 7.6 /V at 3 mA (measured). Every mV of replica-to-M1 VT offset becomes 0.76 % of ID.
-2. The replica (4 um × 0.13 um) has σVT = 3.9 mV·um/√0.52 um² ≈ 5.4 mV. That is about 4 % σ, or 12 % at 3σ, on its own.
-3. To reach 5 % at 3σ, the replica would need an area of roughly ≥ 5 um² at L = 0.13 um, i.e. W ≥ 40 um.
-   That means I_rep ≈ 2 mA, so the bias block would draw about 2.4 mW, against the 0.3 mW target.
-4. M1 itself contributes about 1 % σ (60 × 0.13 um).
+## Power and area
+About 70 uA at 1.2 V: reference 2 x 18 uA, OTA tail 4.4 uA, tap string 11.5 uA, sense string 11.5 uA (taken at
+ISNS), VBS divider 7 uA -> 0.086 mW at tt 27 C, 0.113 mW at ff 85 C (target 0.3, limit 0.5 mW).
+Largest parts: 37 rppd units 3x60 um (~6700 um2 of resistor), two 360 um2 input devices, XCc 900 um2.
 
-So the 5 % row cannot be met by any open-loop replica within 0.3 mW at this gm/ID. No limit was changed.
-
-Options for the lead or the LNA helper:
-- a larger I_rep, which costs power;
-- source degeneration of M1, which lowers the effective gm/ID;
-- a servo that senses the real LNA current. This needs a sense pin or a resistor in the LNA supply.
-
-The reference spread (8.3 %) can be cut further by larger core devices.
-
-## Monte Carlo, global process (benches/mc_stat.cir, information only)
-40 runs, seed 11: id_mean 2.93 mA, id_spread 17.9 %, iref_spread 17.3 %, VG1 σ 41 mV.
-Most of the process spread of iref comes from rppd and the global VT. The replica tracks the process
-(VG1 moves about 41 mV σ), so ID moves about as much as iref.
-
-## Files
-lna_bias.spice; benches/op.cir (writes op.csv); benches/mc.cir (writes mc.csv, one row per run); benches/mc_stat.cir (writes mc_stat.csv).
-The benches hold their own M1 copy (w=60u l=0.13u ng=30) behind a 10 kohm rppd gate resistor. VDS = vds_m1.
+## Notes for the lead
+- design.tcl must say `uses {uwb_lna}` (the benches include uwb_lna.spice and spirals.spice).
+- spec.tcl `-over` texts still mention "replica" / "M1 copy"; pm_deg is printed by op.cir if a row is wanted
+  (e.g. `{pm_deg >= 45}`).
+- If the LNA owner changes Rd, k stays valid as long as k*VDD/Rd is the wanted current; change k by the unit count
+  of XRk (k = Nk/(Nk+17)).
