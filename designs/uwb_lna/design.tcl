@@ -1,4 +1,4 @@
 top uwb_lna
 pdk ihp-sg13g2
-uses {}
+uses {lna_bias}
 benches {sp noise iip3 stab fbb}
