@@ -31,7 +31,7 @@ proc corners::cmd {argv} {
     return [sweep $design $pts $bs [dict get $o short]]
 }
 # sweep: returns 1 on any failing row or crash; prints a worst-case table
-proc corners::sweep {design pts bs short {files {}}} {
+proc corners::sweep {design pts bs short {files {}} {reskey ""}} {
     set block [dict get $design name]
     set jobs {}
     foreach p $pts { lassign $p c t; foreach b $bs {
@@ -64,7 +64,8 @@ proc corners::sweep {design pts bs short {files {}}} {
     set bad [expr {[spec::failed $ev] || [llength $crashed]}]
     set runs [dict create]
     dict for {key res} $results { dict set runs $key [dict get $res run] }
-    util::save_result $block [expr {$files eq "" ? "corners" : "post"}] \
+    if {$reskey eq ""} { set reskey [expr {$files eq "" ? "corners" : "post"}] }
+    util::save_result $block $reskey \
         [dict create when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S] short $short \
              points $pts evaluation $ev perpoint $perpoint runs $runs failed $bad]
     puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]

@@ -86,7 +86,7 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     variable home
     variable last
     set opt [dict merge [dict create -spirals "" -sub "" -prelayout 0 -magic magic \
-        -python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]] $args]
+        -python [expr {[llength [info commands pdk::python]] ? [pdk::python] : [info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]] $args]
     lassign $schematic_subckt netfile subname
     if {![file exists $gds]} { fail "no GDS $gds" }
     if {![file exists $netfile]} { fail "no schematic netlist $netfile" }

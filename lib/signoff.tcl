@@ -38,3 +38,98 @@ proc signoff::lvs_netlist {netfile spirals} {
     }
     return $out
 }
+
+# ---------------------------------------------------------------------------------------------------
+# agbench signoff <block>: layout (tile), KLayout DRC + LVS, own guard-ring check, Magic RC extraction,
+# benches re-run on the extracted netlist beside the schematic ones; short report designs/<block>/signoff.md
+proc signoff::cmd {argv} {
+    if {[llength $argv] < 1} { util::fail "usage: agbench signoff <design> ?-points tt/27,ss/85,ff/-40? ?-short 0|1? ?-benches b1,b2?" }
+    set argv [lassign $argv block]
+    set design [util::design $block]
+    set o [util::options $argv [dict create points tt/27,ss/85,ff/-40 short 0 benches [join [dict get $design benches] ,]] signoff]
+    set pts {}
+    foreach p [split [dict get $o points] ,] {
+        if {![regexp {^(\w+)/(-?[0-9.]+)$} $p -> c t]} { util::fail "bad point '$p'; write corner/temp, e.g. ss/85" }
+        pdk::corner_sections $c; pdk::check_temp $t
+        lappend pts [list $c $t]
+    }
+    set bs [lmap b [split [dict get $o benches] ,] { if {$b in {mc mc_stat}} continue; set b }]
+    set py [pdk::python]
+    set out [file join [util::build] tile $block]
+    puts "== signoff $block: layout"
+    if {[tile::cmd [list $block -check 0]] != 0} { util::fail "signoff $block: the layout did not build (see $out/magic.log)" 1 }
+    set top [lindex [tile::cells_of $block] end 1]
+    set gds [file join $out $top.gds]
+    puts "== signoff $block: KLayout DRC (full deck, no density) and LVS"
+    set chk [tile::check $block $gds $top $out $py]
+    puts "== signoff $block: guard-ring check (agbench's own)"
+    set guard [guard $gds $top]
+    puts [dict get $guard text]
+    puts "== signoff $block: Magic RC extraction"
+    set stage [util::fresh_dir [file join [util::build] signoff] $block]
+    set files {}
+    set exlog ""
+    foreach e [tile::cells_of $block] {
+        lassign $e d c
+        set net [file join [util::design_dir $d] $d.spice]
+        if {![regexp -line -nocase "^\\.subckt\\s+$c\\s" [util::slurp $net]]} continue
+        if {[catch {extract::run $gds $c [list $net $c] "" [file join $stage ex_$c]} pex]} {
+            util::fail "signoff $block: extraction of $c failed: $pex" 1
+        }
+        file copy -force $pex [file join $stage $d.spice]
+        lappend files [file join $stage $d.spice]
+        append exlog "$c: [file tail $pex]\n"
+        puts "  $c -> $pex"
+    }
+    puts "== signoff $block: benches, pre-layout and post-layout"
+    set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]
+    set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
+    set bad [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match" || [dict get $guard errors] != 0 || $postbad}]
+    report $block $chk $guard $exlog $pts [dict get $o short] $bad
+    puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
+    return $bad
+}
+
+# guard: the project's own guard-ring rule (flow/guard_check.py); layers from the PDK adapter
+proc signoff::guard {gds top} {
+    set L {}
+    foreach n {Activ GatPoly pSD NWell nBuLay} { lappend L "$n:[join [dict get $::pdk::layers $n] /]" }
+    set kl [util::need_tool klayout]
+    set rc [catch {exec $kl -b -r [file join [util::home] flow guard_check.py] -rd gds=$gds -rd top=$top -rd layers=[join $L ,] 2>@1} text]
+    set n -1
+    regexp {(\d+) errors} $text -> n
+    return [dict create errors $n text [string trim $text]]
+}
+
+proc signoff::versions {} {
+    set v {}
+    foreach {t cmd re} {ngspice {ngspice -v} {ngspice-\d+} klayout {klayout -v} {KLayout \S+} magic {magic -dnull -noconsole --version} {\d+\.\d+\.\d+}} {
+        catch {exec {*}$cmd 2>@1 </dev/null} r
+        if {[regexp $re $r m]} { lappend v "$t $m" } else { lappend v "$t ?" }
+    }
+    return [join $v ", "]
+}
+
+proc signoff::report {block chk guard exlog pts short bad} {
+    set pre [util::load_result $block pre]
+    set post [util::load_result $block post]
+    set md "# $block sign-off\n\nWritten by `agbench signoff $block` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]; tools: [versions].\n"
+    append md "Result: **[expr {$bad ? "FAIL" : "PASS"}]**.\n\n"
+    append md "| Check | Result |\n|---|---|\n"
+    append md "| KLayout DRC, kit full deck, no density | [dict get $chk drc_rules] rules, [dict get $chk drc_errors] errors |\n"
+    append md "| KLayout LVS, deep, strict ports | [dict get $chk lvs] |\n"
+    append md "| agbench guard-ring check | [dict get $guard errors] errors |\n"
+    append md "| Magic RC extraction (flat; spirals as pi models) | [string map {\n "; "} [string trim $exlog]] |\n"
+    if {[dict get $chk drc_errors] != 0} { append md "\nDRC errors (first):\n```\n[dict get $chk drc_text]\n```\n" }
+    if {[dict get $chk lvs] ne "match"} { append md "\nLVS:\n```\n[dict get $chk lvs_text]\n```\n" }
+    append md "\n## Specification after extraction ([join [lmap p $pts {join $p /}] {, }][expr {$short ? ", short-form benches" : ""}])\n\n"
+    append md "| Row | Check | Brief | Limit in force | Pre-layout worst | Post-layout worst | at | Margin | Result |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach e [dict get $post evaluation] {
+        lassign [dict get $e check] fig op lim
+        set p ""
+        foreach q [dict get $pre evaluation] { if {[dict get $q check] eq [dict get $e check]} { set p [dict get $q value] } }
+        append md "| [dict get $e row] | $fig | [dict get $e brief] | $op $lim | [util::fmt $p] | [util::fmt [dict get $e value]] | [dict get $e corner] | [util::fmt [dict get $e margin]] | [dict get $e status] [dict get $e note] |\n"
+    }
+    util::spit [file join [util::design_dir $block] signoff.md] $md
+    puts "report: [file join [util::design_dir $block] signoff.md]"
+}

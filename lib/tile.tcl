@@ -567,6 +567,13 @@ proc tile::subckt_for {c cd nets} {
     return [dict get $nets $c]
 }
 
+# the block netlists of a design: <d>.spice and, where it exists, the top that wraps it (<d>_top.spice)
+proc tile::design_netlists {d} {
+    variable home
+    set out [list [file join $home designs $d $d.spice]]
+    if {[file exists [file join $home designs $d ${d}_top.spice]]} { lappend out [file join $home designs $d ${d}_top.spice] }
+    return $out
+}
 proc tile::all_netlists {block} {
     variable home
     set nets [dict create]
@@ -575,7 +582,7 @@ proc tile::all_netlists {block} {
         set d [lindex $e 0]
         if {$d in $seen} continue
         lappend seen $d
-        set nets [dict merge $nets [read_netlist [file join $home designs $d $d.spice]]]
+        foreach f [design_netlists $d] { set nets [dict merge $nets [read_netlist $f]] }
     }
     return $nets
 }
@@ -645,7 +652,7 @@ proc tile::lvs_cdl {block} {
         if {$d in $seen} continue
         lappend seen $d
         set skip 0
-        foreach l [split [signoff::lvs_netlist [file join $home designs $d $d.spice] $spirals] \n] {
+        foreach l [split [join [lmap f [design_netlists $d] {signoff::lvs_netlist $f $spirals}] \n] \n] {
             if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> n] && $n in $drop} { set skip 1 }
             if {!$skip} { append text $l\n }
             if {$skip && [regexp -nocase {^\.ends} $l]} { set skip 0 }
@@ -662,7 +669,7 @@ proc tile::cmd {argv} {
     util::design_dir $block
     if {![file exists [file join $home designs $block place.tcl]]} { util::fail "design '$block' has no place.tcl" }
     set magic [util::need_tool magic]
-    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set py [pdk::python]
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set out [file join [util::build] tile $block]
     file delete -force $out
@@ -692,9 +699,20 @@ proc tile::cmd {argv} {
     util::save_result $block tile [dict create top $top areas $areas core_area_mm2 [lindex [dict get $areas $top] 2] gds $gds]
     set rc 0
     if {[dict get $opts check]} {
-        set env(PYTHON_EXE) $py
+        set chk [check $block $gds $top $out $py]
+        set rc [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match"}]
+    }
+    if {[dict get $opts png]} { catch {png $block $gds $top} r; puts $r }
+    return $rc
+}
+
+# check: the kit's full KLayout DRC (no density) on the block GDS and KLayout LVS on a flat copy
+proc tile::check {block gds top out py} {
+    variable home
+    set ::env(PYTHON_EXE) $py
         catch {exec sh [file join $home flow drc.sh] $gds $top [file join $out drc]} r; puts $r
-        if {![regexp {, 0 errors} $r]} { set rc 1 }
+        set drc_text $r
+        if {![regexp {(\d+) rules checked, (\d+) errors} $r -> nrules nerr]} { set nrules 0; set nerr -1 }
         # LVS on a flat copy: the kit deck extracts a spiral inside a sub-block in the top cell (measured),
         # which breaks a hierarchical compare; the schematic's subckts are flattened to match.
         set flat [file join $out ${top}_flat.gds]
@@ -728,11 +746,9 @@ ly.write(sys.argv[2])
 }
         exec $py $fpy $gds $flat $top
         catch {exec sh [file join $home flow lvs.sh] $flat [file join $out $top.cdl] $top [file join $out lvs]} r; puts $r
-        if {![regexp {: match} $r]} { set rc 1 }
+        set lvs [expr {[regexp {: match} $r] ? "match" : "mismatch"}]
+        return [dict create drc_rules $nrules drc_errors $nerr drc_text $drc_text lvs $lvs lvs_text $r flat $flat]
     }
-    if {[dict get $opts png]} { catch {png $block $gds $top} r; puts $r }
-    return $rc
-}
 
 # PNG view of the layout, rendered by KLayout in batch (pya LayoutView), saved beside the design
 proc tile::png {block gds top} {

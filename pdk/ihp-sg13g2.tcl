@@ -53,9 +53,15 @@ proc pdk::models {}    { variable root; return $root/libs.tech/ngspice/models }
 proc pdk::magicrc {}   { variable root; return $root/libs.tech/magic/ihp-sg13g2.magicrc }
 proc pdk::drc_runner {} { variable root; return $root/libs.tech/klayout/tech/drc/run_drc.py }
 proc pdk::lvs_runner {} { variable root; return $root/libs.tech/klayout/tech/lvs/run_lvs.py }
+# python: the interpreter for the kit's run_drc.py/run_lvs.py and our KLayout scripts (needs klayout.db)
 proc pdk::python {} {
-    if {[info exists ::env(PYTHON_EXE)]} { return $::env(PYTHON_EXE) }
-    return [util::need_tool python3]
+    set cands {}
+    if {[info exists ::env(PYTHON_EXE)]} { lappend cands $::env(PYTHON_EXE) }
+    lappend cands /opt/eda/bin/python3 [auto_execok python3] /usr/bin/python3
+    foreach p $cands {
+        if {$p ne "" && ![catch {exec $p -c "import klayout.db" 2>@1}]} { set ::env(PYTHON_EXE) $p; return $p }
+    }
+    util::fail "no Python with the klayout module found (tried: [join $cands {, }]); set PYTHON_EXE or pip install klayout" 3
 }
 proc pdk::corner_names {} { variable corners; return [dict keys $corners] }
 proc pdk::corner_sections {corner} {
