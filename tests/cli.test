@@ -24,7 +24,7 @@ test cli-bad-temp {a temperature out of range is an error} -body {
     lassign [agb run sp uwb_lna -temp 300] rc out; list $rc [string match "*temperature '300' out of range*" $out]
 } -result {2 1}
 test cli-later {stages not built yet say so and exit non-zero} -body {
-    lassign [agb signoff uwb_lna] rc out; list [expr {$rc != 0}] [string match "*not built yet*" $out]
+    lassign [agb fault uwb_lna rfb_open] rc out; list [expr {$rc != 0}] [string match "*not built yet*" $out]
 } -result {1 1}
 
 set d [tmpdir init]
