@@ -4,8 +4,9 @@ AGBENCH := tclsh bin/agbench
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all hand typical corners mc test check-tools refs bench clean
-all: check-tools hand typical mc
+.PHONY: all hand typical corners mc signoff views datasheet test check-tools refs bench clean
+# the main job: hand analysis, all 15 PVT points, Monte Carlo, sign-off of both blocks, views, datasheet
+all: check-tools hand corners mc signoff views datasheet
 
 check-tools:
 	@sh flow/check_tools.sh
@@ -18,12 +19,24 @@ typical:
 	@for b in sp noise iip3 stab fbb; do $(AGBENCH) run $$b uwb_lna || exit 1; done
 	$(AGBENCH) run op lna_bias
 
+# a failing row is reported and kept for the datasheet; the make goes on, and `datasheet` exits 1 on any
+# failing or missing row, so `make` still ends in failure when the block misses its spec
 corners:
-	$(AGBENCH) corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85
-	$(AGBENCH) corners lna_bias -corners tt,ss,ff,sf,fs -temp -40,27,85 -benches op
+	-$(AGBENCH) corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85
+	-$(AGBENCH) corners lna_bias -corners tt,ss,ff,sf,fs -temp -40,27,85 -benches op
 
 mc:
 	$(AGBENCH) mc lna_bias -runs 40 -seed 11
+
+signoff:
+	-$(AGBENCH) signoff lna_bias
+	-$(AGBENCH) signoff uwb_lna
+
+views:
+	$(AGBENCH) views uwb_lna
+
+datasheet:
+	$(AGBENCH) datasheet uwb_lna
 
 test: check-tools
 	tclsh tests/all.tcl

@@ -21,6 +21,7 @@ proc datasheet::cmd {argv} {
     set extra [dict create]
     if {$mc ne ""} { dict for {k v} [dict get $mc figures] { dict set extra $k [list $v "mc [dict get $mc runs] runs seed [dict get $mc seed]"] } }
     if {$tile ne ""} { dict set extra core_area_mm2 [list [dict get $tile core_area_mm2] "layout bbox"] }
+    set nbad 0
     foreach r $rows {
         foreach c [dict get $r checks] {
             lassign $c fig op lim
@@ -32,6 +33,7 @@ proc datasheet::cmd {argv} {
                 set res [expr {[spec::holds [lindex $use 0] $op $lim] ? "PASS" : "FAIL"}]
                 if {$q eq "" && $post ne ""} { append res " (pre-layout only)" }
             }
+            if {![string match PASS* $res]} { incr nbad }
             append md "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | $fig $op $lim | [cell $p 0] | [cell $p 1] | [cell $q 0] | [cell $q 1] | $mar | $res |\n"
         }
     }
@@ -41,7 +43,8 @@ proc datasheet::cmd {argv} {
     append md [comparisons $block $pre]
     util::spit [file join $dir datasheet.md] $md
     puts "datasheet: [file join $dir datasheet.md] (plots and CSV curves in $out)"
-    return 0
+    if {$nbad} { puts "datasheet: $nbad spec check(s) failing or missing" }
+    return [expr {$nbad > 0}]
 }
 proc datasheet::cell {v i} { expr {$v eq "" ? "missing (no run)" : [util::fmt [lindex $v $i]]} }
 proc datasheet::worst_of {res fig extra} {
