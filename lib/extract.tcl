@@ -135,6 +135,16 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
         if {![regexp -nocase {^x} $l]} continue
         set d [xline $l]
         set m [dict get $d model]
+        # a MOS instance with m=k is k parallel copies: compare it as one instance of k*w and k*ng
+        if {[string match sg13_* $m] && [dict exists $d params m] && [num [dict get $d params m]] > 1} {
+            set k [expr {int(round([num [dict get $d params m]]))}]
+            set p [dict get $d params]
+            set ng0 [expr {[dict exists $p ng] ? int([num [dict get $p ng]]) : 1}]
+            dict set p w [format %.6gu [expr {[num [dict get $p w]] * $k * 1e6}]]
+            dict set p ng [expr {$ng0 * $k}]
+            dict unset p m
+            dict set d params $p
+        }
         if {[string match sg13_* $m]} { lappend sch_mos $d } elseif {[string match spiral_* $m]} { lappend sch_sp $d } else { lappend sch_other $d }
     }
     # substrate net for the spirals' third pin: -sub, else the schematic's (a pin), else GND

@@ -108,19 +108,25 @@ proc tile::stack_paint {x y a b} {
 # build (once) the leaf cell of an instance; return dict: cell bbox terms paint
 #   terms: list of {net x y side width} in cell coordinates (x y = start of the Metal4 stub)
 #   paint: list of {layer x0 y0 x1 y1} drawn in the parent over the instance (escapes, stacks)
-proc tile::leaf_for {inst spirals blocks} {
+proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
     variable stub
     variable built
     variable escaped
     lassign $inst name nodes model params
     set terms {}; set paint {}
+    # face up: every terminal escapes upward (rows below a shared channel); cells get a _u suffix
+    set sfx [expr {$face eq "up" ? "_u" : ""}]
     switch -glob -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
             set w [expr {[um [dict get $params w]] / $ng}]
             set l [um [dict get $params l]]
+            # m=k parallel copies and merged identical instances: drawn as one finger array (ng = sum)
+            set mm [expr {[dict exists $params m] ? int(round([um [dict get $params m]])) : 1}]
+            set ng [expr {$ng * $merge * $mm}]
             set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
-            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng
+            if {$kind eq "pmos" && $face eq "up"} { error "tile: instance $name: face up is drawn for NMOS only" }
+            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng$sfx
             if {![info exists built($cell)]} {
                 set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng] : [leaf::pmos $cell $w $l $ng]}]
             }
@@ -138,65 +144,129 @@ proc tile::leaf_for {inst spirals blocks} {
             lappend paint {*}[stack_paint $xs0 $gy 1 4]
             lappend terms [list $nG $xs0 $gy up $stub]
             set dy [expr {($dy0+$dy1)/2.0}]
-            lappend paint {*}[stack_paint $xo $dy 2 4]
-            lappend terms [list $nD $xo $dy up $stub]
             set sy [expr {($sy0+$sy1)/2.0}]
-            lappend paint {*}[stack_paint $xe $sy 1 4]
-            lappend terms [list $nS $xe $sy down $stub]
-            set bxc [expr {($bx0+$bx1)/2.0}]; set byc [expr {($by0+$by1)/2.0}]
-            lappend paint {*}[stack_paint $bxc $byc 1 4]
-            lappend terms [list $nB $bxc $byc down $stub]
-            if {$kind eq "nmos"} {
-                # NWell ring of the isolated p-well: VDD (the net named VDD of this block)
-                lassign [pinrect $cell NW] - nx0 ny0 nx1 ny1
-                set nxc [expr {($nx0+$nx1)/2.0}]; set nyc [expr {($ny0+$ny1)/2.0}]
+            set span [expr {$dx1 - $sx0}]
+            if {$face eq "up" && $span >= 6.0} {
+                # wide array: S and D lifted along a band of their straps (Via rows), broad Metal4 stubs up
+                set a0 [expr {$sx0 + 0.30*$span}]; set a1 [expr {$sx0 + 0.56*$span}]
+                set b0 [expr {$sx0 + 0.64*$span}]; set b1 [expr {$dx1 - 0.05}]
+                foreach m {metal2 metal3 metal4} { lappend paint [list $m $a0 $sy0 $a1 $sy1] }
+                foreach v {via1 via2 via3} { lappend paint [list $v $a0 [expr {$sy0+0.05}] $a1 [expr {$sy1-0.05}]] }
+                foreach m {metal3 metal4} { lappend paint [list $m $b0 $dy0 $b1 $dy1] }
+                foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
+                lappend terms [list $nS [expr {($a0+$a1)/2}] $sy up [expr {$a1-$a0}]]
+                lappend terms [list $nD [expr {($b0+$b1)/2}] $dy up [expr {$b1-$b0}]]
+            } else {
+                lappend paint {*}[stack_paint $xo $dy 2 4]
+                lappend terms [list $nD $xo $dy up $stub]
+                if {$face eq "up"} {
+                    set xm [expr {($xs0 + $xo)/2.0}]
+                    lappend paint {*}[stack_paint $xm $sy 1 4]
+                    lappend terms [list $nS $xm $sy up $stub]
+                } else {
+                    lappend paint {*}[stack_paint $xe $sy 1 4]
+                    lappend terms [list $nS $xe $sy down $stub]
+                }
+            }
+            if {$face eq "up"} {
+                # body: the p+ tie ring's top side, left end; NWell ring: its top band, left part
+                lassign $built($cell) ox0 oy0 ox1 oy1
+                set rx0 [expr {$bx0 - 0.02}]; set ry1 [expr {$oy1 - 3.0}]
+                set bxc [expr {$rx0 + 0.15}]; set byc [expr {$ry1 - 0.15}]
+                lappend paint {*}[stack_paint $bxc $byc 1 4]
+                lappend terms [list $nB $bxc $byc up $stub]
+                set nxc [expr {$ox0 + 1.0}]; set nyc [expr {$oy1 - 1.0}]
                 lappend paint {*}[stack_paint $nxc $nyc 1 4]
-                lappend terms [list VDD $nxc $nyc down $stub]
+                lappend terms [list VDD $nxc $nyc up $stub]
+            } else {
+                set bxc [expr {($bx0+$bx1)/2.0}]; set byc [expr {($by0+$by1)/2.0}]
+                lappend paint {*}[stack_paint $bxc $byc 1 4]
+                lappend terms [list $nB $bxc $byc down $stub]
+                if {$kind eq "nmos"} {
+                    # NWell ring of the isolated p-well: VDD (the net named VDD of this block)
+                    lassign [pinrect $cell NW] - nx0 ny0 nx1 ny1
+                    set nxc [expr {($nx0+$nx1)/2.0}]; set nyc [expr {($ny0+$ny1)/2.0}]
+                    lappend paint {*}[stack_paint $nxc $nyc 1 4]
+                    lappend terms [list VDD $nxc $nyc down $stub]
+                }
             }
             set bb $built($cell)
         }
         rppd {
             set w [um [dict get $params w]]; set l [um [dict get $params l]]
-            set cell rppd_w[tag $w]_l[tag $l]
+            set cell rppd_w[tag $w]_l[tag $l]$sfx
             if {![info exists built($cell)]} { set built($cell) [leaf::rppd $cell $w $l] }
-            lassign $nodes nA nB
-            # both ends go down to the channel below: B straight down, A by a Metal2 jog over the tie
-            # ring to a stack 0.6 um left of the cell (so a chain of resistors stays in one channel)
+            lassign $nodes nA nB nSub
+            # both ends go to the channel on the face side: the near head straight, the far head by a Metal2
+            # jog over the tie ring to a stack 0.6 um left of the cell (a chain of resistors stays in one
+            # channel); the tie ring (third terminal, substrate) is wired to its net in metal at the far corner
             lassign $built($cell) cx0 cy0 cx1 cy1
-            lassign [pinrect $cell B] - x0 y0 x1 y1
+            set near [expr {$face eq "up" ? "A" : "B"}]; set far [expr {$face eq "up" ? "B" : "A"}]
+            set nnear [expr {$face eq "up" ? $nA : $nB}]; set nfar [expr {$face eq "up" ? $nB : $nA}]
+            lassign [pinrect $cell $near] - x0 y0 x1 y1
             set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
-            lappend paint {*}[stack_paint $xc $yc 1 4]
-            lappend terms [list $nB $xc $yc down $stub]
-            lassign [pinrect $cell A] - x0 y0 x1 y1
+            if {$face eq "up" && $w >= 1.0} {
+                # wide head (a low-ohmic resistor, e.g. a sense resistor): via rows across the whole head,
+                # so the wiring adds no ohms of single vias in series with it
+                foreach m {metal1 metal2 metal3 metal4} { lappend paint [list $m $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
+                foreach v {via1 via2 via3} { lappend paint [list $v $x0 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]] }
+                lappend terms [list $nnear $xc $yc $face [expr {$x1-$x0}]]
+            } else {
+                lappend paint {*}[stack_paint $xc $yc 1 4]
+                lappend terms [list $nnear $xc $yc $face $stub]
+            }
+            lassign [pinrect $cell $far] - x0 y0 x1 y1
             set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
             set xl [expr {$cx0 - 0.6}]
-            lappend paint {*}[stack_paint $xc $yc 1 2]
-            lappend paint [list metal2 [expr {$xl-0.15}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
-            lappend paint {*}[stack_paint $xl $yc 2 4]
-            lappend terms [list $nA $xl $yc down $stub]
-            set bb [list [expr {$xl-0.35}] $cy0 $cx1 $cy1]
+            set hw 0.15
+            if {$face eq "up" && $w >= 1.0} {
+                # wide head: via rows across the head, a 1 um via column at the jog's end
+                set hw 0.5
+                foreach m {metal1 metal2} { lappend paint [list $m $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
+                lappend paint [list via1 $x0 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]]
+                foreach m {metal2 metal3 metal4} { lappend paint [list $m [expr {$xl-$hw}] [expr {$yc-0.25}] [expr {$xl+$hw}] [expr {$yc+0.25}]] }
+                foreach v {via2 via3} { lappend paint [list $v [expr {$xl-$hw}] [expr {$yc-0.15}] [expr {$xl+$hw}] [expr {$yc+0.15}]] }
+            } else {
+                lappend paint {*}[stack_paint $xc $yc 1 2]
+                lappend paint {*}[stack_paint $xl $yc 2 4]
+            }
+            lappend paint [list metal2 [expr {$xl-$hw}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
+            lappend terms [list $nfar $xl $yc $face [expr {2*$hw}]]
+            if {$nSub ne ""} {
+                set ys [expr {$face eq "up" ? $cy1 - 0.15 : $cy0 + 0.15}]
+                set xsb [expr {$cx1 - 0.15}]
+                lappend paint {*}[stack_paint $xsb $ys 1 4]
+                lappend terms [list $nSub $xsb $ys $face $stub]
+            }
+            set bb [list [expr {$xl-$hw-0.2}] $cy0 $cx1 $cy1]
         }
         cap_cmim {
             set w [um [dict get $params w]]; set l [um [dict get $params l]]
-            set cell cmim_w[tag $w]_l[tag $l]
+            set cell cmim_w[tag $w]_l[tag $l]$sfx
             if {![info exists built($cell)]} { set built($cell) [leaf::cmim $cell $w $l] }
             lassign $nodes nP nM
-            # both plates escape below the cap: MINUS as a Metal5 strip (left), PLUS as a TopMetal1 strip
+            # both plates escape on the face side: MINUS as a Metal5 strip (left), PLUS as a TopMetal1 strip
             # (right) with TopVia1 to a Metal5 pad, each with Via4 to Metal4; vias >= 2.5 um from the MIM.
             set a [expr {min(4.0, ($w + 1.2) / 3.0)}]
-            set yb -4.6
             set m0 -0.6; set m1 [expr {-0.6 + $a}]
-            lappend paint [list metal5 $m0 $yb $m1 -0.6] [list metal4 $m0 $yb $m1 [expr {$yb+1.5}]]
-            lappend paint [list via4 [expr {$m0+0.05}] [expr {$yb+0.05}] [expr {$m1-0.05}] [expr {$yb+1.45}]]
-            lappend terms [list $nM [expr {($m0+$m1)/2}] [expr {$yb+0.75}] down $a]
             set p1 [expr {$w - 0.2}]; set p0 [expr {$p1 - $a}]
-            lappend paint [list metal6 $p0 $yb $p1 1.0] [list metal5 $p0 $yb $p1 [expr {$yb+1.5}]]
-            lappend paint [list metal4 $p0 $yb $p1 [expr {$yb+1.5}]]
-            lappend paint [list via4 [expr {$p0+0.05}] [expr {$yb+0.05}] [expr {$p1-0.05}] [expr {$yb+1.45}]]
-            lappend paint [list via5 [expr {$p0+0.35}] [expr {$yb+0.35}] [expr {$p1-0.35}] [expr {$yb+1.15}]]
-            lappend terms [list $nP [expr {($p0+$p1)/2}] [expr {$yb+0.75}] down $a]
+            if {$face eq "up"} {
+                set ye [expr {$l + 4.6}]; set yp [expr {$ye - 1.5}]
+                lappend paint [list metal5 $m0 [expr {$l+0.6}] $m1 $ye] [list metal6 $p0 [expr {$l-1.0}] $p1 $ye]
+            } else {
+                set yp -4.6; set ye -4.6
+                lappend paint [list metal5 $m0 $yp $m1 -0.6] [list metal6 $p0 $yp $p1 1.0]
+            }
+            set yq [expr {$yp + 1.5}]
+            lappend paint [list metal4 $m0 $yp $m1 $yq]
+            lappend paint [list via4 [expr {$m0+0.05}] [expr {$yp+0.05}] [expr {$m1-0.05}] [expr {$yq-0.05}]]
+            lappend terms [list $nM [expr {($m0+$m1)/2}] [expr {$yp+0.75}] $face $a]
+            lappend paint [list metal5 $p0 $yp $p1 $yq] [list metal4 $p0 $yp $p1 $yq]
+            lappend paint [list via4 [expr {$p0+0.05}] [expr {$yp+0.05}] [expr {$p1-0.05}] [expr {$yq-0.05}]]
+            lappend paint [list via5 [expr {$p0+0.35}] [expr {$yp+0.35}] [expr {$p1-0.35}] [expr {$yq-0.35}]]
+            lappend terms [list $nP [expr {($p0+$p1)/2}] [expr {$yp+0.75}] $face $a]
             lassign $built($cell) x0 y0 x1 y1
-            set bb [list $x0 $yb $x1 $y1]
+            set bb [expr {$face eq "up" ? [list $x0 $y0 $x1 $ye] : [list $x0 $ye $x1 $y1]}]
         }
         spiral_* {
             set s [string range $model 7 end]
@@ -208,6 +278,7 @@ proc tile::leaf_for {inst spirals blocks} {
                 spiral::draw $cell $geo
                 set built($cell) [lmap v [dict get $geo bbox] {expr {$v / 1000.0}}]
             }
+            if {$face eq "up"} { error "tile: spiral $name: leads face down only (put it in a face-down row)" }
             lassign $nodes nA nB
             foreach {p n} [list padA $nA padB $nB] {
                 lassign [lmap v [dict get $geo $p] {expr {$v / 1000.0}}] x0 y0 x1 y1
@@ -268,6 +339,9 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set names [lmap n $names {expr {$n in $placed ? [continue] : $n}}]
                 lappend placed {*}$names
                 if {[llength $names]} { lappend items [list group [lindex $it 1] $names {*}[lrange $it 3 end]] }
+            } elseif {[lindex $it 0] eq "skip"} {
+                # {skip um}: free space in the row (keeps a device under the spiral it connects to)
+                lappend items $it
             } else {
                 # a plain item may be a glob: every not yet placed instance it matches, in name order
                 set m [lsort -dictionary [lsearch -all -inline -glob [dict keys $byname] $it]]
@@ -287,10 +361,46 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         puts "TILE $sub: warning: not in place.tcl, put in an extra top row: [join [lmap e $extra {lindex $e 1}]]"
         lappend rows $extra
     }
+    # row faces (place.tcl `faces`, one per row, default down): a face-up row escapes every terminal to
+    # the channel above it. Groups with `merge 1`: identical parallel MOS instances drawn as one finger
+    # array (LVS and the extractor split it back into the schematic's instances by finger count).
+    set faces [expr {[dict exists $place faces] ? [dict get $place faces] : {}}]
+    set rowface [dict create]; set mergen [dict create]
+    set ri 0; set rows2 {}
+    foreach row $rows {
+        set f [lindex $faces $ri]; if {$f eq ""} { set f down }
+        set items {}
+        foreach it $row {
+            if {[lindex $it 0] eq "group"} {
+                set names [lindex $it 2]
+                set opt [dict create merge 0]
+                foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
+                if {[dict get $opt merge] && [llength $names] > 1} {
+                    set i0 [dict get $byname [lindex $names 0]]
+                    foreach n $names {
+                        set i [dict get $byname $n]
+                        if {[lrange $i 1 end] ne [lrange $i0 1 end]} { error "tile: group [lindex $it 1]: $n differs from [lindex $names 0] (nets or sizes); cannot merge" }
+                    }
+                    dict set mergen [lindex $names 0] [llength $names]
+                    set it [lreplace $it 2 2 [lrange $names 0 0]]
+                    set names [lrange $names 0 0]
+                }
+                foreach n $names { dict set rowface $n $f }
+            } elseif {[lindex $it 0] eq "inst"} {
+                dict set rowface [lindex $it 1] $f
+            }
+            lappend items $it
+        }
+        lappend rows2 $items
+        incr ri
+    }
+    set rows $rows2
     # leaves first (each leaf proc switches the edit cell)
     set L [dict create]
-    foreach n $placed { dict set L $n [leaf_for [dict get $byname $n] $spirals $blocks] }
-    foreach e $extra { set n [lindex $e 1]; dict set L $n [leaf_for [dict get $byname $n] $spirals $blocks] }
+    foreach n [dict keys $rowface] {
+        set mg [expr {[dict exists $mergen $n] ? [dict get $mergen $n] : 1}]
+        dict set L $n [leaf_for [dict get $byname $n] $spirals $blocks [dict get $rowface $n] $mg]
+    }
     set gap [expr {[dict exists $place gap] ? [dict get $place gap] : 2.0}]
     # x placement: items left to right; a group is a row of abutted instances inside a p+ guard ring
     set objs {}     ;# {name cell dx dy(row-relative) terms paint}
@@ -300,8 +410,13 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set ri 0
     foreach row $rows {
         set x 0.0; set h 0.0
+        set marks {}
         foreach it $row {
-            if {[lindex $it 0] eq "inst"} {
+            lappend marks [list [llength $objs] [llength $terms] [llength $rings]]
+            if {[lindex $it 0] eq "skip"} {
+                set x [expr {$x + [lindex $it 1]}]
+                lset marks end [linsert [lindex $marks end] end $h]
+            } elseif {[lindex $it 0] eq "inst"} {
                 set n [lindex $it 1]; set lf [dict get $L $n]
                 lassign [dict get $lf bbox] x0 y0 x1 y1
                 set dx [expr {$x - $x0}]; set dy [expr {-$y0}]
@@ -312,6 +427,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 }
                 set x [expr {$x + ($x1-$x0) + [expr {[string match spiral_* [dict get $lf cell]] ? max($gap, 10.0) : $gap}]}]
                 set h [expr {max($h, $y1-$y0)}]
+                lset marks end [linsert [lindex $marks end] end [expr {$y1-$y0}]]
             } else {
                 lassign $it - gname names
                 set opt [dict create ring p rgap 0.5 pitch 0]
@@ -340,14 +456,31 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set cy1 [expr {$t + 2*$rg + $gh}]
                 if {[dict get $opt ring] ne "none"} {
                     lappend rings [list $ri $gx0 $t $x $cy1]
-                    # the ring is the substrate tie of the group: GND, lifted on its left side
+                    # the ring is the substrate tie of the group: GND, lifted on its left side (top corner
+                    # in a face-up row)
                     set gxc [expr {$gx0 - $t/2.0}]
-                    set gyc [expr {$t + $rg + 1.0}]
+                    set rf [lindex $faces $ri]
+                    set gyc [expr {$rf eq "up" ? $cy1 + $t/2.0 : $t + $rg + 1.0}]
                     lappend objs [list ring_$gname "" 0 0 $ri [stack_paint $gxc $gyc 1 4]]
-                    lappend terms [list GND $gxc $gyc $ri down [variable stub; set stub]]
+                    lappend terms [list GND $gxc $gyc $ri [expr {$rf eq "up" ? "up" : "down"}] [variable stub; set stub]]
                 }
                 set h [expr {max($h, $cy1 + $t)}]
+                lset marks end [linsert [lindex $marks end] end [expr {$cy1 + $t}]]
                 set x [expr {$x + $t + $gap}]
+            }
+        }
+        # a face-up row hangs from its top edge (short stubs up to the channel)
+        if {[lindex $faces $ri] eq "up"} {
+            lappend marks [list [llength $objs] [llength $terms] [llength $rings] 0]
+            for {set k 0} {$k < [llength $marks] - 1} {incr k} {
+                lassign [lindex $marks $k] o0 t0 r0 ih
+                lassign [lindex $marks $k+1] o1 t1 r1
+                set sh [expr {$h - $ih}]
+                for {set j $o0} {$j < $o1} {incr j} { lset objs $j 3 [expr {[lindex $objs $j 3] + $sh}] }
+                for {set j $t0} {$j < $t1} {incr j} { lset terms $j 2 [expr {[lindex $terms $j 2] + $sh}] }
+                for {set j $r0} {$j < $r1} {incr j} {
+                    lset rings $j 2 [expr {[lindex $rings $j 2] + $sh}]; lset rings $j 4 [expr {[lindex $rings $j 4] + $sh}]
+                }
             }
         }
         lappend rowh $h
@@ -358,6 +491,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set netw [dict create]
     foreach t $terms { lassign $t net; dict set netw $net [expr {$net in $wide ? $w_wide : $w_narrow}] }
     foreach p $ports { if {![dict exists $netw $p]} { dict set netw $p [expr {$p in $wide ? $w_wide : $w_narrow}] } }
+    # explicit widths (um) per net override: place.tcl `widths {net um ...}`
+    if {[dict exists $place widths]} { dict for {n wv} [dict get $place widths] { if {[dict exists $netw $n]} { dict set netw $n $wv } } }
     set chnets [dict create]
     foreach t $terms {
         lassign $t net x y row side
@@ -370,10 +505,32 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set spines {}
     foreach p $ports { lappend spines $p }
     dict for {n cs} $netch { if {[llength $cs] > 1 && $n ni $spines} { lappend spines $n } }
+    # right edge of the placed cells (spines of nets in place.tcl `right` go beyond it)
+    set xright 0.0
+    foreach t $terms { set xright [expr {max($xright, [lindex $t 1] + [lindex $t 5])}] }
+    foreach o $objs {
+        lassign $o n cell dx dy row
+        if {$cell ne ""} {
+            set lf [dict get $L $n]; lassign [dict get $lf bbox] x0 y0 x1 y1
+            set xright [expr {max($xright, $x1 + $dx)}]
+        }
+    }
+    foreach rg $rings { set xright [expr {max($xright, [lindex $rg 3] + 0.5)}] }
+    set xright [expr {$xright + 1.0}]
+    set rspines [expr {[dict exists $place right] ? [dict get $place right] : {}}]
+    set spinex [dict create]
+    set rx [expr {$xright + 1.0}]
+    foreach n $spines {
+        if {$n ni $rspines} continue
+        set wd [dict get $netw $n]
+        dict set spinex $n [expr {$rx + $wd/2.0}]
+        set rx [expr {$rx + $wd + $sp_spine}]
+    }
+    if {$rx > $xright + 1.0} { set xright [expr {$rx + 0.2}] }
     # spine columns left of x = 0
     set sx [expr {-2.0}]
-    set spinex [dict create]
     foreach n $spines {
+        if {$n in $rspines} continue
         set wd [dict get $netw $n]
         dict set spinex $n [expr {$sx - $wd/2.0}]
         set sx [expr {$sx - $wd - $sp_spine}]
@@ -436,17 +593,6 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     }
     set ytop $y
     puts "TILE $sub: row heights [lmap h $rowh {format %.1f $h}], channel heights [lmap c [dict keys $chh] {format %.1f [dict get $chh $c]}], [llength $spines] spines"
-    set xright 0.0
-    foreach t $terms { set xright [expr {max($xright, [lindex $t 1] + [lindex $t 5])}] }
-    foreach o $objs {
-        lassign $o n cell dx dy row
-        if {$cell ne ""} {
-            set lf [dict get $L $n]; lassign [dict get $lf bbox] x0 y0 x1 y1
-            set xright [expr {max($xright, $x1 + $dx)}]
-        }
-    }
-    foreach rg $rings { set xright [expr {max($xright, [lindex $rg 3] + 0.5)}] }
-    set xright [expr {$xright + 1.0}]
 
     # ---- draw
     leaf::start $sub
@@ -479,8 +625,18 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             }
             if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
             set wd [dict get $netw $n]
-            r metal3 [tcl::mathfunc::min {*}$xs] [expr {$ty-$wd/2}] [tcl::mathfunc::max {*}$xs] [expr {$ty+$wd/2}]
+            set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+            r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
             dict set trunk $c,$n $ty
+            if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f" $sub $c $n $xa $xb $wd] }
+            # internal nets carry their schematic name (a plain label, not a port): the extracted
+            # netlist keeps it (benches probe e.g. xbias.vp)
+            if {$n ni $ports && ![info exists named($n)]} {
+                set named($n) 1
+                set lx [expr {min($xa + 0.5, ($xa + $xb)/2.0)}]
+                box [g [expr {$lx-0.1}]]um [g [expr {$ty-0.1}]]um [g [expr {$lx+0.1}]]um [g [expr {$ty+0.1}]]um
+                label $n FreeSans 0.3 0 0 0 c metal3
+            }
         }
     }
     # stubs (Metal4) from each terminal to its trunk, Via3 onto the trunk
@@ -503,7 +659,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set xc [dict get $spinex $n]; set wd [dict get $netw $n]
         set ys {}
         dict for {k ty} $trunk { if {[lindex [split $k ,] 1] eq $n} { lappend ys $ty } }
-        if {$n in $ports} { lappend ys 0.0 $ytop }
+        # port spines reach the block's bottom edge, where the parent connects (no run to the top edge)
+        if {$n in $ports} { lappend ys 0.0 }
         set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
         if {$n ni $ports} { set y0 [expr {$y0 - $wd/2}]; set y1 [expr {$y1 + $wd/2}] }
         r metal4 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
@@ -527,7 +684,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             if {$na eq $nb} continue
             if {$ax0 < $bx1 + 0.205 && $bx0 < $ax1 + 0.205 && $ay0 < $by1 + 0.205 && $by0 < $ay1 + 0.205} {
                 incr conflicts
-                if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f" $sub $na $nb $ax0 $ay0] }
+                if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f (%s)" $sub $na $nb $ax0 $ay0 [lrange [lindex $stubs $j] 1 end]] }
             }
         }
     }
@@ -721,15 +878,19 @@ proc tile::check {block gds top out py} {
         set fpy [file join $out flatten.py]
         util::spit $fpy {import klayout.db as db, sys
 ly = db.Layout(); ly.read(sys.argv[1]); top = ly.cell(sys.argv[3])
+ports = set(sys.argv[4].split(',')) if len(sys.argv) > 4 else None
 for c in ly.each_cell():
     if c.cell_index() == top.cell_index():
-        continue
+        # the top's plain net labels (internal nets, for extraction) stay out of LVS: with them the
+        # compare mispaired the symmetric rppd strings of lna_bias (measured); only port labels are kept
+        if ports is None:
+            continue
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if info.layer == 27 or (info.layer, info.datatype) == (63, 0):
             continue
         for sh in list(c.shapes(li).each()):
-            if sh.is_text():
+            if sh.is_text() and not (c.cell_index() == top.cell_index() and sh.text_string in ports):
                 c.shapes(li).erase(sh)
 # flatten everything but the spiral cores (<name>_ind): their LA/LB texts must stay in a sub-cell
 keep = lambda c: c.name.endswith('_ind')
@@ -744,7 +905,10 @@ for x in [x for x in ly.each_cell() if x.cell_index() != top.cell_index() and x.
     x.delete()
 ly.write(sys.argv[2])
 }
-        exec $py $fpy $gds $flat $top
+        set cdl [util::slurp [file join $out $top.cdl]]
+        set tports {}
+        if {[regexp -line -nocase "^\\.subckt\\s+$top\\s+(.*)$" $cdl -> pl]} { set tports [lsearch -all -inline -not -glob $pl *=*] }
+        exec $py $fpy $gds $flat $top [join $tports ,]
         catch {exec sh [file join $home flow lvs.sh] $flat [file join $out $top.cdl] $top [file join $out lvs]} r; puts $r
         set lvs [expr {[regexp {: match} $r] ? "match" : "mismatch"}]
         return [dict create drc_rules $nrules drc_errors $nerr drc_text $drc_text lvs $lvs lvs_text $r flat $flat]

@@ -1,9 +1,14 @@
 # place.tcl -- placement of uwb_lna for `agbench tile` (Tcl data, read by lib/tile.tcl).
 # cells: layout cells built in this order; rows bottom to top; an item is an instance name or glob
-# (instances in name order), or {group NAME {globs} ?ring p|none? ?rgap um?}: abutted devices in one
-# p+ guard ring (GND); each MOS instance stays a device of its own with its own gate feed (rgo per
-# instance). Instances not named here land in an extra top row (with a warning).
-# wide: nets drawn with 4 um Metal3 trunks / Metal4 spines (RF and DC current paths).
+# (instances in name order), or {group NAME {globs} ?ring p|none? ?rgap um? ?merge 0|1?}: devices in one
+# p+ guard ring (GND); merge 1 draws identical parallel instances as one finger array (one isolated well).
+# faces: per row, where the terminals escape (up: to the channel above; down: below; default down).
+# The core is two rows facing one channel: devices, caps and resistors below (face up), spirals above
+# (leads down), each device under the spirals it connects to, so RF nets are short Metal3 runs in one
+# channel and no RF net needs a spine. Every tie ring (groups, rppd third terminal) is wired to GND in metal.
+# widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
+# right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
+# bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
 # uses: designs whose cells are built first (lna_bias). compose/ports: the top cell's instances;
 # used only while the netlist's own top subckt lacks one of them (then joined by pin name).
 set place {
@@ -11,21 +16,25 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {{group m1 {XM1_*}} {group m2 {XM2_*}} XR*}
-                {XCin XCfb XCvg1 XCg2 XCbyp XCout XLd1}
-                {XLg1 XLs1 XLg2 XLd2}
+                {XCin XCfb XRfb {skip 8} {group m1 {XM1*} merge 1} XRb1 XCvg1 XCbyp XCg2 XRb2 XRb3 {skip 58} {group m2 {XM2*} merge 1} XRb4 XRb5 XRd XCout}
+                {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
-            wide {IN OUT VDD GND D1 S1 S2 D2 DR}
+            faces {up down}
+            wide {VDD GND}
+            widths {S1 2.0 S2 2.0 D2 2.0 ISNS 2.0}
+            right {OUT ISNS}
             gap 2.0
         }
         uwb_lna {
             rows {
-                {Xbias}
                 {Xcore}
+                {Xbias}
             }
             compose {Xcore uwb_lna_core Xbias lna_bias}
             ports {IN OUT VDD GND}
-            wide {IN OUT VDD GND}
+            wide {VDD GND}
+            widths {IN 2.0 OUT 2.0}
+            right {OUT}
             gap 5.0
         }
     }

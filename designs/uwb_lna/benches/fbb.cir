@@ -20,7 +20,7 @@ VBS vbs 0 {vbsbias}
 * High-gain VCVS (900 V/V, tanh-limited to VG1 = 0.2..1.0 V) behind a 1 Mohm / 1 uF filter (1 s): it sets
 * the DC point in .op and is a plain AC ground at RF, so .sp/.noise linearise around it and .tran
 * (initialised from the .op point) sees a static VG1.
-.param kservo=0.1543
+.param kservo=0.1425
 Eservo vg1x 0 vol={0.6 + 0.4*tanh(2250*(kservo*V(vdd) - (V(vdd) - V(isns))))}
 Rservo vg1x vg1 1meg
 Cservo vg1 0 1u
