@@ -1,22 +1,38 @@
 # fault: plant a fault into a copy of the design under build/ (never into the sources), run the checks that
 # should catch it, and pass only when they fail as expected.
 namespace eval fault {
-    # name -> {what, where it is planted, the benches to run, the rows that must fail}
+    # name -> what, the mutation of the design copy (netlist and/or the layout drawn from it), the benches
+    # whose rows must fail, and the layout checks that must fail (lvs: layout drawn from the mutated copy
+    # against the true schematic; drc; guard). gds: a post-step planted into the drawn GDS.
     variable faults {
         m1_w_half {
-            what "M1 width halved (every XM1_* instance)" where netlist
-            mutate {fault::scale_param uwb_lna.spice {^XM1_} w 0.5}
-            benches {sp} rows {s21 s11}
+            what "M1 width halved (every XM1 instance, netlist and layout)"
+            mutate {fault::scale_param uwb_lna.spice {^XM1} w 0.5}
+            benches {sp} rows {s21 s11} layout {lvs}
         }
         vbs_short_vdd {
-            what "VBS net shorted to the supply" where netlist
+            what "VBS net shorted to the supply (top netlist, benches and layout)"
             mutate {fault::short_net VBS VDD}
-            benches {fbb} rows {ibody}
+            benches {fbb} rows {ibody} layout {lvs}
         }
-        rfb_open       { what "Rfb opened in the layout" where layout }
-        spiral_turn_removed { what "one spiral turn removed" where layout }
-        tm2_spacing_cut { what "a TopMetal2 spacing cut" where layout }
-        guard_ring_missing { what "a missing guard ring" where layout }
+        rfb_open {
+            what "Rfb opened: its feedback-side terminal left unconnected (layout and netlist)"
+            mutate {fault::open_pin uwb_lna.spice XRfb 2}
+            benches {sp} rows {s11} layout {lvs}
+        }
+        spiral_turn_removed {
+            what "one turn removed from spiral Lg1 (layout, and its pi model)"
+            mutate {fault::spiral_turns Lg1 -1}
+            benches {sp} rows {s11 s21} layout {lvs}
+        }
+        tm2_spacing_cut {
+            what "a TopMetal2 bar 1.5 um beside a spiral (TM2.b = 2.0 um)"
+            gds tm2_spacing_cut benches {} rows {} layout {drc} drc_rule TM2.b
+        }
+        guard_ring_missing {
+            what "the outer p+ guard ring of an NMOS group removed"
+            gds guard_ring_missing benches {} rows {} layout {guard}
+        }
     }
 }
 
@@ -26,44 +42,97 @@ proc fault::cmd {argv} {
     lassign $argv block name
     util::design_dir $block
     if {$name eq "-list"} {
-        dict for {n f} $faults { puts [format "%-20s %-8s %s" $n [dict get $f where] [dict get $f what]] }
+        dict for {n f} $faults { puts [format "%-20s %-22s %s" $n "[join [dict get $f layout] ,][expr {[llength [dict get $f rows]] ? " + rows [join [dict get $f rows] ,]" : ""}]" [dict get $f what]] }
         return 0
     }
     if {![dict exists $faults $name]} { util::fail "unknown fault '$name'; faults: [join [dict keys $faults] {, }]" }
-    set f [dict get $faults $name]
-    if {[dict get $f where] ne "netlist"} { util::fail "fault '$name' is planted in the layout, which needs `agbench signoff` (issue #6); not built yet, nothing was run" 4 }
-    return [plant $block $name $f]
+    return [plant $block $name [dict get $faults $name]]
 }
 
-# plant: copy designs/ to a fresh folder, mutate the copy, run the benches there, expect the rows to fail
+# plant: copy designs/ to a fresh folder, mutate the copy, run the benches there and draw the layout from it;
+# the layout is checked against the TRUE schematic. Passes (0) only when every expected check fails.
 proc fault::plant {block name f} {
     set root [util::fresh_dir [file join [util::build] faults] $name]
     file copy [util::designs_dir] [file join $root designs]
-    set saved [expr {[info exists ::env(AGBENCH_DESIGNS)] ? $::env(AGBENCH_DESIGNS) : ""}]
-    set ::env(AGBENCH_DESIGNS) [file join $root designs]
     set ::fault::dir [file join $root designs $block]
     puts "agbench fault $block $name: [dict get $f what] (copy in $root)"
-    {*}[dict get $f mutate]
-    set design [util::design $block]
-    set figs [dict create]; set crashed {}
-    foreach b [dict get $f benches] {
-        lassign [bench::run_one $design $b tt 27 [dict create files {} csparam {short 1}]] run res
-        if {[dict get $res status] ne "ok"} { lappend crashed $b }
-        dict for {k v} [dict get $res figures] { dict set figs $k [list $v tt/27C] }
+    with_designs [file join $root designs] {
+        if {[dict exists $f mutate]} { {*}[dict get $f mutate] }
+        set design [util::design $block]
+        # the spec is judged over the CI's PVT points, as for the good block: worst case of the three
+        set jobs {}
+        foreach b [dict get $f benches] { foreach {c t} {tt 27 ss 85 ff -40} {
+            lappend jobs [list $b $c $t] [list $b $c $t [dict create files {} csparam {short 1}]]
+        } }
+        set perpoint [dict create]; set crashed {}
+        dict for {key res} [bench::run_many $design $jobs [corners::ncpu]] {
+            lassign $key b c t
+            if {[dict get $res status] ne "ok"} { lappend crashed $b }
+            dict for {k v} [dict get $res figures] { dict set perpoint $c/${t}C $k $v }
+        }
+        set figs [spec::worst [spec::load $block] $perpoint]
     }
-    if {$saved eq ""} { unset ::env(AGBENCH_DESIGNS) } else { set ::env(AGBENCH_DESIGNS) $saved }
-    set ev [spec::evaluate [spec::load_file [file join $root designs $block spec.tcl]] $figs [dict get $f benches] $crashed]
-    puts [spec::table $ev]
     set caught {}; set missed {}
-    foreach row [dict get $f rows] {
-        set failed 0
-        foreach r $ev { if {[dict get $r row] eq $row && [dict get $r status] ne "PASS"} { set failed 1 } }
-        if {$failed} { lappend caught $row } else { lappend missed $row }
+    if {[llength [dict get $f benches]]} {
+        set ev [spec::evaluate [spec::load_file [file join $root designs $block spec.tcl]] $figs [dict get $f benches] $crashed]
+        puts [spec::table $ev 1]
+        foreach row [dict get $f rows] {
+            set failed 0
+            foreach r $ev { if {[dict get $r row] eq $row && [dict get $r status] ne "PASS"} { set failed 1 } }
+            if {$failed} { lappend caught "row $row" } else { lappend missed "row $row" }
+        }
+        if {[llength $crashed]} { puts "note: the faulty copy crashed the simulation in [join $crashed ,]" }
     }
-    if {[llength $crashed]} { puts "note: the faulty copy crashed the simulation in [join $crashed ,]" }
-    if {[llength $missed]} { puts "FAULT NOT CAUGHT: rows [join $missed ,] still pass"; return 1 }
-    puts "CAUGHT: rows [join $caught ,] fail as expected"
+    if {[llength [dict get $f layout]]} {
+        lassign [layout_checks $block $name $f $root] c m
+        lappend caught {*}$c; lappend missed {*}$m
+    }
+    if {[llength $missed]} { puts "FAULT NOT CAUGHT by: [join $missed {, }]"; return 1 }
+    puts "CAUGHT by: [join $caught {, }]"
     return 0
+}
+
+# with_designs: run script with AGBENCH_DESIGNS pointing at the fault's copy, restored afterwards
+proc fault::with_designs {dir script} {
+    set saved [expr {[info exists ::env(AGBENCH_DESIGNS)] ? $::env(AGBENCH_DESIGNS) : ""}]
+    set ::env(AGBENCH_DESIGNS) $dir
+    set rc [catch {uplevel 1 $script} r o]
+    if {$saved eq ""} { unset ::env(AGBENCH_DESIGNS) } else { set ::env(AGBENCH_DESIGNS) $saved }
+    return -options $o $r
+}
+
+# layout_checks: draw the layout from the copy, plant a GDS post-step if any, run the checks that must fail
+proc fault::layout_checks {block name f root} {
+    set py [pdk::python]
+    set saved [expr {[info exists ::env(AGBENCH_BUILD)] ? $::env(AGBENCH_BUILD) : ""}]
+    set ::env(AGBENCH_BUILD) [file join $root build]
+    set rc [with_designs [file join $root designs] { tile::cmd [list $block -check 0] }]
+    if {$saved eq ""} { unset ::env(AGBENCH_BUILD) } else { set ::env(AGBENCH_BUILD) $saved }
+    if {$rc != 0} { util::fail "fault $name: the faulty layout did not build" 3 }
+    set out [file join $root build tile $block]
+    set top [lindex [tile::cells_of $block] end 1]
+    set gds [file join $out $top.gds]
+    if {[dict exists $f gds]} {
+        set L [join [lmap n {Activ GatPoly pSD NWell nBuLay TopMetal2} {string cat $n : [join [dict get $::pdk::layers $n] /]}] ,]
+        set planted [file join $out ${top}_fault.gds]
+        puts [exec [util::need_tool klayout] -b -r [file join [util::home] flow plant_fault.py] -rd gds=$gds -rd out=$planted -rd top=$top -rd mode=[dict get $f gds] -rd layers=$L 2>@1]
+        file rename -force $planted $gds
+    }
+    # the schematic the layout must match is the true one, not the mutated copy
+    util::spit [file join $out $top.cdl] [tile::lvs_cdl $block]
+    set caught {}; set missed {}
+    foreach chk [dict get $f layout] {
+        switch -- $chk {
+            drc - lvs {
+                set r [tile::check $block $gds $top $out $py]
+                # drc: the fault's own rule must fire (not merely any error already present)
+                if {$chk eq "drc"} { set bad [regexp "[dict get $f drc_rule]: \\d+" [dict get $r drc_text]] } else { set bad [expr {[dict get $r lvs] ne "match"}] }
+            }
+            guard { set r [signoff::guard $gds $top]; puts [dict get $r text]; set bad [expr {[dict get $r errors] != 0}] }
+        }
+        if {$bad} { lappend caught $chk } else { lappend missed $chk }
+    }
+    return [list $caught $missed]
 }
 
 # mutations, applied to the copy in $::fault::dir
@@ -107,4 +176,27 @@ proc fault::short_net {a b} {
     }
     if {!$n} { util::fail "fault could not be planted: net $a not found" 3 }
     puts "planted: net $a shorted to $b ($n places)"
+}
+# open_pin: the n-th node of instance inst gets a net of its own (the pin is left unconnected)
+proc fault::open_pin {file inst n} {
+    edit $file [format {
+        set out {}; set c 0
+        foreach line [split $t \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[string equal -nocase [lindex $w 0] %s]} { lset w %d [lindex $w %d]_OPEN; set line [join $w]; incr c }
+            lappend out $line
+        }
+        list [join $out \n] $c
+    } $inst $n $n]
+}
+# spiral_turns: change one spiral's turn count in the copy's spirals.tcl and regenerate its pi models
+proc fault::spiral_turns {name delta} {
+    set f [file join $::fault::dir spirals.tcl]
+    set i [interp create -safe]; $i eval [util::slurp $f]; set sp [$i eval {set spirals}]; interp delete $i
+    if {![dict exists $sp $name]} { util::fail "fault could not be planted: no spiral $name in spirals.tcl" 3 }
+    set g [dict get $sp $name]
+    dict set g turns [expr {[dict get $g turns] + $delta}]
+    util::spit $f "[util::slurp $f]\n# planted fault: $name turns changed by $delta\ndict set spirals $name {$g}\n"
+    spiral::write_spice $f [file join $::fault::dir spirals.spice]
+    puts "planted: spiral $name now [dict get $g turns] turns"
 }

@@ -697,7 +697,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
 # Returns a list of {design cell celldict}.
 proc tile::cells_of {block} {
     variable home
-    set place [read_place [file join $home designs $block place.tcl]]
+    set place [read_place [file join [tile::designs] $block place.tcl]]
     set out {}
     if {[dict exists $place uses]} { foreach d [dict get $place uses] { lappend out {*}[cells_of $d] } }
     dict for {c cd} [dict get $place cells] { lappend out [list $block $c $cd] }
@@ -727,8 +727,8 @@ proc tile::subckt_for {c cd nets} {
 # the block netlists of a design: <d>.spice and, where it exists, the top that wraps it (<d>_top.spice)
 proc tile::design_netlists {d} {
     variable home
-    set out [list [file join $home designs $d $d.spice]]
-    if {[file exists [file join $home designs $d ${d}_top.spice]]} { lappend out [file join $home designs $d ${d}_top.spice] }
+    set out [list [file join [tile::designs] $d $d.spice]]
+    if {[file exists [file join [tile::designs] $d ${d}_top.spice]]} { lappend out [file join [tile::designs] $d ${d}_top.spice] }
     return $out
 }
 proc tile::all_netlists {block} {
@@ -752,7 +752,7 @@ proc tile::build {block outdir} {
     uplevel #0 [list source [file join $home cells spiral.tcl]]
     file mkdir $outdir
     cd $outdir
-    set spirals [read_spirals [file join $home designs uwb_lna spirals.tcl]]
+    set spirals [read_spirals [file join [tile::designs] uwb_lna spirals.tcl]]
     set nets [all_netlists $block]
     set blocks [dict create]
     set rep {}
@@ -802,7 +802,7 @@ proc tile::lvs_cdl {block} {
             append add ".ends $c\n"
         }
     }
-    set spirals [read_spirals [file join $home designs uwb_lna spirals.tcl]]
+    set spirals [read_spirals [file join [tile::designs] uwb_lna spirals.tcl]]
     set seen {}
     foreach e [cells_of $block] {
         set d [lindex $e 0]
@@ -818,13 +818,20 @@ proc tile::lvs_cdl {block} {
     return $text$add
 }
 
+# designs folder: $AGBENCH_DESIGNS (a fault's copy) or the repository's designs/ (read in Magic too)
+proc tile::designs {} {
+    variable home
+    if {[info exists ::env(AGBENCH_DESIGNS)]} { return $::env(AGBENCH_DESIGNS) }
+    return [file join $home designs]
+}
+
 proc tile::cmd {argv} {
     variable home
     if {[llength $argv] < 1} { util::fail "usage: agbench tile <design> \[-check 0|1\] \[-png 0|1\]" }
     set block [lindex $argv 0]
     set opts [util::options [lrange $argv 1 end] {check 1 png 0} tile]
     util::design_dir $block
-    if {![file exists [file join $home designs $block place.tcl]]} { util::fail "design '$block' has no place.tcl" }
+    if {![file exists [file join [tile::designs] $block place.tcl]]} { util::fail "design '$block' has no place.tcl" }
     set magic [util::need_tool magic]
     set py [pdk::python]
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -918,7 +925,7 @@ ly.write(sys.argv[2])
 proc tile::png {block gds top} {
     variable home
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set png [file join $home designs $block layout.png]
+    set png [file join [tile::designs] $block layout.png]
     set scr [file join [file dirname $gds] png.py]
     util::spit $scr [string map [list @GDS@ $gds @PNG@ $png @TOP@ $top @LYP@ [file join $pdk ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]] {
 import pya, os
