@@ -38,9 +38,13 @@ namespace eval fault {
 
 proc fault::cmd {argv} {
     variable faults
-    if {[llength $argv] < 2} { util::fail "usage: agbench fault <design> <fault> | -list" }
+    if {[llength $argv] < 2} { util::fail "usage: agbench fault <design> <fault> | -list | -mutants ?-n 5? ?-seed 1?" }
     lassign $argv block name
     util::design_dir $block
+    if {$name eq "-mutants"} {
+        set o [util::options [lrange $argv 2 end] {n 5 seed 1} "fault -mutants"]
+        return [mutants $block [mc::posint n [dict get $o n] 100] [mc::posint seed [dict get $o seed] 2147483647]]
+    }
     if {$name eq "-list"} {
         dict for {n f} $faults { puts [format "%-20s %-22s %s" $n "[join [dict get $f layout] ,][expr {[llength [dict get $f rows]] ? " + rows [join [dict get $f rows] ,]" : ""}]" [dict get $f what]] }
         return 0
@@ -124,7 +128,7 @@ proc fault::layout_checks {block name f root} {
     foreach chk [dict get $f layout] {
         switch -- $chk {
             drc - lvs {
-                set r [tile::check $block $gds $top $out $py]
+                set r [tile::check $block $gds $top $out $py $chk]
                 # drc: the fault's own rule must fire (not merely any error already present)
                 if {$chk eq "drc"} { set bad [regexp "[dict get $f drc_rule]: \\d+" [dict get $r drc_text]] } else { set bad [expr {[dict get $r lvs] ne "match"}] }
             }
@@ -199,4 +203,42 @@ proc fault::spiral_turns {name delta} {
     util::spit $f "[util::slurp $f]\n# planted fault: $name turns changed by $delta\ndict set spirals $name {$g}\n"
     spiral::write_spice $f [file join $::fault::dir spirals.spice]
     puts "planted: spiral $name now [dict get $g turns] turns"
+}
+
+# mutants: seeded random layout mutants (a device mis-sized, a pin opened, two pins of a device shorted),
+# each drawn by the tiler and held against the true schematic in LVS; reports the fraction caught
+proc fault::mutants {block n seed} {
+    expr {srand($seed)}
+    set net [file join [util::design_dir $block] $block.spice]
+    set insts [lmap i [hand::instances $net] { if {[lindex $i 1] in {sg13_lv_nmos rppd cap_cmim}} { set i } else continue }]
+    set caught 0; set survivors {}
+    for {set k 1} {$k <= $n} {incr k} {
+        lassign [lindex $insts [expr {int(rand()*[llength $insts])}]] name model params nodes
+        set kind [lindex {size open short} [expr {int(rand()*3)}]]
+        switch -- $kind {
+            size  { set p [expr {[dict exists $params w] ? "w" : "l"}]; set mut [list fault::scale_param $block.spice "^$name\\s" $p 0.7]; set what "$name $p x0.7" }
+            open  { set pin [expr {1 + int(rand()*2)}]; set mut [list fault::open_pin $block.spice $name $pin]; set what "$name pin $pin opened" }
+            short { set mut [list fault::short_pins $block.spice $name]; set what "$name pins 1 and 2 shorted" }
+        }
+        puts "mutant $k of $n (seed $seed): $what"
+        set f [dict create what $what mutate $mut benches {} rows {} layout {lvs}]
+        if {[catch {plant $block mutant$k $f} rc]} { set rc 1; lappend survivors "$what: could not be planted ($rc)"; continue }
+        if {$rc == 0} { incr caught } else { lappend survivors "$what: LVS still matches" }
+    }
+    puts [format "MUTANTS %s: %d of %d caught (%.0f %%), seed %d" $block $caught $n [expr {100.0*$caught/$n}] $seed]
+    foreach s $survivors { puts "  survivor: $s" }
+    util::save_result $block mutants [dict create n $n seed $seed caught $caught survivors $survivors]
+    return 0
+}
+# short_pins: the second node of the instance is joined to its first (both terminals on one net)
+proc fault::short_pins {file inst} {
+    edit $file [format {
+        set out {}; set c 0
+        foreach line [split $t \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {[string equal -nocase [lindex $w 0] %s]} { lset w 2 [lindex $w 1]; set line [join $w]; incr c }
+            lappend out $line
+        }
+        list [join $out \n] $c
+    } $inst]
 }

@@ -871,12 +871,15 @@ proc tile::cmd {argv} {
 }
 
 # check: the kit's full KLayout DRC (no density) on the block GDS and KLayout LVS on a flat copy
-proc tile::check {block gds top out py} {
+proc tile::check {block gds top out py {what {drc lvs}}} {
     variable home
     set ::env(PYTHON_EXE) $py
+    set drc_text "DRC not run"; set nrules 0; set nerr 0
+    if {"drc" in $what} {
         catch {exec sh [file join $home flow drc.sh] $gds $top [file join $out drc]} r; puts $r
         set drc_text $r
         if {![regexp {(\d+) rules checked, (\d+) errors} $r -> nrules nerr]} { set nrules 0; set nerr -1 }
+    }
         # LVS on a flat copy: the kit deck extracts a spiral inside a sub-block in the top cell (measured),
         # which breaks a hierarchical compare; the schematic's subckts are flattened to match.
         set flat [file join $out ${top}_flat.gds]

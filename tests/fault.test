@@ -1,0 +1,27 @@
+source [file join [file dirname [info script]] common.tcl]
+# CI plants the brief's six faults and the generic ones; each must be caught by the named checks
+foreach {name by} {
+    m1_w_half           {row s21, row s11, lvs}
+    vbs_short_vdd       {row ibody, lvs}
+    rfb_open            {row s11, lvs}
+    spiral_turn_removed {row s11, row s21, lvs}
+    tm2_spacing_cut     {drc}
+    guard_ring_missing  {guard}
+} {
+    test fault-$name "planted fault $name is caught by: $by" -body {
+        lassign [agb fault uwb_lna $name] rc out
+        list $rc [string match "*CAUGHT by: $by*" $out]
+    } -result {0 1}
+}
+test fault-mutants {seeded random layout mutants: the catch rate is reported, survivors listed} -body {
+    lassign [agb fault uwb_lna -mutants -n 4 -seed 11] rc out
+    list $rc [regexp {MUTANTS uwb_lna: (\d) of 4 caught \(\d+ %\), seed 11} $out -> c] [expr {$c >= 3}]
+} -result {0 1 1}
+test fault-unknown {an unknown fault is a clear error listing the faults} -body {
+    lassign [agb fault uwb_lna m2_gone] rc out
+    list $rc [string match "*unknown fault 'm2_gone'; faults: m1_w_half, vbs_short_vdd*" $out]
+} -result {2 1}
+test fault-sources-untouched {planting never touches the sources} -body {
+    exec git -C $::root status --porcelain designs
+} -result {}
+cleanupTests
