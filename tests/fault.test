@@ -1,5 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 # CI plants the brief's six faults and the generic ones; each must be caught by the named checks
+proc srcsum {} { exec md5sum {*}[glob $::root/designs/*/*.spice $::root/designs/*/spirals.tcl] }
+set before [srcsum]
 foreach {name by} {
     m1_w_half           {row s21, row s11, lvs}
     vbs_short_vdd       {row ibody, lvs}
@@ -22,6 +24,6 @@ test fault-unknown {an unknown fault is a clear error listing the faults} -body 
     list $rc [string match "*unknown fault 'm2_gone'; faults: m1_w_half, vbs_short_vdd*" $out]
 } -result {2 1}
 test fault-sources-untouched {planting never touches the sources} -body {
-    exec git -C $::root status --porcelain designs
-} -result {}
+    expr {[srcsum] eq $before}
+} -result 1
 cleanupTests
