@@ -14,7 +14,8 @@
 #     the probe plates' own R/C are dropped;
 #   - MOS fingers are regrouped into the schematic's instances (same split, w, ng), rfmode=1 on every
 #     sg13_lv_nmos, pre_layout=0 (the kit's switch for extracted netlists), ad/as/pd/ps from layout;
-#   - rppd/cap_cmim keep Magic's sizes, checked against the schematic;
+#   - rppd/cap_cmim keep Magic's sizes, checked against the schematic; rppd gets postsim=1 (the kit's switch:
+#     the head-contact part rqrc/w leaves the model, Magic extracts that contact itself);
 #   - C lines whose node touches nothing else are dropped (counted).
 # A size or count mismatch against the schematic is an error (the netlist is still written, as .bad).
 
@@ -337,7 +338,9 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
         if {$bi >= 0} { set name [dict get [lindex $free $bi] name]; set free [lreplace $free $bi $bi] }
         dict set d name $name
         foreach n [dict get $d nodes] { dict set conn $n 1 }
-        set extra [expr {[dict get $d model] in {rppd rsil rhigh} ? " b=0 m=1" : " m=1"}]
+        # rppd postsim=1: the kit's post-layout switch; it takes the head-contact part (rqrc/w) out of the model's
+        # contact resistance, because Magic extracts that contact (measured 1.36 ohm on a 4 um head = 4.5/w)
+        set extra [expr {[dict get $d model] eq "rppd" ? " b=0 m=1 postsim=1" : ([dict get $d model] in {rsil rhigh} ? " b=0 m=1" : " m=1")}]
         append body "X[dict get $d name] [join [dict get $d nodes]] [dict get $d model] w=[dict get $p w] l=[dict get $p l]$extra\n"
     }
     foreach s $out_sp {

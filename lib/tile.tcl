@@ -154,6 +154,31 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 foreach v {via1 via2 via3} { lappend paint [list $v $a0 [expr {$sy0+0.05}] $a1 [expr {$sy1-0.05}]] }
                 foreach m {metal3 metal4} { lappend paint [list $m $b0 $dy0 $b1 $dy1] }
                 foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
+                # S and D straps doubled on Metal2+Metal3 over their whole length (via rows): the far fingers
+                # see no ohms of a single Metal1/Metal2 strap (measured: several ohm in series with S1/S2)
+                foreach m {metal2 metal3} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
+                foreach v {via1 via2} { lappend paint [list $v [expr {$sx0+0.05}] [expr {$sy0+0.05}] [expr {$sx1-0.05}] [expr {$sy1-0.05}]] }
+                lappend paint [list metal3 $dx0 $dy0 $dx1 $dy1]
+                lappend paint [list via2 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}]]
+                # gate: a Via1+Via2 at every source column (between the drain fingers) onto a Metal3 strap along
+                # the whole gate bar, lifted to Metal4 left of the source band by a via field (measured before:
+                # about 39 ohm of single vias and Metal1 bar in series with the gate)
+                set gb0 [expr {$gy0 - 0.30}]; set gb1 [expr {$gy1 + 0.05}]
+                set nscol [expr {$ng/2 + 1}]
+                set spitch [expr {($sx1 - $sx0 - 0.26) / ($nscol - 1)}]
+                set gcols {}
+                # (a source column beyond the gate bar's end, the last one of an even finger count, is left out)
+                for {set cx [expr {$sx0 + 0.13}]} {$cx < $sx1} {set cx [expr {$cx + $spitch}]} { if {$cx + 0.15 <= $gx1} { lappend gcols $cx } }
+                foreach cx $gcols {
+                    lappend paint [list metal2 [expr {$cx-0.13}] $gb0 [expr {$cx+0.13}] $gb1]
+                    lappend paint [list via1 [expr {$cx-0.10}] [expr {$gy0+0.03}] [expr {$cx+0.10}] [expr {$gy1-0.03}]]
+                    lappend paint [list via2 [expr {$cx-0.10}] [expr {$gy0+0.03}] [expr {$cx+0.10}] [expr {$gy1-0.03}]]
+                }
+                lappend paint [list metal3 [expr {[lindex $gcols 0]-0.13}] $gb0 [expr {[lindex $gcols end]+0.13}] $gb1]
+                set gx1 [expr {$a0 - 0.45}]
+                lappend paint [list metal4 [expr {$xs0-0.15}] $gb0 $gx1 $gb1]
+                lappend paint [list via3 [expr {$xs0-0.10}] [expr {$gb0+0.05}] [expr {$gx1-0.05}] [expr {$gb1-0.05}]]
+                set terms [list [list $nG [expr {($xs0-0.15+$gx1)/2}] [expr {($gb0+$gb1)/2}] up [expr {$gx1-$xs0+0.15}]]]
                 lappend terms [list $nS [expr {($a0+$a1)/2}] $sy up [expr {$a1-$a0}]]
                 lappend terms [list $nD [expr {($b0+$b1)/2}] $dy up [expr {$b1-$b0}]]
             } else {
@@ -194,9 +219,13 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
         }
         rppd {
             set w [um [dict get $params w]]; set l [um [dict get $params l]]
+            lassign $nodes nA nB nSub
+            variable kelvin
+            if {[info exists kelvin] && $face eq "up" && $w >= 1.0 && [dict exists $kelvin $nA] && [dict get $kelvin $nA] eq $name} {
+                return [rppd_kelvin $name $w $l $nA $nB $nSub]
+            }
             set cell rppd_w[tag $w]_l[tag $l]$sfx
             if {![info exists built($cell)]} { set built($cell) [leaf::rppd $cell $w $l] }
-            lassign $nodes nA nB nSub
             # both ends go to the channel on the face side: the near head straight, the far head by a Metal2
             # jog over the tie ring to a stack 0.6 um left of the cell (a chain of resistors stays in one
             # channel); the tie ring (third terminal, substrate) is wired to its net in metal at the far corner
@@ -316,12 +345,65 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
     return [dict create cell $cell bbox $bb terms $terms paint {}]
 }
 
+# rppd sense resistor with Kelvin pins (place.tcl `kelvin {netA inst netB inst}`), face up only.
+# The supply current enters at head A from the block's bottom edge through a wide Metal5+TopMetal1 strap
+# (the port pin of netA), and the port pin of netB is a current-free Metal3 tap on head B; the current
+# paths to the channel (A to its trunk, B to the load) are outside the sensed loop. Tie ring 2 um away so
+# the head metal can carry via fields (measured before: 4 ohm of via rows on each 0.5 um head strip).
+proc tile::rppd_kelvin {name w l nA nB nSub} {
+    variable built; variable escaped; variable stub
+    set cell rppd_w[tag $w]_l[tag $l]_k
+    if {![info exists built($cell)]} { set built($cell) [leaf::rppd $cell $w $l 1 2.0] }
+    lassign $built($cell) cx0 cy0 cx1 cy1
+    lassign [pinrect $cell A] - ax0 ay0 ax1 ay1
+    lassign [pinrect $cell B] - bx0 by0 bx1 by1
+    set paint {}; set terms {}; set kel {}
+    # head A: Metal1..Metal5 field 1.4 um beyond the head (away from B), via fields Via1..Via4
+    set ya0 $ay0; set ya1 [expr {$ay1 + 1.4}]
+    foreach m {metal1 metal2 metal3 metal4 metal5} { lappend paint [list $m $ax0 $ya0 $ax1 $ya1] }
+    foreach v {via1 via2 via3 via4} { lappend paint [list $v [expr {$ax0+0.05}] [expr {$ya0+0.05}] [expr {$ax1-0.05}] [expr {$ya1-0.05}]] }
+    lappend terms [list $nA [expr {($ax0+$ax1)/2}] [expr {($ya0+$ya1)/2}] up [expr {$ax1-$ax0}]]
+    # head B: Metal1+Metal2 field 1.4 um below the head, Metal2 jog left over the tie ring to a Metal2-4 via column
+    set yb0 [expr {$by0 - 1.4}]; set yb1 $by1
+    foreach m {metal1 metal2} { lappend paint [list $m $bx0 $yb0 $bx1 $yb1] }
+    lappend paint [list via1 [expr {$bx0+0.05}] [expr {$yb0+0.05}] [expr {$bx1-0.05}] [expr {$yb1-0.05}]]
+    set xl [expr {$cx0 - 1.2}]; set hw 1.0
+    lappend paint [list metal2 [expr {$xl-$hw}] $yb0 $bx0 $yb1]
+    foreach m {metal3 metal4} { lappend paint [list $m [expr {$xl-$hw}] $yb0 [expr {$xl+$hw}] $yb1] }
+    foreach v {via2 via3} { lappend paint [list $v [expr {$xl-$hw+0.05}] [expr {$yb0+0.05}] [expr {$xl+$hw-0.05}] [expr {$yb1-0.05}]] }
+    lappend terms [list $nB $xl [expr {($yb0+$yb1)/2}] up [expr {2*$hw}]]
+    # sense tap of B: Via2 onto a 0.6 um Metal3 strap at the head's right end, away from the jog the current
+    # leaves by (measured with the tap at the left end: 1.8 ohm of head metal inside the sensed loop)
+    set sx [expr {$bx1 - 0.5}]
+    lappend paint [list metal3 [expr {$sx-0.3}] $yb0 [expr {$sx+0.3}] $yb1]
+    lappend paint [list via2 [expr {$sx-0.25}] [expr {$yb0+0.05}] [expr {$sx+0.25}] [expr {$yb1-0.05}]]
+    lappend kel [list $nB metal3 $sx $yb0 0.6]
+    # A's supply strap: Metal5 (+TopMetal1) from head A's field down to the block edge, 2 um beyond the cell
+    # each side; its left 1.4 um stay clear of the sense tap's pad at the bottom edge
+    lappend kel [list $nA metal5 [expr {($cx0 + $cx1)/2}] $ya1 [expr {$cx1 - $cx0 + 4.0}] [expr {$sx + 0.9}] right]
+    if {$nSub ne ""} {
+        set ys [expr {$cy1 - 0.15}]; set xsb [expr {$cx1 - 0.15}]
+        lappend paint {*}[stack_paint $xsb $ys 1 4]
+        lappend terms [list $nSub $xsb $ys up $stub]
+    }
+    if {![info exists escaped($cell)]} {
+        set escaped($cell) 1
+        load $cell
+        foreach p $paint { r {*}$p }
+        save $cell
+    }
+    set bb [list [expr {$xl-$hw-0.2}] $cy0 $cx1 $cy1]
+    return [dict create cell $cell bbox $bb terms $terms paint {} kel $kel]
+}
+
 # build one block cell from netlist subckt `sub`, placement `place`. blocks: already built sub-blocks.
 # Returns dict bbox ports pins (pins: port -> {x width} of its spine) and stats.
 proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
     set insts [dict get $subckt insts]
     set ports [dict get $subckt pins]
+    # kelvin {netA inst netB inst}: the sense resistor inst carries the port pins of both its nets
+    variable kelvin [expr {[dict exists $place kelvin] ? [dict get $place kelvin] : {}}]
     set byname [dict create]
     foreach i $insts { dict set byname [lindex $i 0] $i }
     # rows: expand globs, collect unplaced instances into an extra row (reported)
@@ -503,7 +585,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set netch [dict create]
     dict for {c ns} $chnets { foreach n [lsort -unique $ns] { dict lappend netch $n $c } }
     set spines {}
-    foreach p $ports { lappend spines $p }
+    foreach p $ports { if {![dict exists $kelvin $p]} { lappend spines $p } }
     dict for {n cs} $netch { if {[llength $cs] > 1 && $n ni $spines} { lappend spines $n } }
     # right edge of the placed cells (spines of nets in place.tcl `right` go beyond it)
     set xright 0.0
@@ -600,9 +682,48 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         lassign $o n cell dx dy row paint
         set oy [expr {[lindex $rowy $row] + $dy}]
         if {$cell ne ""} { leaf::place $cell $dx $oy }
+        if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-OBJ %s %s %s x %.1f y %.1f" $sub $n $cell $dx $oy] }
         foreach p $paint {
             lassign $p layer x0 y0 x1 y1
             r $layer [expr {$x0+$dx}] [expr {$y0+$oy}] [expr {$x1+$dx}] [expr {$y1+$oy}]
+        }
+    }
+    # Kelvin straps of the sense resistor (see rppd_kelvin): port pins at the block's bottom edge
+    set kpins [dict create]
+    foreach o $objs {
+        lassign $o n cell dx dy row
+        if {$cell eq "" || ![dict exists [dict get $L $n] kel]} continue
+        set oy [expr {[lindex $rowy $row] + $dy}]
+        foreach k [dict get [dict get $L $n] kel] {
+            lassign $k net layer x yt wd xc side
+            set x [expr {$x + $dx}]; set yt [expr {$yt + $oy}]
+            set x0 [expr {$x - $wd/2}]; set x1 [expr {$x + $wd/2}]
+            if {$layer eq "metal3"} {
+                # current-free sense tap: Metal3 down to the edge, Via3 onto a Metal4 pin pad
+                r metal3 $x0 0.0 $x1 $yt
+                r metal4 $x0 0.0 $x1 1.0
+                r via3 [expr {$x0+0.05}] 0.05 [expr {$x1-0.05}] 0.95
+                box [g $x0]um 0um [g $x1]um 0.5um
+                label $net FreeSans 0.3 0 0 0 c metal4
+                port make
+                dict set kpins $net [list $x $wd]
+            } else {
+                # supply strap: Metal5 with TopMetal1 on it (TopVia1 fields at both ends), Via4 field onto a
+                # Metal4 pin pad at the edge, clear of the sense pad on its left
+                # pad: the strap's part left of the sense pad (xc = its right edge + clearance, taken as a left
+                # bound of a pad that must stay clear): pad = strap left edge .. sense pad - 0.9 um
+                set xc [expr {$xc + $dx - 1.8}]
+                r metal5 $x0 0.0 $x1 $yt
+                r metal6 $x0 0.0 $x1 $yt
+                r via5 [expr {$x0+0.5}] [expr {$yt-4.0}] [expr {$x1-0.5}] [expr {$yt-0.5}]
+                r via5 [expr {$x0+0.5}] 2.5 [expr {$x1-0.5}] 6.0
+                r metal4 $x0 0.0 $xc 2.0
+                r via4 [expr {$x0+0.05}] 0.05 [expr {$xc-0.05}] 1.95
+                box [g $x0]um 0um [g $xc]um 0.5um
+                label $net FreeSans 0.3 0 0 0 c metal4
+                port make
+                dict set kpins $net [list [expr {($x0 + $xc)/2}] [expr {$xc - $x0}]]
+            }
         }
     }
     foreach rg $rings {
@@ -684,10 +805,11 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             if {$na eq $nb} continue
             if {$ax0 < $bx1 + 0.205 && $bx0 < $ax1 + 0.205 && $ay0 < $by1 + 0.205 && $by0 < $ay1 + 0.205} {
                 incr conflicts
-                if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f (%s)" $sub $na $nb $ax0 $ay0 [lrange [lindex $stubs $j] 1 end]] }
+                if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f (%s) / (%s)" $sub $na $nb $ax0 $ay0 [lrange [lindex $stubs $i] 1 end] [lrange [lindex $stubs $j] 1 end]] }
             }
         }
     }
+    dict for {n v} $kpins { dict set pins $n $v }
     leaf::finish $sub
     set bbox [list $xleft 0.0 $xright $ytop]
     return [dict create bbox $bbox ports $ports pins $pins conflicts $conflicts rows $nrow]

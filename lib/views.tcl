@@ -620,11 +620,21 @@ proc views::write_report {block cmp f} {
 # lef: hook for the LEF view; the layout stage writes build/tile/<block>/<block>.gds/.mag
 proc views::lef {block} {
     set d [file join [util::build] tile $block]
-    set have [concat [glob -nocomplain [file join $d $block.gds]] [glob -nocomplain [file join $d $block.mag]]]
-    if {![llength $have]} {
+    if {![file exists [file join $d $block.mag]]} {
         return "LEF: not yet available (no layout in $d; run agbench tile $block first)"
     }
-    return "LEF: not yet available (layout [file tail [lindex $have 0]] found; the Magic LEF writer lands with the layout stage)"
+    # Magic writes the LEF from the tiler's own .mag views (pins on their layers, the rest as OBS)
+    set tcl [file join $d lef_write.tcl]
+    util::spit $tcl "load $block\nlef write $block.lef -hide\nquit -noprompt\n"
+    set here [pwd]; cd $d
+    catch {exec [util::need_tool magic] -dnull -noconsole -rcfile [pdk::magicrc] $tcl 2>@1} log
+    cd $here
+    set lef [file join $d $block.lef]
+    if {![file exists $lef]} { return "LEF: Magic wrote no LEF ([string range $log end-300 end])" }
+    set dest [file join [util::design_dir $block] $block.lef]
+    file copy -force $lef $dest
+    set pins [regexp -all {\n\s*PIN } [util::slurp $dest]]
+    return "LEF: $dest ($pins pins, written by Magic from the tiled layout)"
 }
 
 # cmd: agbench views <block>; exit 1 when the model is out of tolerance

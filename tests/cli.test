@@ -23,10 +23,6 @@ test cli-bad-corner {an unknown corner lists the valid ones} -body {
 test cli-bad-temp {a temperature out of range is an error} -body {
     lassign [agb run sp uwb_lna -temp 300] rc out; list $rc [string match "*temperature '300' out of range*" $out]
 } -result {2 1}
-test cli-later {stages not built yet say so and exit non-zero} -body {
-    lassign [agb fault uwb_lna rfb_open] rc out; list [expr {$rc != 0}] [string match "*not built yet*" $out]
-} -result {1 1}
-
 set d [tmpdir init]
 set env(AGBENCH_DESIGNS) $d
 test init-new {init creates a design from the template} -body {

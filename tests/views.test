@@ -82,13 +82,11 @@ test views-va-report {views.md states the tolerance and the measured comparison}
     set t [util::slurp $::views_dir/views.md]
     list [regexp {S21 within 1.0 dB} $t] [regexp {\| s21 +\| [0-9.]+ } $t] [regexp {\| nf50 +\| [0-9.]+ } $t] [file exists $::views_dir/views_compare.csv]
 } -result {1 1 1 1}
-test views-lef-hook {the LEF hook says plainly that there is no LEF yet} -body {
+test views-lef-hook {without a layout the LEF hook says so plainly} -body {
     set d [tmpdir views-lef]
     set env(AGBENCH_BUILD) $d
-    set r [list [views::lef uwb_lna]]
-    file mkdir $d/tile/uwb_lna; util::spit $d/tile/uwb_lna/uwb_lna.gds x
-    lappend r [views::lef uwb_lna]
+    set r [views::lef uwb_lna]
     unset env(AGBENCH_BUILD)
-    list [string match "LEF: not yet available (no layout in *" [lindex $r 0]] [string match "*uwb_lna.gds found*" [lindex $r 1]]
-} -result {1 1}
+    string match "LEF: not yet available (no layout in *" $r
+} -result 1
 cleanupTests
