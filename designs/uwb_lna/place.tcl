@@ -9,6 +9,9 @@
 # widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
 # right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
 # bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
+# kelvin {netA inst netB inst}: a face-up rppd (the servo's sense resistor) whose two nets get their port pins
+# at its heads (supply strap into head A from the bottom edge, current-free sense tap on head B; no spines),
+# so no wiring or via ohms sit inside the loop lna_bias regulates (V(VDD)-V(ISNS) = k*VDD across XRd).
 # uses: designs whose cells are built first (lna_bias). compose/ports: the top cell's instances;
 # used only while the netlist's own top subckt lacks one of them (then joined by pin name).
 set place {
@@ -16,13 +19,14 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {XCin XCfb XRfb {skip 8} {group m1 {XM1*} merge 1} XRb1 XCvg1 XCbyp XCg2 XRb2 XRb3 {skip 58} {group m2 {XM2*} merge 1} XRb4 XRb5 XRd XCout}
+                {XCin_1 XCin_2 XCfb XRfb {skip 15} {group m1 {XM1*} merge 1} XRb1 XCvg1 XCbyp XCg2 XRb2 {skip 58} {group m2 {XM2*} merge 1} XRb4 XRb5 XRb3a XRb3b XRb3c {skip 2} XRd {skip 3} XCout}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             faces {up down}
             wide {VDD GND}
-            widths {S1 2.0 S2 2.0 D2 2.0 ISNS 2.0}
-            right {OUT ISNS}
+            widths {GND 10.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 3.0 G2A 3.0 G1 2.0 G2 2.0}
+            right {OUT}
+            kelvin {VDD XRd ISNS XRd}
             gap 2.0
         }
         uwb_lna {

@@ -10,23 +10,13 @@
 .csparam short=0
 .param pin=-40
 
-* uwb_lna_core directly until the lead's uwb_lna_top.spice (uwb_lna with lna_bias inside) lands
+.include uwb_lna_top.spice
 .include uwb_lna.spice
+.include lna_bias.spice
 .include spirals.spice
 
 VDD vdd 0 1.2
-VBS vbs 0 0.5
-* ---- PROVISIONAL: ideal bench-side servo standing in for lna_bias (goes when uwb_lna_top.spice lands) ----
-* lna_bias holds the drop across the LNA's supply resistor XRd at V(VDD)-V(ISNS) = kservo*VDD, kservo being
-* an rppd divider ratio (corner-independent), so ID = kservo*VDD/Rd moves only with the rppd corner of XRd.
-* High-gain VCVS (900 V/V, tanh-limited to VG1 = 0.2..1.0 V) behind a 1 Mohm / 1 uF filter (1 s): it sets
-* the DC point in .op and is a plain AC ground at RF, so .sp/.noise linearise around it and .tran
-* (initialised from the .op point) sees a static VG1.
-.param kservo=0.1425
-Eservo vg1x 0 vol={0.6 + 0.4*tanh(2250*(kservo*V(vdd) - (V(vdd) - V(isns))))}
-Rservo vg1x vg1 1meg
-Cservo vg1 0 1u
-.nodeset v(vg1)=0.62 v(vg1x)=0.62
+* the block carries its own bias (lna_bias current servo); the bench holds only supply, ports and stimuli
 
 * two tones, each of available power pin (dBm) from 50 ohm: va = sqrt(8*50*P)
 .param va='sqrt(8*50*10**((pin-30)/10))'
@@ -34,7 +24,7 @@ Vs src 0 dc 0 sin(0 {va} 6864e6)
 Vs2 src2 src dc 0 sin(0 {va} 6874e6)
 Rs src2 p1 50
 RL p2 0 50
-X1 p1 p2 vdd 0 vg1 vbs isns uwb_lna_core
+X1 p1 p2 vdd 0 uwb_lna
 
 .control
 if short = 1

@@ -6,40 +6,30 @@
 .temp 27
 .csparam short=0
 
-* uwb_lna_core directly until the lead's uwb_lna_top.spice (uwb_lna with lna_bias inside) lands
+.include uwb_lna_top.spice
 .include uwb_lna.spice
+.include lna_bias.spice
 .include spirals.spice
 
 * supplies (bench side)
 VDD vdd 0 1.2
-VBS vbs 0 0.5
-* ---- PROVISIONAL: ideal bench-side servo standing in for lna_bias (goes when uwb_lna_top.spice lands) ----
-* lna_bias holds the drop across the LNA's supply resistor XRd at V(VDD)-V(ISNS) = kservo*VDD, kservo being
-* an rppd divider ratio (corner-independent), so ID = kservo*VDD/Rd moves only with the rppd corner of XRd.
-* High-gain VCVS (900 V/V, tanh-limited to VG1 = 0.2..1.0 V) behind a 1 Mohm / 1 uF filter (1 s): it sets
-* the DC point in .op and is a plain AC ground at RF, so .sp/.noise linearise around it and .tran
-* (initialised from the .op point) sees a static VG1.
-.param kservo=0.1425
-Eservo vg1x 0 vol={0.6 + 0.4*tanh(2250*(kservo*V(vdd) - (V(vdd) - V(isns))))}
-Rservo vg1x vg1 1meg
-Cservo vg1 0 1u
-.nodeset v(vg1)=0.62 v(vg1x)=0.62
+* the block carries its own bias (lna_bias current servo); the bench holds only supply, ports and stimuli
 
 * 50 ohm ports
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
-X1 p1 p2 vdd 0 vg1 vbs isns uwb_lna_core
+X1 p1 p2 vdd 0 uwb_lna
 
 .control
 op
 let pdc_mw = -i(VDD)*1.2*1e3
-let vg1_v = v(vg1)
+let vg1_v = v(x1.vg1)
 echo "AGB pdc_mw $&pdc_mw"
 echo "AGB-INFO vg1_v $&vg1_v"
-let vrd_v = v(vdd) - v(isns)
+let vrd_v = v(vdd) - v(x1.isns)
 echo "AGB-INFO vdrop_rd_v $&vrd_v"
 if short = 1
-  sp lin 39 1G 20G
+  sp lin 96 1G 20G
 else
   sp lin 191 1G 20G
 end

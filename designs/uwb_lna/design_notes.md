@@ -1,63 +1,87 @@
 # uwb_lna design notes (transistor level, IHP SG13G2, VDD = 1.2 V)
 
 ## Topology (Guo & Lin, two-stage cascade, stacked current reuse)
-- Input: IN -> XCin (3 pF cap_cmim) -> XLg1 (spiral) -> G1. M1 common source, XLs1 (1-turn spiral) source degeneration.
-- Resistive feedback: XRfb (rppd 355 ohm) + XCfb (3 pF) from D1 to the input node G1A (before Lg1).
-- Current reuse: M2 is stacked on M1. D1 -> XLd1 (spiral, DC path) -> S2; S2 is AC-grounded by XCbyp (5 pF).
-  The inter-stage series LC XCg2 (2.5 pF) + XLg2 carries M1's AC current into Cgs2 (ac current gain wT2/w02).
-- Output: M2 drain, shunt peaking XRd (rppd 40 ohm) + XLd2 to VDD, XCout (2 pF) to OUT.
-- M1: 20 x (w=5u, ng=2, l=0.13u, rfmode=1) = 100 um, split for gate resistance (rgo=40 ohm per instance).
-  M2: 10 x (w=10u, ng=5) = 100 um.
-- Forward body bias: M1 body = VBS pin (0.5 V). M2 body B2 is derived inside the block (rppd divider XRb4/XRb5
-  from VDD, 0.96 V, i.e. about 0.5 V above S2) because M2's source sits at ~0.45 V.
-- Gate of M2: rppd divider XRb2/XRb3 from VDD (~1.10 V). M1 gate: VG1 through XRb1 (10 kohm), VG1 decoupled by XCvg1 (2 pF).
-- Spirals (designs/uwb_lna/spirals.tcl, TopMetal2 octagons, pi model lib/spiral.tcl):
-  Lg1 4 turns w4 din41 (1.27 nH), Ls1 1 turn w8 din64 (0.15 nH), Ld1 7 turns w4 din100 (9.6 nH, dout 180 um,
-  fsr 12.9 GHz by the model), Lg2 3 turns w4 din30 (0.52 nH), Ld2 3 turns w5 din51 (0.91 nH).
+- Input: IN -> XCin (10 pF cap_cmim) -> XLg1 (spiral) -> G1. M1 common source, XLs1 (1-turn spiral, 54 pH) source degeneration.
+- Resistive feedback: XRfb (rppd 544 ohm) + XCfb (0.5 pF) from D1 to the input node G1A (before Lg1).
+- Current reuse: M2 is stacked on M1. D1 -> XLd1 (spiral, DC path) -> S2; S2 is AC-grounded by XCbyp (8 pF).
+  The inter-stage series LC XCg2 (2.36 pF) + XLg2 carries M1's AC current into Cgs2.
+- Output: M2 drain, shunt peaking XRd (rppd 40.1 ohm) + XLd2 to VDD, XCout (1.68 pF) to OUT.
+- M1: `w=2.5u ng=1 m=39` (97.5 um, one gate contact per 2.5 um unit, so the per-unit rgo is divided by 39).
+  M2: `w=10u ng=5 m=9` (90 um). Both are written with m= instead of 39 / 9 X-lines:
+  identical S-parameters and NF to the last digit, and the two-tone transient runs ~30x faster (CI budget).
+  LVS/tiler: the schematic device is m parallel units of w/ng (lead: check the tiler/LVS reads m).
+- Forward body bias: M1 body = VBS pin (0.5 V). M2 body B2 from an rppd divider XRb4/XRb5 from VDD (0.96 V).
+- Gate of M2: rppd divider XRb2 (836 ohm) / XRb3 (100 kohm) from VDD (~1.19 V). M1 gate: VG1 through XRb1 (10 kohm),
+  VG1 decoupled by XCvg1 (2 pF).
+- **New pin ISNS** (pin order IN OUT VDD GND VG1 VBS ISNS): the node between XRd and XLd2 (formerly DR).
+  The `uwb_lna` top wrapper is no longer in this file: the lead writes it in uwb_lna_top.spice with lna_bias.
+- Spirals (spirals.tcl, TopMetal2 octagons, pi model lib/spiral.tcl, values from spirals.spice):
+  Lg1 4 turns w4 din39.5 (1.22 nH, dout 83.5 um), Ls1 1 turn w8 din26.5 (0.05 nH, dout 42.5 um),
+  Ld1 7 turns w4 din119.5 (11.7 nH, dout 199.5 um, fsr 11.0 GHz by the model), Lg2 3 turns w4 din35.5 (0.62 nH, dout 67.5 um),
+  Ld2 3 turns w5 din57.5 (1.03 nH, dout 95.5 um).
+- Area: spiral bounding squares 0.062 mm2 + cap_cmim 0.016 mm2 (Cin 81.7 um square, Cbyp 73 um square) = 0.079 mm2
+  (budget asked: <= 0.25 mm2 for spirals and big caps).
 
-## Bias point (tt, 27 C)
-VG1 = 0.623 V, VBS = 0.5 V, core ID ~ 4.6 mA (M1 and M2 share it), D1 ~ 0.45 V, G2 ~ 1.10 V, D2 ~ 1.0 V.
-pdc_mw in the benches is the whole VDD current x 1.2 V, INCLUDING the 130 uA bench reference (0.16 mW).
+## Bias: current servo (lna_bias)
+- lna_bias senses ISNS and drives VG1 so that V(VDD) - V(ISNS) = k * VDD, **k = 0.1450** (rppd divider ratio,
+  corner-independent). Drop 0.174 V across XRd (40.1 ohm typ): **ID = 4.34 mA** at res_typ, ~3.95 mA at res_wcs (ss),
+  ~4.8 mA at res_bcs (ff); MOS corner and temperature do not move it (only the rppd tempco of XRd, +2 % from 27 to 85 C).
+- Benches: until uwb_lna_top.spice exists they instantiate uwb_lna_core with a PROVISIONAL ideal servo
+  (`Eservo`, 900 V/V tanh-limited to 0.2..1.0 V, behind 1 Mohm / 1 uF): it sets the .op point; at RF VG1 is an AC ground.
+  .op, .sp, .noise and the two-tone .tran converge at all 15 points (tran starts from the .op point, the 1 s filter keeps VG1 static).
+- **What lna_bias must provide:**
+  - VG1 from 0.538 V (ff/85) to 0.695 V (ss/-40) at VBS = 0.5 V (0.692 V at tt/27 if VBS = 0). Load: XRb1 10 kohm into the
+    M1 gate (no DC current) and XCvg1 2 pF; ISNS input must draw << 1 uA (1 uA = 0.02 % of ID).
+  - VBS = 0.5 V (M1 body only, 0.23 uA at 85 C). VBS 0.4 V vs 0.6 V moved NF by only -0.03 / +0.05 dB at 85 C.
+  - Power: core pdc_mw max 5.67 mW (ff/85) incl. the in-core dividers (~0.045 mW), so lna_bias has <= 0.33 mW at ff/85.
+  - Loop: the bias loop sees gm1*Rd ~ 4 from VG1 to the drop; keep it slow (the core's XCvg1 + XRb1 is the pole at G1: 10 kohm * M1 Cgs).
 
-## What lna_bias must supply
-- VG1: a replica bias, NOT a fixed voltage: the benches model it as 130 uA into a diode-connected
-  sg13_lv_nmos w=2.5u l=0.13u ng=1 (one M1 finger, 1:40), body at VBS. This gives 0.623 V at tt/27.
-- VBS = 0.5 V (M1 body only; the pin draws 0.2 uA at 85 C). M2's body bias and gate bias come from inside the block.
-- Budget left for lna_bias: 6.0 mW - core. ff corners already use 5.95 mW with the ideal 130 uA reference.
+## Measured, FULL form (sp 191 points, noise 76 points, stab 381 points), all 15 PVT points, k = 0.1450
+(X = misses spec; pdc is the core only, the ideal bench servo draws nothing; vdrop = V(VDD)-V(ISNS))
 
-## Measured (short form sp/noise/stab/fbb, all 15 PVT points; X = misses spec)
-| corner | T (C) | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | k_min | mu_min | ibody85_ua |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 5.72 | 11.74 | 2.76 | -11.42 | -13.02 | -26.39 | 3.49 | 2.22 | 1.52 | 0.22 |
-| tt | 27 | 5.71 | 10.75 | 2.45 | -11.18 | -13.07 | -26.37 | 4.54 **X** | 2.49 | 1.52 | 0.22 |
-| tt | 85 | 5.71 | 9.51 **X** | 2.17 | -10.54 | -13.14 | -26.28 | 5.56 **X** | 2.85 | 1.52 | 0.22 |
-| ss | -40 | 5.54 | 11.65 | 3.03 **X** | -11.32 | -13.84 | -26.74 | 3.39 | 2.25 | 1.63 | 0.22 |
-| ss | 27 | 5.51 | 10.55 | 2.70 | -10.81 | -14.01 | -26.68 | 4.46 | 2.54 | 1.63 | 0.22 |
-| ss | 85 | 5.49 | 9.23 **X** | 2.38 | -9.96 **X** | -14.16 | -26.57 | 5.49 **X** | 2.92 | 1.64 | 0.22 |
-| ff | -40 | 5.95 | 11.86 | 2.63 | -10.90 | -12.10 | -26.04 | 3.59 | 2.18 | 1.43 | 0.22 |
-| ff | 27 | 5.94 | 10.63 | 2.60 | -11.33 | -12.06 | -26.05 | 4.66 **X** | 2.44 | 1.42 | 0.22 |
-| ff | 85 | 5.95 | 9.19 **X** | 2.52 | -10.93 | -12.05 | -25.98 | 5.69 **X** | 2.80 | 1.42 | 0.22 |
-| sf | -40 | 5.64 | 11.71 | 2.68 | -11.31 | -13.19 | -26.47 | 3.52 | 2.22 | 1.53 | 0.22 |
-| sf | 27 | 5.61 | 10.67 | 2.36 | -11.00 | -13.26 | -26.44 | 4.59 **X** | 2.50 | 1.53 | 0.22 |
-| sf | 85 | 5.60 | 9.40 **X** | 2.07 | -10.31 | -13.34 | -26.34 | 5.63 **X** | 2.86 | 1.53 | 0.22 |
-| fs | -40 | 5.83 | 11.83 | 2.88 | -11.34 | -12.86 | -26.33 | 3.44 | 2.21 | 1.52 | 0.22 |
-| fs | 27 | 5.82 | 10.86 | 2.58 | -11.39 | -12.89 | -26.32 | 4.48 | 2.48 | 1.52 | 0.22 |
-| fs | 85 | 5.82 | 9.62 **X** | 2.30 | -10.79 | -12.95 | -26.24 | 5.48 **X** | 2.84 | 1.52 | 0.22 |
+| corner | T (C) | vg1_v | vdrop_rd_v | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | k_min | ibody85_ua | mu_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.644 | 0.174 | 5.13 | 12.49 | 2.37 | -12.60 | -11.38 | -27.30 | 2.73 | 1.25 | 0.23 | 1.15 |
+| tt | 27 | 0.616 | 0.174 | 5.24 | 11.55 | 2.21 | -12.37 | -11.45 | -27.37 | 3.60 | 1.52 | 0.23 | 1.29 |
+| tt | 85 | 0.593 | 0.174 | 5.34 | 10.29 | 2.09 | -11.14 | -11.54 | -27.33 | 4.45 | 1.87 | 0.23 | 1.39 |
+| ss | -40 | 0.695 | 0.174 | 4.86 | 12.27 | 2.94 | -12.91 | -12.33 | -27.53 | 2.71 | 1.22 | 0.23 | 1.13 |
+| ss | 27 | 0.671 | 0.174 | 4.96 | 11.23 | 2.74 | -11.70 | -12.50 | -27.56 | 3.59 | 1.51 | 0.23 | 1.27 |
+| ss | 85 | 0.651 | 0.174 | 5.04 | 9.92 **X** | 2.57 | -10.37 | -12.58 | -27.50 | 4.46 | 1.86 | 0.23 | 1.41 |
+| ff | -40 | 0.589 | 0.174 | 5.43 | 12.81 | 1.84 | -11.87 | -10.34 | -27.13 | 2.75 | 1.28 | 0.23 | 1.18 |
+| ff | 27 | 0.561 | 0.174 | 5.56 | 11.86 | 1.73 | -12.82 | -10.33 | -27.21 | 3.62 | 1.55 | 0.23 | 1.31 |
+| ff | 85 | 0.538 | 0.174 | 5.67 | 10.55 | 1.64 | -11.95 | -10.32 | -27.18 | 4.47 | 1.93 | 0.23 | 1.31 |
+| sf | -40 | 0.673 | 0.174 | 5.13 | 12.55 | 2.31 | -12.78 | -11.50 | -27.44 | 2.74 | 1.23 | 0.23 | 1.14 |
+| sf | 27 | 0.648 | 0.174 | 5.24 | 11.56 | 2.14 | -12.17 | -11.60 | -27.49 | 3.62 | 1.51 | 0.23 | 1.28 |
+| sf | 85 | 0.627 | 0.174 | 5.33 | 10.26 | 1.99 | -10.87 | -11.73 | -27.44 | 4.49 | 1.86 | 0.23 | 1.40 |
+| fs | -40 | 0.613 | 0.174 | 5.13 | 12.49 | 2.46 | -12.35 | -11.26 | -27.18 | 2.72 | 1.26 | 0.23 | 1.16 |
+| fs | 27 | 0.584 | 0.174 | 5.24 | 11.56 | 2.32 | -12.65 | -11.31 | -27.26 | 3.57 | 1.53 | 0.23 | 1.31 |
+| fs | 85 | 0.561 | 0.174 | 5.34 | 10.29 | 2.21 | -11.45 | -11.37 | -27.22 | 4.42 | 1.90 | 0.23 | 1.39 |
 
-IIP3 (tt/27, short form, Pin -35/-30 dBm, 200 ns Hann): iip3_dbm = -8.98 (limit -8: MISS by 1 dB), slope1 0.97, slope3 2.99. Other corners not run (100 s per point).
+Short form (sp 96 points, noise 16) agrees; the short sp was raised from 39 to 96 points because 39 points missed an S22
+peak (-9.6 dB at ff that the short form reported as -10.7).
+
+IIP3 (two-tone 6864/6874 MHz, AGB iip3_dbm; short = Pin -35/-30 dBm, 200 ns Hann, 5 ps; ~9 s per corner on this machine):
+| corner | iip3_dbm short | slope1 | slope3 | full form (4 powers, 500 ns) |
+|---|---|---|---|---|
+| tt/27 | -9.27 **X** | 0.974 | 3.01 | -9.31 (short vs full 0.04 dB) |
+| ss/85 | -8.03 **X** | 0.975 | 3.00 | |
+| ff/-40 | -10.3 **X** | 0.967 | 3.02 | |
 
 ## What misses spec (limits NOT moved)
-- NF50 (290 K source): 4.54 dB at tt/27 (limit 4.5), 5.5-5.7 dB at 85 C at every corner. The low band edge (3.1 GHz) is worst:
-  stage-1 gain is low there because Ld1 is only ~190 ohm at 3.1 GHz, so Rfb noise and stage 2 show.
-  Meets only at -40 C (3.4-3.6 dB).
-- S21 min at 85 C: 9.2-9.6 dB (limit 10) at all corners (gm drop with temperature at constant reference current).
-- S11 at ss/85: -9.96 dB (limit -10).
-- P_DC: meets (max 5.95 mW at ff), but with no room for a real bias block on ff.
-- IIP3 at tt/27: -8.98 dBm (limit -8); gain ~13 dB at 6.87 GHz, the second stage (M2, 40 ohm + Ld2 load) limits it.
-- Area: Ld1 (dout 180 um) is the big spiral; five spirals in total.
+- **S21 min at ss/85: 9.92 dB** (limit 10; full form, 9.96 short). The low band edge at res_wcs: the servo gives
+  -10 % ID there (ID = k*VDD/Rd with Rd +10 %), and ff/85 with +10 % ID already uses 5.67 mW of the 5.7 mW core share,
+  so k cannot rise. Every other S21 row passes (ripple worst 2.94 dB at ss/-40). At 85 C S21 min and NF trade
+  directly: the best point found with S21 min 10.04 dB at ss/85 had NF 4.53-4.55 dB at ss/ff/sf 85 (fails NF instead).
+  The binding pair is ss/85 (gain, ID -10 %) against ff/85 (power, ID +10 %), both at 85 C, so a PTAT k does not help;
+  what would: an ID that does not follow the rppd corner (ss/85 runs at -10 % ID, not measured how much gain that costs), or a larger
+  core power share at ff.
+- **IIP3: -9.3 dBm tt/27, -8.0 ss/85, -10.3 ff/-40** (limit -8). Output-referred IP3 is nearly constant (+3.0 to +3.7 dBm: IIP3 + S21 at 6.87 GHz),
+  so IIP3 = OIP3 - gain: the -8 dBm row needs mid-band gain <= ~11.5 dB at every corner, but S21 min >= 10 dB at ss/85
+  needs ~11 dB mid-band there, and the gain spread over PVT is ~3 dB (13.97 dB at 6.87 GHz ff/-40 vs 11.04 dB ss/85).
+  Shrinking M1 (39 -> 28 units) to raise its overdrive changed ff/-40 IIP3 by only +0.1 dB. Not met with this topology at <= 5.7 mW.
+- NF50: meets everywhere now, but with 0.01-0.08 dB margin at 85 C (worst 4.49 dB sf/85, band edge 3.1 GHz).
+  M1 channel noise is ~60 % of the added noise at 3.1 GHz; wider M1, larger Rfb (544 ohm) and Cin 10 pF bought the 1 dB.
 
-## Next steps (suggested)
-- Temperature: a PTAT-ish reference (more current at 85 C) in lna_bias would restore S21 and part of NF at 85 C;
-  the tuning here was done at tt/27 only. Re-tune with the 85 C corners in the cost.
-- NF at the low edge: a resistor in series with Ld1 (Rd1) or a larger Ld1 to raise stage-1 gain at 3.1 GHz.
-- Tuning scripts were scratch (random search on tt/27 over sizes and spiral geometry); the netlist holds literal sizes.
+## How it was tuned
+Random search in /tmp/lna2 (scratch; gen.py netlist generator, opt.py / opt2.py cost over tt27, ss85, ff85, sf85, ss-40,
+ff-40 with sp + noise), then all 15 points re-run with the repo benches (short and full form). Spiral din rounded to 0.5 um.
