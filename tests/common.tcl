@@ -14,3 +14,18 @@ proc agb {args} {
     return [list $code $out]
 }
 proc tmpdir {stem} { set d [file join $::root build test-$stem-[pid]]; file delete -force $d; file mkdir $d; return $d }
+# known/failing: the measured spec misses listed in tests/cases/known_failing.tcl, and those of a result
+proc known {block stage} {
+    set out {}
+    foreach line [split [util::slurp $::root/tests/cases/known_failing.tcl] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        lassign $line b s c
+        if {$b eq $block && $s eq $stage} { lappend out $c }
+    }
+    lsort $out
+}
+proc failing {res} {
+    set out {}
+    foreach e [dict get $res evaluation] { if {[dict get $e status] ne "PASS"} { lappend out [lindex [dict get $e check] 0] } }
+    lsort -unique $out
+}

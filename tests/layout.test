@@ -1,0 +1,29 @@
+source [file join [file dirname [info script]] common.tcl]
+# the block layouts and the sign-off flow on them (short-form benches at the CI's three PVT points)
+test layout-tile-bias {lna_bias: own tiler, full-deck DRC clean, LVS match} -body {
+    lassign [agb tile lna_bias] rc out
+    list $rc [regexp {DRC lna_bias: (\d+) rules checked, 0 errors} $out -> n] [expr {$n > 800}] [string match "*LVS lna_bias: match*" $out]
+} -result {0 1 1 1}
+test layout-tile-lna {uwb_lna (core + bias): area reported against the brief's 0.40 mm2 row, LVS match} -body {
+    lassign [agb tile uwb_lna] rc out
+    list [regexp {TILE AREA uwb_lna\s+[0-9.]+ x\s+[0-9.]+ um = ([0-9.]+) mm2} $out -> a] [string match "*LVS uwb_lna: match*" $out]
+} -result {1 1}
+test layout-lef {Magic writes the LEF of the tiled block with its pins} -body {
+    set r [views::lef uwb_lna]
+    set lef [util::slurp $::root/designs/uwb_lna/uwb_lna.lef]
+    list [string match "LEF: *uwb_lna.lef (4 pins*" $r] [regexp {PIN IN\M} $lef] [regexp {PIN OUT\M} $lef] [regexp {MACRO uwb_lna} $lef]
+} -result {1 1 1 1}
+test signoff-bias {signoff lna_bias: every step runs and writes its report; the verdict is printed} -body {
+    lassign [agb signoff lna_bias -short 1] rc out
+    set md [util::slurp $::root/designs/lna_bias/signoff.md]
+    list [regexp {SIGNOFF lna_bias: (PASS|FAIL)} $out] [string match "*KLayout LVS*| match |*" $md] [string match "*guard-ring check | 0 errors*" $md] \
+         [regexp -all {\[\d/3\] op \S+ done} $out]
+} -result {1 1 1 6}
+test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout benches run (the two-tone transient on the extracted netlist aborts: listed), misses as listed} -body {
+    lassign [agb signoff uwb_lna -short 1] rc out
+    set md [util::slurp $::root/designs/uwb_lna/signoff.md]
+    set post [util::load_result uwb_lna post]
+    list [regexp {SIGNOFF uwb_lna: (PASS|FAIL)} $out] [string match "*KLayout LVS*| match |*" $md] [string match "*guard-ring check | 0 errors*" $md] [expr {[failing $post] eq [known uwb_lna post]}] \
+         [regexp -all {CRASH (?!iip3)} $out] [regexp {\| nf50 \| nf50_max_db .*\| [0-9.]+ \| [0-9.]+ \|} $md]
+} -result {1 1 1 1 0 1}
+cleanupTests
