@@ -7,7 +7,7 @@ nBuLay-isolated sg13_lv_nmos) with its bias block `lna_bias`.
 
 ## Set-up on a fresh machine: two commands
 
-    make          # main job: tools check, hand analysis, typical-corner benches of uwb_lna and lna_bias, Monte Carlo
+    make          # main job: hand analysis, 15 PVT points, Monte Carlo, sign-off of lna_bias and uwb_lna, views, datasheet
     make test     # the test suite (CI runs this through .ci/run); ends with "N passed, N failed"
 
 Needs on PATH: `tclsh` 8.6 (with tcltest), `ngspice` 45, `magic` 8.3, `klayout` 0.30, `netgen`, `openvaf`, and
@@ -24,7 +24,12 @@ kit's `.spiceinit` resolves `$PDK`). KLayout DRC/LVS run with `$PYTHON_EXE` (the
     agbench run noise|iip3|stab|fbb uwb_lna
     agbench corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85
     agbench mc lna_bias -runs 40 -seed 11
-    agbench tile | signoff | fault | datasheet uwb_lna   # later stages (see the issues); they say so and exit non-zero
+    agbench tile uwb_lna                          # own Magic Tcl placement + routing from designs/<b>/place.tcl, area per block
+    agbench signoff uwb_lna                       # KLayout DRC (full deck) + LVS, own guard-ring check, Magic RC extraction,
+                                                  # benches re-run post-layout beside the schematic figures -> signoff.md
+    agbench fault uwb_lna m1_w_half | -list | -mutants -n 5 -seed 1
+    agbench views uwb_lna                         # xschem symbol, Verilog-A model (OpenVAF) checked against transistor level
+    agbench datasheet uwb_lna                     # Markdown datasheet from measured results, SVG plots, CSV curves, .s2p
 
 Exit codes: 0 pass, 1 a spec row or check failed, 2 bad input (with the usage), 3 a tool or simulator crashed,
 4 a stage not built yet.
@@ -55,3 +60,19 @@ ff = mos_ff/res_bcs/cap_bcs, sf = mos_sf/res_typ/cap_typ, fs = mos_fs/res_typ/ca
 ## Packages
 Everything the brief names is installed on the machine (ngspice 45, KLayout 0.30, Magic 8.3, Netgen, xschem,
 OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6.
+
+## State of the design (measured, 2026-12-16)
+- Schematic level with the real bias block inside (CI points tt/27, ss/85, ff/-40, short form): every row passes but
+  S21 min (9.91 dB at ss/85, limit 10 dB) and IIP3 (-10.5 dBm at ff/-40, limit -8 dBm). No limit was moved.
+- lna_bias: all rows pass at the 15 PVT points; Monte Carlo spread of the LNA current 2.98 % (3 sigma, 40 runs, seed 11).
+- Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
+  uwb_lna with lna_bias 0.344 mm2. After extraction the LNA misses S21, S11, S22 and NF badly (wiring R and C of
+  the channel router); the two-tone transient aborts on the extracted netlist. See designs/uwb_lna/signoff.md.
+- The measured misses are listed in tests/cases/known_failing.tcl; CI holds every other check to PASS and fails on any
+  change to that list.
+
+## Notes on tools
+- KLayout LVS `simplify` merges parallel devices, so M1 (m=39) is compared as one device of the summed width.
+- ngspice-45: `destroy all` inside a Monte Carlo loop crashes with the PSP models (the MC deck avoids it).
+- Magic 8.3.629 crashes on metal resistors in resistance extraction; spirals are cut out of a GDS copy and
+  replaced by their pi models with probe caps at the lead tips (lib/extract.tcl, cells/EXTRACT.md).
