@@ -12,7 +12,7 @@ namespace eval fault {
         }
         vbs_short_vdd {
             what "VBS net shorted to the supply (top netlist, benches and layout)"
-            mutate {fault::short_net VBS VDD}
+            mutate {fault::short_net VBS VDD {uwb_lna_top.spice benches/*.cir}}
             benches {fbb} rows {ibody} layout {lvs}
         }
         rfb_open {
@@ -162,10 +162,13 @@ proc fault::scale_param {file re param factor} {
     } $re $param $param $param $factor]
 }
 # short_net: in every netlist of the copy, the net `a` becomes `b` on instance lines and in the benches
-proc fault::short_net {a b} {
+# (files: globs in the design copy where the net is a net of the top level; subckt pin lists stay as drawn)
+proc fault::short_net {a b {files {*.spice benches/*.cir}}} {
     set n 0
-    foreach f [concat [glob -nocomplain $::fault::dir/*.spice] [glob -nocomplain $::fault::dir/benches/*.cir]] {
-        set t [util::slurp $f]
+    foreach f [concat {*}[lmap g $files {glob -nocomplain [file join $::fault::dir $g]}]] {
+        # only the netlist part is rewired; the control block keeps its own names
+        set parts [split [string map {.control \x01} [util::slurp $f]] \x01]
+        set t [lindex $parts 0]
         set c [regsub -all -nocase "(\\s)${a}(?=\\s)" $t "\\1$b" t]
         # a bench source that drove the net now sits across the supply: drop it, the short wins
         set out {}
@@ -176,6 +179,7 @@ proc fault::short_net {a b} {
             lappend out $line
         }
         set t [join $out \n]
+        if {[llength $parts] > 1} { append t .control [join [lrange $parts 1 end] .control] }
         if {$c} { util::spit $f $t; incr n $c }
     }
     if {!$n} { util::fail "fault could not be planted: net $a not found" 3 }

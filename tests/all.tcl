@@ -1,7 +1,7 @@
 # test runner: every tests/*.test in one interpreter; last line "N passed, N failed", exit 1 on any failure
 package require tcltest
 set here [file dirname [file normalize [info script]]]
-set log [file join [file dirname $here] build tests.log]
+set log [file join [expr {[info exists env(AGBENCH_BUILD)] ? $env(AGBENCH_BUILD) : [file join [file dirname $here] build]}] tests.log]
 file mkdir [file dirname $log]
 file delete $log
 set args $argv

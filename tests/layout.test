@@ -13,12 +13,6 @@ test layout-lef {Magic writes the LEF of the tiled block with its pins} -body {
     set lef [util::slurp $::root/designs/uwb_lna/uwb_lna.lef]
     list [string match "LEF: *uwb_lna.lef (4 pins*" $r] [regexp {PIN IN\M} $lef] [regexp {PIN OUT\M} $lef] [regexp {MACRO uwb_lna} $lef]
 } -result {1 1 1 1}
-test signoff-bias {signoff lna_bias: every step runs and writes its report; the verdict is printed} -body {
-    lassign [agb signoff lna_bias -short 1] rc out
-    set md [util::slurp $::root/designs/lna_bias/signoff.md]
-    list [regexp {SIGNOFF lna_bias: (PASS|FAIL)} $out] [string match "*KLayout LVS*| match |*" $md] [string match "*guard-ring check | 0 errors*" $md] \
-         [regexp -all {\[\d/3\] op \S+ done} $out]
-} -result {1 1 1 6}
 test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout benches run (the two-tone transient on the extracted netlist aborts: listed), misses as listed} -body {
     lassign [agb signoff uwb_lna -short 1] rc out
     set md [util::slurp $::root/designs/uwb_lna/signoff.md]

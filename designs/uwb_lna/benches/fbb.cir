@@ -56,7 +56,7 @@ echo "AGB id_ma_vbs06 $&id_vbs06"
 * the block's own bias point: switch open, lna_bias drives VBS; current into the bodies through VIB
 alter VCTL dc = 0
 op
-let vbs_v = v(vbs)
+let vbs_v = v(vbsc)
 echo "AGB-INFO vbs_bias_v $&vbs_v"
 let ibody = 1e6*i(VIB)
 echo "AGB ibody_ua $&ibody"
