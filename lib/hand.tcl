@@ -92,7 +92,8 @@ proc hand::device {insts prefix} {
         set w [expr {$w + $m*[si [dict get $p w]]}]
         set ng [expr {$ng + $m*([dict exists $p ng] ? [si [dict get $p ng]] : 1)}]
         set l [si [dict get $p l]]
-        incr n
+        # m parallel units each carry their own gate contact (rgo), so they count as instances
+        incr n [expr {int($m)}]
     }
     if {!$n} { util::fail "the netlist has no sg13_lv_nmos instance named $prefix*" }
     return [dict create w $w l $l ng [expr {int($ng)}] count $n]

@@ -5,43 +5,43 @@ and the netlist values; formulas in lib/hand.tcl (Guo & Lin, docs/refs/000_*.txt
 
 ```
 Quantity                      Value                         Formula
-m1 W/L (ng, instances)        100u/0.13u (40, 20)           netlist
-m1 gm, Id                     35.41 mS, 4.554 mA            kit .op (PSP, rfmode=1)
-m1 Cgs, Cgd, gds              63.31 fF, 50.3 fF, 2.454 mS   kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
+m1 W/L (ng, instances)        97.5u/0.13u (39, 39)          netlist
+m1 gm, Id                     34.53 mS, 4.441 mA            kit .op (PSP, rfmode=1)
+m1 Cgs, Cgd, gds              61.73 fF, 49.04 fF, 2.393 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
 m1 fT (kit fug)               49.61 GHz                     kit .op
-m2 W/L (ng, instances)        100u/0.13u (50, 10)           netlist
-m2 gm, Id                     35.78 mS, 4.585 mA            kit .op (PSP, rfmode=1)
-m2 Cgs, Cgd, gds              65.71 fF, 51.24 fF, 1.927 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
-m2 fT (kit fug)               48.69 GHz                     kit .op
-Cfb                           3007 fF                       netlist / spiral model
-Cg2                           2506 fF                       netlist / spiral model
-Lg1                           1.265 nH                      netlist / spiral model
-Lg2                           0.5205 nH                     netlist / spiral model
-Ls1                           0.148 nH                      netlist / spiral model
-RL                            40.25 ohm                     netlist / spiral model
-Rfb                           354.8 ohm                     netlist / spiral model
-f02 = w02/2pi                 27.57 GHz                     w02 = sqrt((1+Cgs2/Cg2)/(Lg2 Cgs2))
-fT1 = wT1/2pi                 86.66 GHz                     wT1 = gm2/Cgs2
-ac current gain               3.144 (9.949 dB)              |id2/id1|max = wT1/w02
-S11 notch 1 (input stage)     16.83 GHz                     1/(2pi sqrt((Lg1+Ls1) Cgs1))
-S11 notch 2 (inter-stage LC)  27.57 GHz                     1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))
-S21 estimate                  7.898 dB                      gm1 (wT1/w02) (RL||50)
-NF50 estimate                 2.42 dB                       1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
-IIP3 of M1 alone              13.92 dBm                     A^2 = 4/3 g1/g3 at the gate, P = A^2/(2*50)
-port-to-M2-gate gain          12.49 (21.93 dB)              gm1/(w Cgs2) at 6.869 GHz
-IIP3 estimate (cascade)       -1.468 dBm                    1/A^2 = 1/A1^2 + Av^2/A2^2
-P_DC estimate                 5.565 mW                      VDD Id (stacked: one current) + bias block
+m2 W/L (ng, instances)        90u/0.13u (45, 9)             netlist
+m2 gm, Id                     32.2 mS, 4.126 mA             kit .op (PSP, rfmode=1)
+m2 Cgs, Cgd, gds              59.15 fF, 46.12 fF, 1.734 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
+m2 fT (kit fug)               48.68 GHz                     kit .op
+Cfb                           503.1 fF                      netlist / spiral model
+Cg2                           2365 fF                       netlist / spiral model
+Lg1                           1.217 nH                      netlist / spiral model
+Lg2                           0.6206 nH                     netlist / spiral model
+Ls1                           0.05357 nH                    netlist / spiral model
+RL                            40.35 ohm                     netlist / spiral model
+Rfb                           544.6 ohm                     netlist / spiral model
+f02 = w02/2pi                 26.59 GHz                     w02 = sqrt((1+Cgs2/Cg2)/(Lg2 Cgs2))
+fT1 = wT1/2pi                 86.65 GHz                     wT1 = gm2/Cgs2
+ac current gain               3.258 (10.26 dB)              |id2/id1|max = wT1/w02
+S11 notch 1 (input stage)     17.97 GHz                     1/(2pi sqrt((Lg1+Ls1) Cgs1))
+S11 notch 2 (inter-stage LC)  26.59 GHz                     1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))
+S21 estimate                  8.001 dB                      gm1 (wT1/w02) (RL||50)
+NF50 estimate                 2.283 dB                      1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
+IIP3 of M1 alone              13.62 dBm                     A^2 = 4/3 g1/g3 at the gate, P = A^2/(2*50)
+port-to-M2-gate gain          13.52 (22.62 dB)              gm1/(w Cgs2) at 6.869 GHz
+IIP3 estimate (cascade)       -0.4473 dBm                   1/A^2 = 1/A1^2 + Av^2/A2^2
+P_DC estimate                 5.429 mW                      VDD Id (stacked: one current) + bias block
 ```
 
 ## Spirals (own pi model, lib/spiral.tcl)
 
 ```
-Spiral  Geometry                                         L          Q@6GHz  SRF        R
-Lg1     shape octagon turns 4 width 4 spacing 2 din 41   1.265 nH   7.138   68.03 GHz  6.678 ohm
-Ls1     shape octagon turns 1 width 8 spacing 2 din 64   0.148 nH   5.848   252.7 GHz  0.954 ohm
-Ld1     shape octagon turns 7 width 4 spacing 2 din 100  9.604 nH   13.94   12.92 GHz  25.97 ohm
-Lg2     shape octagon turns 3 width 4 spacing 2 din 30   0.5205 nH  5.366   140.4 GHz  3.657 ohm
-Ld2     shape octagon turns 3 width 5 spacing 2 din 51   0.9056 nH  7.668   78.22 GHz  4.452 ohm
+Spiral  Geometry                                           L           Q@6GHz  SRF        R
+Lg1     shape octagon turns 4 width 4 spacing 2 din 39.5   1.217 nH    7.04    70.08 GHz  6.519 ohm
+Ls1     shape octagon turns 1 width 8 spacing 2 din 26.5   0.05357 nH  4.417   554.7 GHz  0.4571 ohm
+Ld1     shape octagon turns 7 width 4 spacing 2 din 119.5  11.69 nH    14.89   11.01 GHz  29.59 ohm
+Lg2     shape octagon turns 3 width 4 spacing 2 din 35.5   0.6206 nH   5.714   122.5 GHz  4.094 ohm
+Ld2     shape octagon turns 3 width 5 spacing 2 din 57.5   1.034 nH    8.015   70.38 GHz  4.866 ohm
 ```
 
 ## First milestone: the specification confirmed from hand analysis (2026-12-16; fixed after this)
