@@ -10,7 +10,7 @@ namespace eval views {
     variable tol {s21 1.0 s11 1.0 s22 1.0 s11_low 2.0 s22_low 2.0 low_below -10.0 nf50 1.0}
     variable band {3.1e9 10.6e9}
     # number of complex pole pairs shared by the four admittances
-    variable npairs 4
+    variable npairs 5
 }
 
 # ---------------------------------------------------------------- symbol

@@ -76,8 +76,8 @@ test views-va-nodes {every internal node of the generated model is used (unused 
             if {[regexp -all "\\m$n\\M" $t] < 3} { lappend unused $n }
         }
     }
-    list [llength [dict get $::views_cmp fit poles]] $unused [file exists [dict get $::views_cmp osdi]]
-} -result {8 {} 1}
+    list [expr {[llength [dict get $::views_cmp fit poles]] == 2*$views::npairs}] $unused [file exists [dict get $::views_cmp osdi]]
+} -result {1 {} 1}
 test views-va-report {views.md states the tolerance and the measured comparison} -constraints openvaf -body {
     set t [util::slurp $::views_dir/views.md]
     list [regexp {S21 within 1.0 dB} $t] [regexp {\| s21 +\| [0-9.]+ } $t] [regexp {\| nf50 +\| [0-9.]+ } $t] [file exists $::views_dir/views_compare.csv]
