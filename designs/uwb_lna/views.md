@@ -4,7 +4,7 @@
 - Model: `uwb_lna.va`, module `uwb_lna_va(in, out, gnd)`, compiled by OpenVAF to `build/views/uwb_lna/uwb_lna.osdi`;
   load it in ngspice with `pre_osdi uwb_lna.osdi` and `.model m uwb_lna_va`, instance `N1 in out 0 m`.
   Linear small-signal model at tt, 27 C, 1.2 V: no compression, no DC supply current, no corners.
-- Fit: the four normalised admittances Z0*Y_ij share 4 complex pole pairs, each pair realised
+- Fit: the four normalised admittances Z0*Y_ij share 5 complex pole pairs, each pair realised
   as two state nodes per driving port; coefficients by least squares, poles by coordinate search on the
   S-parameter error in dB (band 3.1-10.6 GHz full weight, 1-3.1 and 10.6-20 GHz light weight).
 - Noise: a shunt noise current at the input, white plus one RC-shaped part, fitted to NF50 over the band.
@@ -17,21 +17,21 @@ transistor-level value is below -10.0 dB; NF50 within 1.0 dB. S12 is reported, n
 
 | figure | max model error (dB)   | at (GHz)   | limit    | result |
 |-------|------------------------|------------|----------|--------|
-| s21   | 0.013                  | 3.10       | 1.0 dB   | PASS   |
-| s11   | 0.120                  | 4.40       | 1 / 2 dB | PASS   |
-| s22   | 0.042                  | 8.70       | 1 / 2 dB | PASS   |
-| s12   | 0.049                  | 3.20       | report   | -      |
-| nf50  | 0.127                  | 10.60      | 1.0 dB   | PASS   |
+| s21   | 0.025                  | 3.10       | 1.0 dB   | PASS   |
+| s11   | 0.099                  | 8.60       | 1 / 2 dB | PASS   |
+| s22   | 0.052                  | 6.90       | 1 / 2 dB | PASS   |
+| s12   | 0.010                  | 3.80       | report   | -      |
+| nf50  | 0.105                  | 3.10       | 1.0 dB   | PASS   |
 
 | figure | transistor level | model |
 |---|---|---|
-| s21_min_db | 10.90 | 10.90 |
-| s21_max_db | 13.37 | 13.37 |
-| s21_ripple_db | 2.47 | 2.47 |
-| s11_max_db | -11.20 | -11.21 |
-| s22_max_db | -13.01 | -13.01 |
-| s12_max_db | -26.41 | -26.42 |
-| nf50_max_db | 4.51 | 4.62 |
-| nf50_min_db | 2.95 | 2.87 |
+| s21_min_db | 11.76 | 11.78 |
+| s21_max_db | 13.75 | 13.73 |
+| s21_ripple_db | 1.99 | 1.96 |
+| s11_max_db | -11.43 | -11.44 |
+| s22_max_db | -11.37 | -11.36 |
+| s12_max_db | -27.38 | -27.38 |
+| nf50_max_db | 3.56 | 3.67 |
+| nf50_min_db | 2.63 | 2.60 |
 
 NF50 curves and S curves side by side: `views_compare.csv` (GHz, dB). Result: PASS
