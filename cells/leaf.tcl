@@ -84,16 +84,17 @@ proc leaf::finish {name} {
 # reaching 1.0 um into the NWell ring, so the p-well is isolated from the substrate.
 # Returns the cell bounding box in um.
 # ---------------------------------------------------------------------------
-proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0}} {
+# fingers: diffusion `diff` with nf gates of length l over width w, the contacted poly gate bar above and its
+# Metal1; the caller draws the S/D contacts. Sets sd sde p bx0 bx1 pb0 pb1 gm0 gm1 sbar0 sbar1 dbar0 dbar1 in the caller.
+proc leaf::fingers {diff w l nf} {
     variable cnt; variable cnt_act; variable cnt_gate; variable cnt_poly
     variable m1_end; variable gat_ext
-    start $name
+    upvar sd sd sde sde p p bx0 bx0 bx1 bx1 pb0 pb0 pb1 pb1 gm0 gm0 gm1 gm1 sbar0 sbar0 sbar1 sbar1 dbar0 dbar0 dbar1 dbar1
     set sd  [expr {$cnt + 2*$cnt_gate}]          ;# inner S/D region between gates
     set sde [expr {$cnt_act + $cnt + $cnt_gate}] ;# end S/D region
     set p   [expr {$l + $sd}]                    ;# finger pitch
     set xa1 [expr {2*$sde + $nf*$l + ($nf-1)*$sd}]
-    # Active with gates (Magic turns poly over ndiff into the nmos type).
-    rect ndiff 0 0 $xa1 $w
+    rect $diff 0 0 $xa1 $w
     set pb0 [expr {$w + $gat_ext}]
     set pb1 [expr {$pb0 + $cnt + 2*$cnt_poly}]
     for {set i 0} {$i < $nf} {incr i} {
@@ -109,9 +110,17 @@ proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0}} {
     rect polycont [expr {$bx0+$cnt_poly}] [expr {$pb0+$cnt_poly}] [expr {$bx1-$cnt_poly}] [expr {$pb1-$cnt_poly}]
     set gm0 [expr {$pb0+$cnt_poly-$m1_end}] ; set gm1 [expr {$pb1-$cnt_poly+$m1_end}]
     rect metal1 [expr {$bx0+$cnt_poly-$m1_end}] $gm0 [expr {$bx1-$cnt_poly+$m1_end}] $gm1
-    # S/D contacts. Metal1 fingers 0.26 wide; S reach down to the S bar, D carry Via1.
     set sbar1 [expr {-$gat_ext - 0.25}] ; set sbar0 [expr {$sbar1 - 0.40}]
     set dbar0 [expr {$gm1 + 0.30}]      ; set dbar1 [expr {$dbar0 + 0.40}]
+    return $xa1
+}
+
+proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0}} {
+    variable cnt; variable cnt_act; variable cnt_gate; variable cnt_poly
+    variable m1_end; variable gat_ext
+    start $name
+    set xa1 [fingers ndiff $w $l $nf]
+    # S/D contacts. Metal1 fingers 0.26 wide; S reach down to the S bar, D carry Via1.
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$sde + $k*$p - $cnt_gate - $cnt/2.0}]

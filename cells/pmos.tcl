@@ -8,27 +8,7 @@ proc leaf::pmos {name w l nf {tie_gap 0.40}} {
     variable cnt; variable cnt_act; variable cnt_gate; variable cnt_poly
     variable m1_end; variable gat_ext
     start $name
-    set sd  [expr {$cnt + 2*$cnt_gate}]
-    set sde [expr {$cnt_act + $cnt + $cnt_gate}]
-    set p   [expr {$l + $sd}]
-    set xa1 [expr {2*$sde + $nf*$l + ($nf-1)*$sd}]
-    rect pdiff 0 0 $xa1 $w
-    set pb0 [expr {$w + $gat_ext}]
-    set pb1 [expr {$pb0 + $cnt + 2*$cnt_poly}]
-    for {set i 0} {$i < $nf} {incr i} {
-        set gx [expr {$sde + $i*$p}]
-        rect poly $gx -$gat_ext [expr {$gx + $l}] $pb0
-    }
-    set bx0 $sde ; set bx1 [expr {$sde + ($nf-1)*$p + $l}]
-    if {$bx1 - $bx0 < 0.40} {
-        set c [expr {($bx0 + $bx1)/2.0}] ; set bx0 [expr {$c-0.2}] ; set bx1 [expr {$c+0.2}]
-    }
-    rect poly $bx0 $pb0 $bx1 $pb1
-    rect polycont [expr {$bx0+$cnt_poly}] [expr {$pb0+$cnt_poly}] [expr {$bx1-$cnt_poly}] [expr {$pb1-$cnt_poly}]
-    set gm0 [expr {$pb0+$cnt_poly-$m1_end}] ; set gm1 [expr {$pb1-$cnt_poly+$m1_end}]
-    rect metal1 [expr {$bx0+$cnt_poly-$m1_end}] $gm0 [expr {$bx1-$cnt_poly+$m1_end}] $gm1
-    set sbar1 [expr {-$gat_ext - 0.25}] ; set sbar0 [expr {$sbar1 - 0.40}]
-    set dbar0 [expr {$gm1 + 0.30}]      ; set dbar1 [expr {$dbar0 + 0.40}]
+    set xa1 [leaf::fingers pdiff $w $l $nf]
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$sde + $k*$p - $cnt_gate - $cnt/2.0}]

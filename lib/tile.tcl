@@ -637,13 +637,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         # pack nets into tracks: a net shares a track with nets whose x-spans (plus 2 um) do not overlap
         set trk {}   ;# list of {width spans nets}
         foreach n $ns {
-            set xs {}
-            foreach t $terms {
-                lassign $t net x y row side wd
-                set tc [expr {$side eq "down" ? $row : $row + 1}]
-                if {$net eq $n && $tc == $c} { lappend xs [expr {$x - $wd/2.0}] [expr {$x + $wd/2.0}] }
-            }
-            if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
+            set xs [net_xs $terms $n $c $spinex $netw]
             set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
             set wd [dict get $netw $n]
             set done 0
@@ -738,13 +732,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     dict for {c tl} $tracks {
         foreach {n ty} $tl {
             set ty [expr {$ty + [dict get $chy $c]}]
-            set xs {}
-            foreach t $terms {
-                lassign $t net x y row side wd
-                set tc [expr {$side eq "down" ? $row : $row + 1}]
-                if {$net eq $n && $tc == $c} { lappend xs [expr {$x - $wd/2.0}] [expr {$x + $wd/2.0}] }
-            }
-            if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
+            set xs [net_xs $terms $n $c $spinex $netw]
             set wd [dict get $netw $n]
             set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
             r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
@@ -993,6 +981,18 @@ proc tile::cmd {argv} {
 }
 
 # check: the kit's full KLayout DRC (no density) on the block GDS and KLayout LVS on a flat copy
+# net_xs: x extents in channel c of net n's stubs, and of its spine where it has one
+proc tile::net_xs {terms n c spinex netw} {
+    set xs {}
+    foreach t $terms {
+        lassign $t net x y row side wd
+        set tc [expr {$side eq "down" ? $row : $row + 1}]
+        if {$net eq $n && $tc == $c} { lappend xs [expr {$x - $wd/2.0}] [expr {$x + $wd/2.0}] }
+    }
+    if {[dict exists $spinex $n]} { lappend xs [expr {[dict get $spinex $n] - [dict get $netw $n]/2.0}] }
+    return $xs
+}
+
 proc tile::check {block gds top out py {what {drc lvs}}} {
     variable home
     set ::env(PYTHON_EXE) $py
