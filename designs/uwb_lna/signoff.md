@@ -1,6 +1,6 @@
 # uwb_lna sign-off
 
-Written by `agbench signoff uwb_lna` on 2026-12-16 03:27; tools: ngspice ?, klayout ?, magic ?.
+Written by `agbench signoff uwb_lna` on 2026-12-16 04:14; tools: ngspice ?, klayout ?, magic ?.
 Result: **FAIL**.
 
 | Check | Result |
