@@ -34,6 +34,7 @@ signoff:
 
 views:
 	$(AGBENCH) views uwb_lna
+	$(AGBENCH) run zbb uwb_lna
 
 datasheet:
 	$(AGBENCH) datasheet uwb_lna

@@ -130,8 +130,39 @@ proc datasheet::comparisons {block pre} {
     if {$s21 ne "" && $nf ne "" && $pdc ne ""} {
         append md "This block (pre-layout worst over corners): FOM = [format %.3f [expr {[lindex $s21 0]*7.5/([lindex $nf 0]*[lindex $pdc 0])}]].\n"
     } else { append md "This block: FOM missing (no run).\n" }
+    append md [zbb $block [file join [dict get [util::design $block] dir] datasheet]]
+    return $md
+}
+# zbb: the paper's claim that zero body bias needs more power for the same S21 and NF, against our own run
+# (agbench run zbb <block>, stored in build/results/<block>/zbb.dict); comparison only, never a pass mark
+proc datasheet::zbb {block out} {
+    set md "\n### ZBB vs FBB at equal S21 and NF (our own run, comparison only)\n\n"
+    append md "The paper's claim that zero body bias needs more power for the same S21 and NF: "
     set z [util::load_result $block zbb]
-    append md "\nThe paper's claim that zero body bias needs more power for the same S21 and NF: "
-    if {$z eq ""} { append md "missing (no run of our own ZBB-vs-FBB bench yet).\n" } else { append md "[dict get $z text]\n" }
+    if {$z eq ""} { return "${md}missing (no run of `agbench run zbb $block`).\n" }
+    set f [dict get $z figures]
+    set get [list apply {{f k} { expr {[dict exists $f $k] ? [util::fmt [dict get $f $k]] : "missing"} }} $f]
+    append md "our run at [dict get $z point][expr {[dict get $z short] ? " (short form)" : ""}], [dict get $z when].\n"
+    append md "Both sides are uwb_lna_core with bench VG1/VBS sources (benches/zbb.cir): FBB at the gate and body\nvoltage lna_bias sets; ZBB with VBS = 0 V (M1 body; M2's own body divider unchanged) and VG1 raised to the\nlowest value with S21 min (3.1-10.6 GHz) >= the FBB figure and NF50 max <= the FBB figure. P_DC of the core.\n\n"
+    append md "| Case | VG1 (V) | VBS (V) | P_DC (mW) | S21 min (dB) | NF50 max (dB) |\n|---|---|---|---|---|---|\n"
+    append md "| FBB | [{*}$get vg1_fbb_v] | [{*}$get vbs_fbb_v] | [{*}$get pdc_fbb_mw] | [{*}$get s21_fbb_db] | [{*}$get nf_fbb_db] |\n"
+    if {[dict exists $f zbb_met] && [dict get $f zbb_met] == 1} {
+        append md "| ZBB | [{*}$get vg1_zbb_v] | 0 | [{*}$get pdc_zbb_mw] | [{*}$get s21_zbb_db] | [{*}$get nf_zbb_db] |\n"
+        append md "\nZBB needs P_DC x [{*}$get pdc_ratio] of FBB for the same S21 and NF.\n"
+    } else {
+        append md "| ZBB | missing | 0 | missing | missing | missing |\n\nZBB reached the FBB S21 and NF nowhere in the swept VG1 range: missing.\n"
+    }
+    set csv [file join [dict get $z run] zbb.csv]
+    if {![file exists $csv]} { return "$md- ZBB sweep curve: missing (no zbb.csv in the run folder)\n" }
+    file mkdir $out
+    file copy -force $csv $out/zbb.csv
+    set t [plot::csv $csv]
+    set xs [plot::column $t zbb_pdc_mw]
+    set lims {}
+    if {[dict exists $f s21_fbb_db]} { lappend lims [dict get $f s21_fbb_db] "FBB S21" }
+    if {[dict exists $f nf_fbb_db]} { lappend lims [dict get $f nf_fbb_db] "FBB NF50" }
+    plot::curves $out/zbb.svg "$block ZBB sweep of VG1: S21 min and NF50 max vs P_DC" "P_DC (mW)" "dB" $xs \
+        [list S21min [plot::column $t zbb_s21_min_db] #c0392b NF50max [plot::column $t zbb_nf50_max_db] #2e86c1] $lims
+    append md "- ZBB sweep (VG1 up from the FBB gate voltage): !\[zbb\]([file tail $out]/zbb.svg) ([file tail $out]/zbb.csv)\n"
     return $md
 }

@@ -9,14 +9,35 @@ proc run::cmd {argv} {
     pdk::corner_sections $corner
     pdk::check_temp [dict get $o temp]
     set design [util::design $block]
-    if {$bench ni [dict get $design benches]} {
+    # a deck in benches/ that is not in design.tcl's list (comparison-only benches such as zbb) runs here too,
+    # but never in `agbench corners`
+    set decks [lmap f [glob -nocomplain [dict get $design dir]/benches/*.cir] {file rootname [file tail $f]}]
+    if {$bench ni [dict get $design benches] && $bench ni $decks} {
         util::fail "design '$block' has no bench '$bench'; benches: [join [dict get $design benches] {, }]"
     }
     set extra [dict create files {} csparam [dict create short [dict get $o short]]]
     puts "agbench run $bench $block: corner $corner, [dict get $o temp] C[expr {[dict get $o short] ? ", short form" : ""}]"
     lassign [bench::run_one $design $bench $corner [pdk::check_temp [dict get $o temp]] $extra] rundir res
     puts "run folder: $rundir"
-    return [report $block $bench $res "$corner/[dict get $o temp]C"]
+    set point "$corner/[dict get $o temp]C"
+    if {$bench ni [lmap r [spec::load $block] {dict get $r bench}]} { return [compare_only $block $bench $res $point $rundir [dict get $o short]] }
+    return [report $block $bench $res $point]
+}
+# compare_only: a bench no spec row reads (e.g. zbb): figures printed and stored for the datasheet, never a pass mark;
+# 1 only when the simulation crashed
+proc run::compare_only {block bench res point rundir short} {
+    puts "comparison only (no spec row reads bench '$bench'):"
+    dict for {k v} [dict get $res figures] { puts [format "  %-14s %s" $k [util::fmt $v]] }
+    if {[dict get $res status] ne "ok"} {
+        puts "SIMULATION CRASHED ($bench at $point):"
+        foreach e [lrange [dict get $res errors] 0 9] { puts "  $e" }
+        return 1
+    }
+    foreach e [lrange [dict get $res errors] 0 9] { puts "  ngspice: $e" }
+    util::save_result $block $bench [dict create figures [dict get $res figures] point $point short $short run $rundir \
+        errors [dict get $res errors] when [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]]
+    puts "stored: [file join [util::build] results $block $bench.dict]"
+    return 0
 }
 # report: print figures against the spec; 1 when a row fails or the simulation crashed
 proc run::report {block bench res point} {

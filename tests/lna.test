@@ -12,7 +12,8 @@ test lna-run-brief {the brief's own command line: agbench run sp uwb_lna -corner
 test lna-no-ideal-bias {no bench holds a bias source or servo for the block: VG1 and VBS come from lna_bias} -body {
     set bad {}
     foreach f [glob $::root/designs/uwb_lna/benches/*.cir] {
-        if {[file tail $f] eq "va_sp.cir"} continue
+        # va_sp: the Verilog-A view; zbb: the paper's ZBB-vs-FBB comparison sets VG1/VBS itself (comparison only)
+        if {[file tail $f] in {va_sp.cir zbb.cir}} continue
         set netlist [lindex [split [string map {.control \x01} [util::slurp $f]] \x01] 0]
         if {[regexp -nocase -line {^(E\S*|V(BS|G1)\S*)\s} $netlist]} { lappend bad [file tail $f] }
     }
