@@ -12,8 +12,8 @@
 # with extresist R and cthresh-0 C; the raw netlist is then rewritten:
 #   - each probe pair becomes `X<inst> <tipA> <tipB> <sub> spiral_<name>` (pi model of lib/spiral.tcl),
 #     the probe plates' own R/C are dropped;
-#   - MOS fingers are regrouped into the schematic's instances (same split, w, ng), rfmode=1 on every
-#     sg13_lv_nmos, pre_layout=0 (the kit's switch for extracted netlists), ad/as/pd/ps from layout;
+#   - MOS fingers are regrouped into the schematic's instances (same split, w, ng), rfmode=1 where the schematic has it
+#     (the RF devices), pre_layout=0 (the kit's switch for extracted netlists), ad/as/pd/ps from layout;
 #   - rppd/cap_cmim keep Magic's sizes, checked against the schematic; rppd gets postsim=1 (the kit's switch:
 #     the head-contact part rqrc/w leaves the model, Magic extracts that contact itself);
 #   - C lines whose node touches nothing else are dropped (counted).
@@ -246,7 +246,9 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
             if {abs($wl - [num [dict get $i params w]]) > 1e-9 * $wl} {
                 lappend errors "X[dict get $i name]: w=[dict get $i params w] in the schematic, [format %.4gu [expr {$wl*1e6}]] in layout"
             }
-            set rf [expr {$model eq "sg13_lv_nmos" || ([dict exists $i params rfmode] && [dict get $i params rfmode])}]
+            # rfmode=1 only where the schematic has it (the RF devices): on the bias devices (l up to 20 um) the
+            # RF model made the two-tone transient abort at its first step (measured)
+            set rf [expr {[dict exists $i params rfmode] && [dict get $i params rfmode]}]
             lappend out_mos [dict create name [dict get $i name] fingers $chunk ng [llength $chunk] model $model rf $rf]
         }
         while {$pos < [llength $order]} {

@@ -400,6 +400,10 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
 # Returns dict bbox ports pins (pins: port -> {x width} of its spine) and stats.
 proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
+    # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
+    # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
+    # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
+    set thick [expr {[dict exists $place thick] ? [dict get $place thick] : {}}]
     set insts [dict get $subckt insts]
     set ports [dict get $subckt pins]
     # kelvin {netA inst netB inst}: the sense resistor inst carries the port pins of both its nets
@@ -736,6 +740,13 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set wd [dict get $netw $n]
             set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
             r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
+            if {$n in $thick} {
+                r metal2 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
+                foreach xv [lsort -real -unique [concat $xa $xb $xs]] {
+                    set v0 [expr {max($xa, $xv-1.0)}]; set v1 [expr {min($xb, $xv+1.0)}]
+                    if {$v1 - $v0 >= 0.4} { r via2 $v0 [expr {$ty-$wd/2+0.05}] $v1 [expr {$ty+$wd/2-0.05}] }
+                }
+            }
             dict set trunk $c,$n $ty
             if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f" $sub $c $n $xa $xb $wd] }
             # internal nets carry their schematic name (a plain label, not a port): the extracted
@@ -749,7 +760,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         }
     }
     # stubs (Metal4) from each terminal to its trunk, Via3 onto the trunk
-    set stubs {}
+    set stubs {}; set tm1 {}
     foreach t $terms {
         lassign $t net x y row side wd edge
         set c [expr {$side eq "down" ? $row : $row + 1}]
@@ -760,7 +771,37 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set ya [expr {min($yy, $ty - $tw/2)}]; set yb [expr {max($yy, $ty + $tw/2)}]
         r metal4 [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb
         r via3 [expr {$x-$wd/2}] [expr {$ty-$tw/2}] [expr {$x+$wd/2}] [expr {$ty+$tw/2}]
+        if {$net in $thick && $wd >= 0.6} {
+            # the part inside the channel: from the row edge to the far side of the trunk
+            set c0 [dict get $chy $c]; set c1 [expr {$c0 + [dict get $chh $c]}]
+            set sa [expr {max($ya, $c0)}]; set sb [expr {min($yb, $c1)}]
+            if {$sb - $sa >= 3.0} {
+                set x0 [expr {$x-$wd/2}]; set x1 [expr {$x+$wd/2}]
+                r metal5 $x0 $sa $x1 $sb
+                r via4 $x0 $sa $x1 [expr {$sa+1.0}]; r via4 $x0 [expr {$sb-1.0}] $x1 $sb
+                # TopMetal1 inset 0.9 um from the stub's sides: neighbouring stubs sit 0.45 um apart (TM1.b 1.64); full
+                # length, so it meets the TopMetal1 of its own cap plate or lead pad at the row edge without a notch
+                if {$wd >= 3.5} { lappend tm1 [list $net [expr {$x0+0.9}] $sa [expr {$x1-0.9}] $sb] }
+            }
+        }
         lappend stubs [list $net [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb]
+    }
+    # TopMetal1 of thick stubs, left out where another stub's lies closer than TM1.b (1.64 um) without touching it
+    foreach t $tm1 {
+        lassign $t n t0 u0 t1 u1
+        set ok 1
+        foreach o $tm1 {
+            lassign $o m o0 v0 o1 v1
+            if {$o eq $t} continue
+            # near but not overlapping: a space (other net) or a notch (same net)
+            set near [expr {$t0 < $o1 + 1.7 && $o0 < $t1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
+            set over [expr {$m eq $n && $t0 < $o1 && $o0 < $t1 && $u0 < $v1 && $v0 < $u1}]
+            if {$near && !$over} { set ok 0; break }
+        }
+        if {!$ok} continue
+        r metal6 $t0 $u0 $t1 $u1
+        r via5 [expr {$t0+0.45}] [expr {$u0+0.45}] [expr {$t1-0.45}] [expr {$u0+1.4}]
+        r via5 [expr {$t0+0.45}] [expr {$u1-1.4}] [expr {$t1-0.45}] [expr {$u1-0.45}]
     }
     # spines and via3 onto their trunks; ports: full height, labelled at both ends
     set pins [dict create]

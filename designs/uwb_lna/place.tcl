@@ -6,6 +6,8 @@
 # The core is two rows facing one channel: devices, caps and resistors below (face up), spirals above
 # (leads down), each device under the spirals it connects to, so RF nets are short Metal3 runs in one
 # channel and no RF net needs a spine. Every tie ring (groups, rppd third terminal) is wired to GND in metal.
+# thick: RF nets whose trunks are doubled on Metal2 and whose stubs cross the channel on Metal4+5 and TopMetal1.
+# thick: RF nets whose trunks are doubled on Metal2 and whose stubs cross the channel on Metal4+5 and TopMetal1.
 # widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
 # right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
 # bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
@@ -26,6 +28,7 @@ set place {
             wide {VDD GND}
             widths {GND 10.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 3.0 G2A 3.0 G1 2.0 G2 2.0}
             right {OUT}
+            thick {GND S1 S2 D1 D2 IN OUT G1A G2A G1 G2}
             kelvin {VDD XRd ISNS XRd}
             gap 2.0
         }

@@ -1,6 +1,9 @@
 * iip3.cir -- two-tone IIP3 of uwb_lna at 6864 / 6874 MHz (IM3 read at 2f1-f2 = 6854 MHz)
-* Tone powers by single-bin DFT over a coherent window (tone GCD 2 MHz). Short form: 2 input powers,
-* 200 ns Hann window; full form: 4 powers, 500 ns Hann window. 5 ns settling before the window.
+* Tone powers by single-bin DFT over a 200 ns Hann window after 5 ns settling; short form: 2 input powers,
+* full form: 4 powers. Timings and accuracy of every setting below are in docs/benchmark.md.
+* Why 200 ns Hann and not the coherent 500 ns: tones and IM3 sit 10/20 MHz apart = 2/4 bins of 5 MHz, where the
+* Hann response is zero, so leakage does not limit it; at tt/27 it gives the 500 ns window's IIP3 within 0.1 dB
+* at 40 % of the time (100 ns, 1 bin of 10 MHz, lands on the Hann main lobe and fails).
 * Fitted lines: output fundamental (slope ~1) and IM3 (slope ~3) against Pin; IIP3 from the fitted lines
 * where they cross (least-squares with the ideal slopes 1 and 3, the fitted slopes are printed as a check).
 .lib cornerMOSlv.lib mos_tt
@@ -26,7 +29,12 @@ Rs src2 p1 50
 RL p2 0 50
 X1 p1 p2 vdd 0 uwb_lna
 
+* trapezoidal rule (ngspice's default, written out): gear damps the 6.9 GHz tones, at 10 ps steps it moved IIP3 by 1 dB
+.options method=trap
 .control
+* one thread per ngspice: agbench runs one deck per core; a 2nd OpenMP thread for ~40 devices only adds
+* synchronisation, and with more threads than cores the spin-waits made a run several times slower
+set num_threads=1
 if short = 1
   let pins = vector(2)
   let pins[0] = -35
@@ -38,7 +46,7 @@ else
   let pins[1] = -35
   let pins[2] = -30
   let pins[3] = -25
-  let tw = 500e-9
+  let tw = 200e-9
 end
 let np = length(pins)
 let p1v = unitvec(np)
@@ -49,7 +57,9 @@ dowhile k < np
   alterparam pin = $&pk
   reset
   let tstop = tw + 5e-9
-  tran 5p $&tstop 5n 5p
+* max step 10 ps = 14.6 points per period of 6.864 GHz: IIP3 within 0.1 dB of 5 ps at tt/27, at half the time
+* (20 ps moved pout by 0.5 dB and the IM3 slope to 2.7: rejected)
+  tran 10p $&tstop 5n 10p
   linearize v(p2)
   let t = time - 5e-9
   let v = v(p2) - mean(v(p2))
