@@ -85,3 +85,30 @@ IIP3 (two-tone 6864/6874 MHz, AGB iip3_dbm; short = Pin -35/-30 dBm, 200 ns Hann
 ## How it was tuned
 Random search in /tmp/lna2 (scratch; gen.py netlist generator, opt.py / opt2.py cost over tt27, ss85, ff85, sf85, ss-40,
 ff-40 with sp + noise), then all 15 points re-run with the repo benches (short and full form). Spiral din rounded to 0.5 um.
+
+## Post-layout loss budget (measured 2026-12-16 on the committed layout, tt/27, sp bench)
+The extracted netlist of uwb_lna_core (Magic, lib/extract.tcl) with its lna_bias pre-layout, S21 min over 3.1-10.6 GHz:
+
+| Netlist variant (same extraction) | S21 min dB | S11 max dB | S22 max dB | P_DC mW |
+|---|---|---|---|---|
+| devices only (all wiring R shorted, all wiring C removed) | 11.93 | -10.0 | -11.9 | 5.62 |
+| wiring R only | 6.49 | -7.9 | -12.0 | 5.29 |
+| wiring C only | 6.87 | -5.1 | -7.4 | 5.62 |
+| full extraction | 0.52 | -4.5 | -8.1 | 5.29 |
+| pre-layout schematic | 11.76 | -10.0 | -10.6 | 5.48 |
+
+- The devices as extracted (regrouped fingers, layout ad/as/pd/ps, pre_layout=0) reproduce the schematic: the loss
+  is all wiring.
+- C: the inter-stage node D1 (Ld1 11.7 nH, fsr 11 GHz) is the one that matters: removing only D1's wiring C
+  gives back 2.9 dB of the 5 dB; every other net is worth 0.1-0.7 dB.
+- R: effective resistance from each device terminal to its spiral lead is 5-9 ohm per RF net (S1, S2, D1, G1),
+  made of the Metal4 stubs across the 40 um routing channel, the Metal3 trunks, and via stacks (Magic's
+  extresist uses 9 ohm per Via1-4 cut, 2.2 ohm per TopVia1 and 1.1 ohm per TopVia2 cut). Shorting the R of one net
+  at a time: GND +1.6 dB, S2 +1.5, S1 +1.0, D1 +0.6, G1 +0.6, others less. The wiring R also lowers the LNA
+  current by 6 % (5.62 -> 5.29 mW).
+- Tried: trunks doubled on Metal2 and stubs on Metal4+5+TopMetal1 for the RF nets (kept, +0.9 dB); trunks on
+  Metal5+TopMetal1 (channel grows by the TopMetal1 spacing: -0.1 dB, dropped); Ld1 leads swapped and Cg2 moved next
+  to M1 (+0.1 / -0.5 dB, dropped).
+- What it needs (not done): a placement where each device sits at its spiral's lead (no shared channel between
+  the device row and the spiral row), D1 kept to a few tens of fF, and a design re-centred on the extracted
+  parasitics (Ld1 smaller by the D1 wiring C, Ls1 shorter by its wiring inductance).
