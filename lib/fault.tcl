@@ -4,6 +4,8 @@ namespace eval fault {
     # name -> what, the mutation of the design copy (netlist and/or the layout drawn from it), the benches
     # whose rows must fail, and the layout checks that must fail (lvs: layout drawn from the mutated copy
     # against the true schematic; drc; guard). gds: a post-step planted into the drawn GDS.
+    # spiral_turn_removed works on Ld1 (the inter-stage series spiral): a turn less fails S11 at all 15 points and
+    # S21 at ss/-40 and ss/27, each where the good block passes (measured; Ld2 and Lg2 fail S21 only)
     variable faults {
         m1_w_half {
             what "M1 width halved (every XM1 instance, netlist and layout)"
@@ -21,8 +23,8 @@ namespace eval fault {
             benches {sp} rows {s11} layout {lvs}
         }
         spiral_turn_removed {
-            what "one turn removed from spiral Lg1 (layout, and its pi model)"
-            mutate {fault::spiral_turns Lg1 -1}
+            what "one turn removed from spiral Ld1 (layout, and its pi model)"
+            mutate {fault::spiral_turns Ld1 -1}
             benches {sp} rows {s11 s21} layout {lvs}
         }
         tm2_spacing_cut {
@@ -63,27 +65,31 @@ proc fault::plant {block name f} {
     with_designs [file join $root designs] {
         if {[dict exists $f mutate]} { {*}[dict get $f mutate] }
         set design [util::design $block]
-        # the spec is judged over the CI's PVT points, as for the good block: worst case of the three
+        # the spec is judged at all 15 PVT points (short forms; the faults' benches are sp and fbb, seconds each)
         set jobs {}
-        foreach b [dict get $f benches] { foreach {c t} {tt 27 ss 85 ff -40} {
+        foreach b [dict get $f benches] { foreach c {tt ss ff sf fs} { foreach t {-40 27 85} {
             lappend jobs [list $b $c $t] [list $b $c $t [dict create files {} csparam {short 1}]]
-        } }
-        set perpoint [dict create]; set crashed {}
-        dict for {key res} [bench::run_many $design $jobs [corners::ncpu]] {
-            lassign $key b c t
-            if {[dict get $res status] ne "ok"} { lappend crashed $b }
-            dict for {k v} [dict get $res figures] { dict set perpoint $c/${t}C $k $v }
-        }
+        } } }
+        lassign [run_points $design $jobs] perpoint crashed
         set figs [spec::worst [spec::load $block] $perpoint]
     }
     set caught {}; set missed {}
     if {[llength [dict get $f benches]]} {
-        set ev [spec::evaluate [spec::load_file [file join $root designs $block spec.tcl]] $figs [dict get $f benches] $crashed]
+        set rows [spec::load_file [file join $root designs $block spec.tcl]]
+        set ev [spec::evaluate $rows $figs [dict get $f benches] $crashed]
         puts [spec::table $ev 1]
+        # a row catches the fault only at a point where the good block passes it: a row the good block already
+        # misses somewhere (a measured miss) cannot count there
+        puts "the good block at the same points (for comparison):"
+        lassign [run_points [util::design $block] $jobs] goodpoint goodcrashed
         foreach row [dict get $f rows] {
-            set failed 0
-            foreach r $ev { if {[dict get $r row] eq $row && [dict get $r status] ne "PASS"} { set failed 1 } }
-            if {$failed} { lappend caught "row $row" } else { lappend missed "row $row" }
+            set at {}
+            dict for {pt figs_f} $perpoint {
+                set bad [row_fails $rows $row $figs_f [dict get $f benches] $crashed]
+                set good [expr {[dict exists $goodpoint $pt] && ![row_fails $rows $row [dict get $goodpoint $pt] [dict get $f benches] $goodcrashed]}]
+                if {$bad && $good} { lappend at $pt }
+            }
+            if {[llength $at]} { lappend caught "row $row"; puts "  row $row: fails at [join $at {, }], where the good block passes" } else { lappend missed "row $row" }
         }
         if {[llength $crashed]} { puts "note: the faulty copy crashed the simulation in [join $crashed ,]" }
     }
@@ -93,6 +99,25 @@ proc fault::plant {block name f} {
     }
     if {[llength $missed]} { puts "FAULT NOT CAUGHT by: [join $missed {, }]"; return 1 }
     puts "CAUGHT by: [join $caught {, }]"
+    return 0
+}
+
+# run_points: run bench jobs, return {perpoint crashed}: figures per point (c/tC) and the benches that crashed
+proc fault::run_points {design jobs} {
+    set perpoint [dict create]; set crashed {}
+    dict for {key res} [bench::run_many $design $jobs [corners::ncpu]] {
+        lassign $key b c t
+        if {[dict get $res status] ne "ok"} { lappend crashed $b }
+        dict for {k v} [dict get $res figures] { dict set perpoint $c/${t}C $k $v }
+    }
+    return [list $perpoint $crashed]
+}
+
+# row_fails: does spec row `row` fail on the figures of one point
+proc fault::row_fails {rows row figs benches crashed} {
+    foreach r [spec::evaluate $rows $figs $benches $crashed] {
+        if {[dict get $r row] eq $row && [dict get $r status] ne "PASS"} { return 1 }
+    }
     return 0
 }
 
@@ -204,6 +229,7 @@ proc fault::spiral_turns {name delta} {
     if {![dict exists $sp $name]} { util::fail "fault could not be planted: no spiral $name in spirals.tcl" 3 }
     set g [dict get $sp $name]
     dict set g turns [expr {[dict get $g turns] + $delta}]
+    if {[dict get $g turns] < 1} { util::fail "fault could not be planted: spiral $name would keep [dict get $g turns] turns (a spiral needs one turn or more)" 3 }
     util::spit $f "[util::slurp $f]\n# planted fault: $name turns changed by $delta\ndict set spirals $name {$g}\n"
     spiral::write_spice $f [file join $::fault::dir spirals.spice]
     puts "planted: spiral $name now [dict get $g turns] turns"

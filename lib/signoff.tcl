@@ -104,7 +104,7 @@ proc signoff::guard {gds top} {
 proc signoff::versions {} {
     set v {}
     foreach {t cmd re} {ngspice {ngspice -v} {ngspice-\d+} klayout {klayout -v} {KLayout \S+} magic {magic -dnull -noconsole --version} {\d+\.\d+\.\d+}} {
-        catch {exec {*}$cmd 2>@1 </dev/null} r
+        catch {exec {*}$cmd </dev/null 2>@1} r
         if {[regexp $re $r m]} { lappend v "$t $m" } else { lappend v "$t ?" }
     }
     return [join $v ", "]

@@ -17,7 +17,7 @@ XLd1 S2 D1 GND spiral_Ld1
 XCbyp S2 GND cap_cmim w=73.03u l=73.03u
 XCg2 D1 G2A cap_cmim w=39.65u l=39.65u
 XLg2 G2A G2 GND spiral_Lg2
-XRb2 VDD G2 GND rppd w=0.5u l=1.34u b=0 m=1
+XRb2 VDD G2 GND rppd w=0.5u l=2.5u b=0 m=1
 * Rb3 as three series units: one 192 um body would set the height of the whole device row
 XRb3a G2 RB3A GND rppd w=0.5u l=64.01u b=0 m=1
 XRb3b RB3A RB3B GND rppd w=0.5u l=64.01u b=0 m=1
@@ -25,8 +25,9 @@ XRb3c RB3B GND GND rppd w=0.5u l=64.01u b=0 m=1
 XM2 D2 G2 S2 B2 sg13_lv_nmos w=10u l=0.13u ng=5 m=9 rfmode=1
 XRb4 VDD B2 GND rppd w=0.5u l=17.71u b=0 m=1
 XRb5 B2 GND GND rppd w=0.5u l=71.66u b=0 m=1
-* Rd: the kit's minimum rppd length is 0.5 um (Rppd.a); 8.5u x 1.05u keeps ~40 ohm
-XRd VDD ISNS GND rppd w=8.5u l=1.05u b=0 m=1
+* Rd: the kit's minimum rppd length is 0.5 um (Rppd.a); 8.5u x 1.055u keeps ~40 ohm (1.055 not 1.05: the
+* 0.5 % less current keeps P_DC within 6 mW at ff/85, measured 6.004 mW with 1.05u)
+XRd VDD ISNS GND rppd w=8.5u l=1.055u b=0 m=1
 XLd2 ISNS D2 GND spiral_Ld2
 XCout D2 OUT cap_cmim w=33.51u l=33.51u
 .ends uwb_lna_core

@@ -24,15 +24,19 @@ X1 p1 p2 vdd 0 uwb_lna
 op
 let pdc_mw = -i(VDD)*1.2*1e3
 let vg1_v = v(x1.vg1)
-echo "AGB pdc_mw $&pdc_mw"
+* a supply current flowing back into VDD is a broken operating point, not a low power: leave the figure out
+* (agbench reports a missing figure as FAIL)
+if pdc_mw > 0
+  echo "AGB pdc_mw $&pdc_mw"
+else
+  echo "AGB-INFO broken operating point: supply current $&pdc_mw mW flows back into VDD; pdc_mw not reported"
+end
 echo "AGB-INFO vg1_v $&vg1_v"
 let vrd_v = v(vdd) - v(x1.isns)
 echo "AGB-INFO vdrop_rd_v $&vrd_v"
-if short = 1
-  sp lin 96 1G 20G
-else
-  sp lin 191 1G 20G
-end
+* one grid for both forms: 0.1 GHz puts the band edges 3.1 and 10.6 GHz on it (the short form's 0.2 GHz grid
+* started at 3.2 GHz and missed S11 at the lower edge: -10.15 dB against -9.67 dB at 3.1 GHz, ss/85)
+sp lin 191 1G 20G
 let s11 = db(S_1_1)
 let s21 = db(S_2_1)
 let s12 = db(S_1_2)

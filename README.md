@@ -62,12 +62,17 @@ Everything the brief names is installed on the machine (ngspice 45, KLayout 0.30
 OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6.
 
 ## State of the design (measured, 2026-12-16)
-- Schematic level with the real bias block inside (CI points tt/27, ss/85, ff/-40, short form): every row passes but
-  S21 min (9.91 dB at ss/85, limit 10 dB) and IIP3 (-10.5 dBm at ff/-40, limit -8 dBm). No limit was moved.
-- lna_bias: all rows pass at the 15 PVT points; Monte Carlo spread of the LNA current 2.98 % (3 sigma, 40 runs, seed 11).
+- Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): every row
+  passes but IIP3 (-10.6 dBm at ff/-40, -9.5 at tt/27, limit -8 dBm). Thin margins: S21 min 10.01 dB (ss/85), ripple
+  2.97 dB (ss/-40), P_DC 5.982 mW (ff/85). No limit was moved. Full grid: 85 s on 8 cores (docs/benchmark.md for 2).
+- lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
+  of the LNA current 1.94 % (3 sigma, 40 runs, seed 11).
 - Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
   uwb_lna with lna_bias 0.344 mm2. After extraction the LNA misses S21, S11, S22 and NF badly (wiring R and C of
-  the channel router); the two-tone transient aborts on the extracted netlist. See designs/uwb_lna/signoff.md.
+  the channel router: loss budget in designs/uwb_lna/design_notes.md); the two-tone transient aborts on the
+  extracted netlist. See designs/uwb_lna/signoff.md.
+- Planted faults (`agbench fault`): a spec row counts as catching a fault only at a PVT point (of all 15, short
+  form) where the good block passes that row; a row the good block already misses there cannot count.
 - The measured misses are listed in tests/cases/known_failing.tcl; CI holds every other check to PASS and fails on any
   change to that list.
 

@@ -1,7 +1,7 @@
 # lna_bias sign-off
 
-Written by `agbench signoff lna_bias` on 2026-12-16 03:25; tools: ngspice ?, klayout ?, magic ?.
-Result: **FAIL**.
+Written by `agbench signoff lna_bias` on 2026-12-16 05:34; tools: ngspice ?, klayout ?, magic ?.
+Result: **PASS**.
 
 | Check | Result |
 |---|---|
@@ -10,13 +10,13 @@ Result: **FAIL**.
 | agbench guard-ring check | 0 errors |
 | Magic RC extraction (flat; spirals as pi models) | lna_bias: lna_bias_pex.spice |
 
-## Specification after extraction (tt/27, ss/85, ff/-40, short-form benches)
+## Specification after extraction (tt/27, ss/85, ff/-40)
 
 | Row | Check | Brief | Limit in force | Pre-layout worst | Post-layout worst | at | Margin | Result |
 |---|---|---|---|---|---|---|---|---|
 | ibody | ibody85_ua | 5 uA or less | <= 5 | 0.1817 | 0.1812 | ff/-40C | 4.819 | PASS  |
-| startup | startup_ok | (derived) starts at every corner and supply ramp | >= 1 | 1 | 0 | tt/27C | -1 | FAIL  |
+| startup | startup_ok | (derived) starts at every corner and supply ramp | >= 1 | 1 | 1 | ss/85C | 0 | PASS  |
 | pbias | pdc_bias_mw | (derived) part of P_DC 6 mW | <= 0.5 | 0.08619 | 0.08508 | tt/27C | 0.4149 | PASS  |
 | vbs | vbs_v | (derived) 0.5-0.6 V as the paper's FBB | >= 0.45 | 0.4997 | 0.4996 | ff/-40C | 0.0496 | PASS  |
 | vbs | vbs_v | (derived) 0.5-0.6 V as the paper's FBB | <= 0.6 | 0.4997 | 0.4996 | ff/-40C | 0.1004 | PASS  |
-| pm | pm_deg | (derived) stable bias loop | >= 45 | 71.95 | 71.14 | ff/-40C | 26.14 | PASS  |
+| pm | pm_deg | (derived) stable bias loop | >= 45 | 71.95 | 71.53 | ff/-40C | 26.53 | PASS  |
