@@ -27,10 +27,13 @@ proc datasheet::cmd {argv} {
             lassign $c fig op lim
             set p [worst_of $pre $fig [dict remove $extra core_area_mm2]]
             set q [worst_of $post $fig [dict remove $extra {*}[dict keys [dict remove $extra core_area_mm2]]]]
-            set use [expr {$q ne "" ? $q : $p}]
-            if {$use eq ""} { set res "missing (no run)"; set mar "" } else {
-                set mar [util::fmt [spec::margin [lindex $use 0] $op $lim]]
-                set res [expr {[spec::holds [lindex $use 0] $op $lim] ? "PASS" : "FAIL"}]
+            # a row holds only when it holds before and after extraction: margin and result of the worse of the two
+            set have [lmap x [list $p $q] { expr {$x eq "" ? [continue] : $x} }]
+            if {![llength $have]} { set res "missing (no run)"; set mar "" } else {
+                set m [tcl::mathfunc::min {*}[lmap x $have { spec::margin [lindex $x 0] $op $lim }]]
+                set mar [util::fmt $m]
+                set bad [lmap x $have { expr {[spec::holds [lindex $x 0] $op $lim] ? [continue] : [expr {$x eq $p ? "pre" : "post"}]} }]
+                set res [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : "PASS"}]
                 if {$q eq "" && $post ne ""} { append res " (pre-layout only)" }
             }
             if {![string match PASS* $res]} { incr nbad }
