@@ -65,6 +65,8 @@ op
 let ibody85 = 1e6*i(VIB)
 echo "AGB ibody85_ua $&ibody85"
 setplot const
+* the const plot has no scale of its own: without setscale wrdata writes one row
+setscale vb
 set wr_vecnames
 wrdata fbb.csv vb idd ib
 .endc

@@ -97,6 +97,8 @@ echo "AGB slope3 $&slope3"
 echo "AGB iip3_dbm $&iip3"
 * plain vectors in the const plot: no wr_singlescale
 set wr_vecnames
+* the const plot has no scale of its own: without setscale wrdata writes one row
+setscale pins
 wrdata iip3.csv pins p1v p3v
 .endc
 .end
