@@ -1,6 +1,6 @@
 # uwb_lna sign-off
 
-Written by `agbench signoff uwb_lna` on 2026-12-16 06:13; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629.
+Written by `agbench signoff uwb_lna` on 2026-12-16 06:24; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629.
 Result: **FAIL**.
 
 | Check | Result |
