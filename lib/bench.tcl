@@ -107,6 +107,22 @@ proc bench::run_one {design bench corner temp {extra {}}} {
     return $::bench::done
 }
 
+# per_point: results of run_many -> {perpoint crashed}: figures per point (c/tC), and the benches that crashed
+# (loud 1: a CRASH line with ngspice's first error for each)
+proc bench::per_point {results {loud 0}} {
+    set perpoint [dict create]; set crashed {}
+    dict for {key res} $results {
+        lassign $key b c t
+        set pt "$c/${t}C"
+        if {[dict get $res status] ne "ok"} {
+            lappend crashed $b
+            if {$loud} { puts "CRASH $b at $pt: [lindex [dict get $res errors] 0] ([dict get $res run])" }
+        }
+        dict for {k v} [dict get $res figures] { dict set perpoint $pt $k $v }
+    }
+    return [list $perpoint $crashed]
+}
+
 # run_many: jobs {key {bench corner temp extra}} in parallel on njobs slots; progress per finished job
 proc bench::run_many {design jobs njobs {onfinish {}}} {
     set ::bench::pending $jobs

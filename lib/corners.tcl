@@ -41,14 +41,7 @@ proc corners::sweep {design pts bs short {files {}} {reskey ""}} {
     puts "agbench corners $block: [llength $pts] PVT points ([join [lmap p $pts {join $p /}] {, }]), benches [join $bs ,], [expr {[llength $jobs]/2}] runs on $n cores[expr {$short ? " (short form)" : ""}]"
     set t0 [clock milliseconds]
     set results [bench::run_many $design $jobs $n corners::progress]
-    set perpoint [dict create]
-    set crashed {}
-    dict for {key res} $results {
-        lassign $key b c t
-        set pt "$c/${t}C"
-        if {[dict get $res status] ne "ok"} { lappend crashed $b; puts "CRASH $b at $pt: [lindex [dict get $res errors] 0] ([dict get $res run])" }
-        dict for {k v} [dict get $res figures] { dict set perpoint $pt $k $v }
-    }
+    lassign [bench::per_point $results 1] perpoint crashed
     set rows [spec::load $block]
     set worst [spec::worst $rows $perpoint]
     set ev [spec::evaluate $rows $worst $bs [lsort -unique $crashed]]

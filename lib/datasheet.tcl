@@ -28,11 +28,11 @@ proc datasheet::cmd {argv} {
             set p [worst_of $pre $fig [dict remove $extra core_area_mm2]]
             set q [worst_of $post $fig [dict remove $extra {*}[dict keys [dict remove $extra core_area_mm2]]]]
             # a row holds only when it holds before and after extraction: margin and result of the worse of the two
-            set have [lmap x [list $p $q] { expr {$x eq "" ? [continue] : $x} }]
-            if {![llength $have]} { set res "missing (no run)"; set mar "" } else {
-                set m [tcl::mathfunc::min {*}[lmap x $have { spec::margin [lindex $x 0] $op $lim }]]
-                set mar [util::fmt $m]
-                set bad [lmap x $have { expr {[spec::holds [lindex $x 0] $op $lim] ? [continue] : [expr {$x eq $p ? "pre" : "post"}]} }]
+            set have [dict create]
+            foreach {stage x} [list pre $p post $q] { if {$x ne ""} { dict set have $stage [lindex $x 0] } }
+            if {![dict size $have]} { set res "missing (no run)"; set mar "" } else {
+                set mar [util::fmt [tcl::mathfunc::min {*}[lmap v [dict values $have] { spec::margin $v $op $lim }]]]
+                set bad [dict keys [dict filter $have script {stage v} { expr {![spec::holds $v $op $lim]} }]]
                 set res [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : "PASS"}]
                 if {$q eq "" && $post ne ""} { append res " (pre-layout only)" }
             }

@@ -67,7 +67,7 @@ proc fault::plant {block name f} {
         set design [util::design $block]
         # the spec is judged at all 15 PVT points (short forms; the faults' benches are sp and fbb, seconds each)
         set jobs {}
-        foreach b [dict get $f benches] { foreach c {tt ss ff sf fs} { foreach t {-40 27 85} {
+        foreach b [dict get $f benches] { foreach c [pdk::corner_names] { foreach t {-40 27 85} {
             lappend jobs [list $b $c $t] [list $b $c $t [dict create files {} csparam {short 1}]]
         } } }
         lassign [run_points $design $jobs] perpoint crashed
@@ -102,15 +102,9 @@ proc fault::plant {block name f} {
     return 0
 }
 
-# run_points: run bench jobs, return {perpoint crashed}: figures per point (c/tC) and the benches that crashed
+# run_points: run bench jobs, return {perpoint crashed} (bench::per_point)
 proc fault::run_points {design jobs} {
-    set perpoint [dict create]; set crashed {}
-    dict for {key res} [bench::run_many $design $jobs [corners::ncpu]] {
-        lassign $key b c t
-        if {[dict get $res status] ne "ok"} { lappend crashed $b }
-        dict for {k v} [dict get $res figures] { dict set perpoint $c/${t}C $k $v }
-    }
-    return [list $perpoint $crashed]
+    return [bench::per_point [bench::run_many $design $jobs [corners::ncpu]]]
 }
 
 # row_fails: does spec row `row` fail on the figures of one point
