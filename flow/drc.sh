@@ -10,8 +10,17 @@ export KLAYOUT_PATH=${KLAYOUT_PATH:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}
 mkdir -p "$run"
 log=$run/drc.log
 rm -f "$run"/*_full.lyrdb   # never read a stale result
-"$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
-    --path="$gds" --topcell="$top" --run_dir="$run" --no_density >"$log" 2>&1
+# threads: the deck takes --density_thr as its thread count (default: every core); KLayout 0.30.8 segfaulted
+# once and hung once with 8 threads on a block this size, so agbench runs it with 2 (AGBENCH_DRC_THREADS)
+# and under a time limit (AGBENCH_DRC_TIMEOUT s): a hang fails fast instead of eating the CI hour.
+thr=${AGBENCH_DRC_THREADS:-2}
+tmo=${AGBENCH_DRC_TIMEOUT:-1200}
+timeout -k 10 "$tmo" "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+    --path="$gds" --topcell="$top" --run_dir="$run" --no_density --density_thr="$thr" >"$log" 2>&1
+rc=$?
+if [ $rc -eq 124 ] || [ $rc -eq 137 ]; then echo "DRC $top: kit DRC stopped after ${tmo} s (hung; see $log)"; exit 2; fi
+# run_drc.py exits 1 on violations too; anything else is a crash
+if [ $rc -gt 1 ]; then echo "DRC $top: kit DRC exited with status $rc (crashed; see $log)"; exit 2; fi
 # Count items in the result databases ourselves, so a crashed run cannot read as clean.
 db=$(ls "$run"/*_full.lyrdb 2>/dev/null | head -1)
 if [ -z "$db" ]; then echo "DRC $top: no result database (see $log)"; exit 2; fi
