@@ -27,6 +27,7 @@ namespace eval spiral {
     variable lead_drop 2000 ;# lead B TM1 below the underpass run, so the pin band holds the lead only
     variable margin 2000    ;# marker beyond the metal on left/right/top
     variable jog 2000       ;# leads inset from the outer extent: ports may touch the bottom edge only
+    variable lead_out 6000  ;# lead run below the marker: the via pad to the lower metals fills it (cuts, not ohms)
 }
 
 proc spiral::nm {um} { return [expr {int(round($um * 1000.0))}] }
@@ -63,7 +64,7 @@ proc spiral::track_polygon {start tracks end} {
 
 # Full geometry in nm: dict with tm2 (polygons), tm1 (rects), via (rects), marker, bbox, leads, params.
 proc spiral::geometry {shape turns width spacing din} {
-    variable cut_min; variable lead_drop; variable margin; variable jog
+    variable cut_min; variable lead_drop; variable margin; variable jog; variable lead_out
     if {$shape ni {square octagon}} { error "spiral: shape must be square or octagon, not $shape" }
     if {$turns != int($turns) || $turns < 1} { error "spiral: turns must be an integer >= 1 (got $turns)" }
     set n [expr {int($turns)}]
@@ -109,7 +110,7 @@ proc spiral::geometry {shape turns width spacing din} {
     set yu_top [expr {-$H - $S}]          ;# top of the TM1 underpass run
     set yu [expr {$yu_top - $W}]
     set ym [expr {$yu - $lead_drop}]     ;# marker bottom edge, lead ports sit here
-    set yo [expr {$ym - $W - 2000}]      ;# lead ends (outside the marker)
+    set yo [expr {$ym - $W - $lead_out}] ;# lead ends (outside the marker)
     # inner end: clear of the left arm (square) or the last connector (octagon) by the spacing
     set m [expr {$n - 1}]
     if {$oct} {
@@ -166,8 +167,8 @@ proc spiral::geometry {shape turns width spacing din} {
     set marker [list [expr {-$H - $margin}] $ym [expr {$H + $margin}] [expr {$H + $margin}]]
     set bbox [list [expr {-$H - $margin}] $yo [expr {$H + $margin}] [expr {$H + $margin}]]
     return [dict create tm2 $tm2 tm1 $tm1 via $via leadA $leadA leadB $leadB marker $marker bbox $bbox \
-        padA [list [expr {-$H + $jog}] $yo [expr {-$H + $jog + $W}] [expr {$yo + 2000}]] \
-        padB [list $xb0 $yo $xb1 [expr {$yo + 2000}]] \
+        padA [list [expr {-$H + $jog}] $yo [expr {-$H + $jog + $W}] [expr {$ym - $W - 1700}]] \
+        padB [list $xb0 $yo $xb1 [expr {$ym - $W - 1700}]] \
         H $H D [expr {2 * $H}] n $n]
 }
 

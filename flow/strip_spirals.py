@@ -32,8 +32,11 @@ TM1PIN, TM2PIN = (126, 2), (134, 2)
 TM1TXT, TM2TXT = (126, 25), (134, 25)
 M5, M5TXT, MIM, VMIM = (67, 0), (67, 25), (36, 0), (129, 0)
 # probe squares (edge in um), centred PROBE_IN um inside the marker edge at the lead
-PROBE = {TM2: 3.0, TV2: 0.9, TM1: 2.4, VMIM: 0.42, MIM: 1.6, M5: 2.6}
-PROBE_IN = 1.3   # TM2 pad (3.0) then overlaps the lead stub by 0.2 um
+# The TopVia2 is a 3 x 3 array of cuts (0.9 um, 1.96 um pitch): its ohms sit between the lead and the terminal
+# node, so one cut would add 1.1 ohm (Magic's TopVia2 value) in series with every spiral; nine add 0.12 ohm.
+PROBE = {TM2: 5.6, TM1: 5.0, VMIM: 0.42, MIM: 1.6, M5: 2.6}
+TV2_CUT, TV2_PITCH, TV2_N = 0.9, 1.96, 3
+PROBE_IN = 2.6   # TM2 pad (5.6) then overlaps the lead stub by 0.2 um
 
 
 def strip(path_in, path_out, topname=None):
@@ -129,6 +132,12 @@ def strip(path_in, path_out, topname=None):
                     return 1
             for lay in PROBE:
                 top.shapes(li[lay]).insert(sqr(lay))
+            for i in range(TV2_N):
+                for j in range(TV2_N):
+                    cx = pt.x + um((i - (TV2_N - 1) / 2) * TV2_PITCH)
+                    cy = pt.y + um((j - (TV2_N - 1) / 2) * TV2_PITCH)
+                    h = um(TV2_CUT) // 2
+                    top.shapes(li[TV2]).insert(db.Box(cx - h, cy - h, cx + h, cy + h))
             top.shapes(li[M5TXT]).insert(db.Text(lab, db.Trans(pt.x, pt.y)))
     ly.write(path_out)
     # 3. rppd post-step on the copy (idempotent: adds GatPoly/ExtBlock that are already there)

@@ -491,6 +491,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # x placement: items left to right; a group is a row of abutted instances inside a p+ guard ring
     set objs {}     ;# {name cell dx dy(row-relative) terms paint}
     set rings {}    ;# {row x0 y0 x1 y1 (row-relative clear box)}
+    set movable {}  ;# {obj term xmin xmax}: ring GND stacks that may slide along the ring's side
     set rowh {}; set rowbot {}
     set terms {}    ;# {net x yrel row side width edge?}
     set ri 0
@@ -547,6 +548,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                     set gxc [expr {$gx0 - $t/2.0}]
                     set rf [lindex $faces $ri]
                     set gyc [expr {$rf eq "up" ? $cy1 + $t/2.0 : $t + $rg + 1.0}]
+                    lappend movable [list [llength $objs] [llength $terms] [expr {$gx0 - $t/2.0}] [expr {$x + $t/2.0}]]
                     lappend objs [list ring_$gname "" 0 0 $ri [stack_paint $gxc $gyc 1 4]]
                     lappend terms [list GND $gxc $gyc $ri [expr {$rf eq "up" ? "up" : "down"}] [variable stub; set stub]]
                 }
@@ -573,6 +575,26 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         incr ri
     }
     set nrow [llength $rows]
+    # a ring's GND stack may sit anywhere on the ring's side: slide it right (1 um steps) until its stub is clear
+    # of the other nets' stubs that come from the far side of the same channel (spiral leads, measured conflicts)
+    foreach mv $movable {
+        lassign $mv oi ti xa xb
+        lassign [lindex $terms $ti] net x y row side wd
+        set c [expr {$side eq "down" ? $row : $row + 1}]
+        for {set nx $x} {$nx <= $xb - 0.3} {set nx [expr {$nx + 1.0}]} {
+            set clear 1
+            foreach t $terms {
+                lassign $t n2 x2 y2 r2 s2 w2
+                if {$n2 eq $net || [expr {$s2 eq "down" ? $r2 : $r2 + 1}] != $c} continue
+                if {abs($nx - $x2) < ($wd + $w2)/2.0 + 0.6} { set clear 0; break }
+            }
+            if {$clear} break
+        }
+        if {$nx == $x} continue
+        lset terms $ti 1 $nx
+        lset objs $oi 5 [lmap r [lindex $objs $oi 5] {
+            lassign $r l a b c d; list $l [expr {$a + $nx - $x}] $b [expr {$c + $nx - $x}] $d }]
+    }
     # channels: channel c lies below row c (c = 0..nrow, channel nrow above the top row)
     set netw [dict create]
     foreach t $terms { lassign $t net; dict set netw $net [expr {$net in $wide ? $w_wide : $w_narrow}] }

@@ -10,10 +10,10 @@ XCvg1 VG1 GND cap_cmim w=36.51u l=36.51u
 XRb1 VG1 G1 GND rppd w=0.5u l=18.96u b=0 m=1
 * M1: m parallel units of w/ng (one unit per gate contact: the per-unit rgo stays, scaled by m)
 XM1 D1 G1 S1 VBS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=39 rfmode=1
-XLs1 S1 GND GND spiral_Ls1
+XLs1 GND S1 GND spiral_Ls1
 XRfb D1 FB GND rppd w=2u l=3.92u b=0 m=1
 XCfb FB G1A cap_cmim w=18.26u l=18.26u
-XLd1 S2 D1 GND spiral_Ld1
+XLd1 D1 S2 GND spiral_Ld1
 XCbyp S2 GND cap_cmim w=73.03u l=73.03u
 XCg2 D1 G2A cap_cmim w=39.65u l=39.65u
 XLg2 G2A G2 GND spiral_Lg2
@@ -28,6 +28,6 @@ XRb5 B2 GND GND rppd w=0.5u l=71.66u b=0 m=1
 * Rd: the kit's minimum rppd length is 0.5 um (Rppd.a); 8.5u x 1.055u keeps ~40 ohm (1.055 not 1.05: the
 * 0.5 % less current keeps P_DC within 6 mW at ff/85, measured 6.004 mW with 1.05u)
 XRd VDD ISNS GND rppd w=8.5u l=1.055u b=0 m=1
-XLd2 ISNS D2 GND spiral_Ld2
+XLd2 D2 ISNS GND spiral_Ld2
 XCout D2 OUT cap_cmim w=33.51u l=33.51u
 .ends uwb_lna_core
