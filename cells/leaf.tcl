@@ -86,7 +86,7 @@ proc leaf::finish {name} {
 # ---------------------------------------------------------------------------
 # fingers: diffusion `diff` with nf gates of length l over width w, the contacted poly gate bar above and its
 # Metal1; the caller draws the S/D contacts. Sets sd sde p bx0 bx1 pb0 pb1 gm0 gm1 sbar0 sbar1 dbar0 dbar1 in the caller.
-proc leaf::fingers {diff w l nf} {
+proc leaf::fingers {diff w l nf {bar 0.40}} {
     variable cnt; variable cnt_act; variable cnt_gate; variable cnt_poly
     variable m1_end; variable gat_ext
     upvar sd sd sde sde p p bx0 bx0 bx1 bx1 pb0 pb0 pb1 pb1 gm0 gm0 gm1 gm1 sbar0 sbar0 sbar1 sbar1 dbar0 dbar0 dbar1 dbar1
@@ -110,16 +110,17 @@ proc leaf::fingers {diff w l nf} {
     rect polycont [expr {$bx0+$cnt_poly}] [expr {$pb0+$cnt_poly}] [expr {$bx1-$cnt_poly}] [expr {$pb1-$cnt_poly}]
     set gm0 [expr {$pb0+$cnt_poly-$m1_end}] ; set gm1 [expr {$pb1-$cnt_poly+$m1_end}]
     rect metal1 [expr {$bx0+$cnt_poly-$m1_end}] $gm0 [expr {$bx1-$cnt_poly+$m1_end}] $gm1
-    set sbar1 [expr {-$gat_ext - 0.25}] ; set sbar0 [expr {$sbar1 - 0.40}]
-    set dbar0 [expr {$gm1 + 0.30}]      ; set dbar1 [expr {$dbar0 + 0.40}]
+    # bar: height of the S and D straps (um); an RF array takes more, so its via fields hold rows of cuts
+    set sbar1 [expr {-$gat_ext - 0.25}] ; set sbar0 [expr {$sbar1 - $bar}]
+    set dbar0 [expr {$gm1 + 0.30}]      ; set dbar1 [expr {$dbar0 + $bar}]
     return $xa1
 }
 
-proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0}} {
+proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0} {bar 0.40}} {
     variable cnt; variable cnt_act; variable cnt_gate; variable cnt_poly
     variable m1_end; variable gat_ext
     start $name
-    set xa1 [fingers ndiff $w $l $nf]
+    set xa1 [fingers ndiff $w $l $nf $bar]
     # S/D contacts. Metal1 fingers 0.26 wide; S reach down to the S bar, D carry Via1.
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {

@@ -126,9 +126,12 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             set ng [expr {$ng * $merge * $mm}]
             set kind [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
             if {$kind eq "pmos" && $face eq "up"} { error "tile: instance $name: face up is drawn for NMOS only" }
-            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng$sfx
+            # bar: S/D strap height of a group (place.tcl `bar um`), default 0.40
+            variable bars
+            set bar [expr {[info exists bars] && [dict exists $bars $name] ? [dict get $bars $name] : 0.40}]
+            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng[expr {$bar != 0.40 ? "_b[tag $bar]" : ""}]$sfx
             if {![info exists built($cell)]} {
-                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng] : [leaf::pmos $cell $w $l $ng]}]
+                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng 0.40 1.0 2.0 $bar] : [leaf::pmos $cell $w $l $ng]}]
             }
             lassign $nodes nD nG nS nB
             lassign [pinrect $cell S] - sx0 sy0 sx1 sy1
@@ -156,8 +159,8 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
                 # S and D straps doubled on Metal2+Metal3 over their whole length (via rows): the far fingers
                 # see no ohms of a single Metal1/Metal2 strap (measured: several ohm in series with S1/S2)
-                foreach m {metal2 metal3} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
-                foreach v {via1 via2} { lappend paint [list $v [expr {$sx0+0.05}] [expr {$sy0+0.05}] [expr {$sx1-0.05}] [expr {$sy1-0.05}]] }
+                foreach m {metal2 metal3 metal4} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
+                foreach v {via1 via2 via3} { lappend paint [list $v [expr {$sx0+0.05}] [expr {$sy0+0.05}] [expr {$sx1-0.05}] [expr {$sy1-0.05}]] }
                 lappend paint [list metal3 $dx0 $dy0 $dx1 $dy1]
                 lappend paint [list via2 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}]]
                 # gate: a Via1+Via2 at every source column (between the drain fingers) onto a Metal3 strap along
@@ -400,6 +403,7 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
 # Returns dict bbox ports pins (pins: port -> {x width} of its spine) and stats.
 proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
+    variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
@@ -461,6 +465,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set names [lindex $it 2]
                 set opt [dict create merge 0]
                 foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
+                if {[dict exists $opt bar]} { foreach n $names { dict set bars $n [dict get $opt bar] } }
                 if {[dict get $opt merge] && [llength $names] > 1} {
                     set i0 [dict get $byname [lindex $names 0]]
                     foreach n $names {
