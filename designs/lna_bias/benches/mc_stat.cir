@@ -38,7 +38,7 @@ dowhile k < nrun
   let a_vg1[k] = v(vg1)
   let a_vbs[k] = v(vbs)
 * LNA drain current = current through the Ld2 spiral into the M2 drains (Rd current less the sense string)
-  let id_lna[k] = l.xlna.xld2.l1#branch
+  let id_lna[k] = -l.xlna.xld2.l1#branch
   let a_drop[k] = v(vdd) - v(isns)
   let k = k + 1
   echo "AGB-PROGRESS $&k $&nrun"
@@ -57,10 +57,11 @@ wrdata mc_stat.csv iref_ua vg1_v vbs_v id_lna_ma vrd_mv
 * sample statistics (n-1)
 let id_mean_ma = mean(id_lna_ma)
 let id_sigma_ma = sqrt(mean((id_lna_ma-id_mean_ma)^2)*nrun/(nrun-1))
-let id_spread_pct = 300*id_sigma_ma/id_mean_ma
+* spread relative to the magnitude of the mean: a current read with the other sign must not pass as a negative spread
+let id_spread_pct = 300*id_sigma_ma/abs(id_mean_ma)
 let iref_mean = mean(iref_ua)
 let iref_sigma = sqrt(mean((iref_ua-iref_mean)^2)*nrun/(nrun-1))
-let iref_spread_pct = 300*iref_sigma/iref_mean
+let iref_spread_pct = 300*iref_sigma/abs(iref_mean)
 let vg1_mean_v = mean(vg1_v)
 let vg1_sigma_mv = 1e3*sqrt(mean((vg1_v-vg1_mean_v)^2)*nrun/(nrun-1))
 let vbs_mean_v = mean(vbs_v)

@@ -36,7 +36,7 @@ let iref = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let vg1 = v(vg1)
 let vbs = v(vbs)
 * LNA drain current = current through the Ld2 spiral into the M2 drains
-let idl = l.xlna.xld2.l1#branch
+let idl = -l.xlna.xld2.l1#branch
 * bias power: its own supply pin plus the sense string it hangs on ISNS (fed from VDD through Rd)
 let pdc = 1.2*(i(VDDB) - i(VINJ))
 let iref_ua = iref*1e6
@@ -78,7 +78,7 @@ alterparam tramp=1u
 reset
 tran 10n 41u
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-let idt = l.xlna.xld2.l1#branch
+let idt = -l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dfast = "$&dev"
@@ -89,7 +89,7 @@ alterparam tramp=1m
 reset
 tran 2u 1.05m
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-let idt = l.xlna.xld2.l1#branch
+let idt = -l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dslow = "$&dev"
@@ -105,7 +105,7 @@ alterparam tramp=1u
 reset
 tran 10n 41u
 let itr = @n.xbias.xmn1.nsg13_lv_nmos[ids]
-let idt = l.xlna.xld2.l1#branch
+let idt = -l.xlna.xld2.l1#branch
 let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_ddead = "$&dev"
