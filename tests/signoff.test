@@ -14,4 +14,15 @@ test lvsnet-malformed {a line that is no X-line is a clear error} -body {
     util::spit $f ".subckt s A B\nR1 A B 50\n.ends\n"
     signoff::lvs_netlist $f {}
 } -returnCodes error -match glob -result {malformed netlist bad.spice: 'R1 A B 50' is not an X-line*}
+test extract-decouple {extraction: extresist's coupling copies on the subnodes are replaced by each net's own substrate C (spread by the copies' weights); coupling caps stay} -body {
+    set cs {{C1 A B 40f} {C2 A GND 8f} {C3 B GND 2f} {C4 A.n0 GND 30f} {C5 A.n1 GND 10f} {C6 B.n0 GND 40f}}
+    set out [extract::decouple $cs $::root/tests/cases/extract/decouple/two_nets.res.ext fixed]
+    set sum [dict create]
+    foreach c $out {
+        lassign $c - a b v
+        if {$b eq "GND"} { dict set sum [extract::base $a] [expr {([dict exists $sum [extract::base $a]] ? [dict get $sum [extract::base $a]] : 0) + [extract::num $v]}] }
+    }
+    list [lsearch -inline -index 0 $out C1] [format %.3g [dict get $sum A]] [format %.3g [dict get $sum B]] \
+        [format %.3g [extract::num [lindex [lsearch -inline -index 0 $out C4] 3]]] [llength $out] [string match "2 nets*" $fixed]
+} -result {{C1 A B 40f} 8e-15 2e-15 6e-15 4 1}
 cleanupTests
