@@ -108,9 +108,18 @@ proc extract::decouple {cs resext fixedvar} {
         }
         incr i
     }
-    set subs [lsort -unique $subs]
-    if {[llength $subs] != 1} { return $cs }
-    set sub [lindex $subs 0]
+    # the substrate is the node most copies go to (a coupling cap of equal value to another net is no copy)
+    if {![llength $subs]} { return $cs }
+    set cnt [dict create]
+    foreach y $subs { dict incr cnt $y }
+    set sub [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
+    set rsum [dict create]
+    dict for {i xy} $copy {
+        lassign $xy x y
+        if {$y ne $sub} { dict unset copy $i; continue }
+        set v [num [lindex $cs $i 3]]
+        dict set rsum [base $x] [expr {([dict exists $rsum [base $x]] ? [dict get $rsum [base $x]] : 0.0) + $v}]
+    }
     # each net's own substrate cap: the C line from the bare net name (no subnode suffix) to the substrate
     set own [dict create]; set ownidx [dict create]
     set i 0
