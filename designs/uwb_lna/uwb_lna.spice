@@ -2,8 +2,8 @@
 * ISNS = node DR (VDD side of Ld2): lna_bias senses the drop across XRd and servoes VG1 (ID = k*VDD/Rd)
 .subckt uwb_lna_core IN OUT VDD GND VG1 VBS ISNS
 * Cin as two MIM units: one MIM device may not exceed 5625 um2 (MIM.g)
-XCin_1 IN G1A cap_cmim w=57.74u l=57.74u
-XCin_2 IN G1A cap_cmim w=57.74u l=57.74u
+XCin_1 G1A IN cap_cmim w=57.74u l=57.74u
+XCin_2 G1A IN cap_cmim w=57.74u l=57.74u
 XLg1 G1A G1 GND spiral_Lg1
 * M1 gate bias from VG1 through a high-ohmic rppd; cap_cmim on VG1 filters bias-source noise
 XCvg1 VG1 GND cap_cmim w=36.51u l=36.51u
