@@ -21,7 +21,7 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {XCin_1 XCin_2 XCfb {skip 18} {group m1 {XM1*} merge 1 bar 1.6} XRfb XCvg1 XRb1 XRb3a XRb3b XRb3c XRb5 {skip 32} XCg2 {skip 2} XCbyp {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XCout XRb2 XRb4 {skip 9} XRd}
+                {XCin_1 XCin_2 XCfb XRb1 {skip 12} {group m1 {XM1*} merge 1 bar 1.6} XRfb XCvg1 XRb3b XRb3c {skip 47} XCg2 {skip 2} XCbyp {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             faces {up down}
