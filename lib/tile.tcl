@@ -808,7 +808,10 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 r via4 $x0 $sa $x1 [expr {$sa+1.0}]; r via4 $x0 [expr {$sb-1.0}] $x1 $sb
                 # TopMetal1 inset 0.9 um from the stub's sides: neighbouring stubs sit 0.45 um apart (TM1.b 1.64); full
                 # length, so it meets the TopMetal1 of its own cap plate or lead pad at the row edge without a notch
-                if {$wd >= 3.5} { lappend tm1 [list $net [expr {$x0+0.9}] $sa [expr {$x1-0.9}] $sb] }
+                # at the far side of the channel it keeps TM1.b to the other row's TopMetal1 (lead pads, cap plates)
+                set ta [expr {$side eq "down" ? max($sa, $c0 + 1.7) : $sa}]
+                set tb [expr {$side eq "up" ? min($sb, $c1 - 1.7) : $sb}]
+                if {$wd >= 3.5 && $tb - $ta >= 3.0} { lappend tm1 [list $net [expr {$x0+0.9}] $ta [expr {$x1-0.9}] $tb] }
             }
         }
         lappend stubs [list $net [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb]
