@@ -112,3 +112,56 @@ The extracted netlist of uwb_lna_core (Magic, lib/extract.tcl) with its lna_bias
 - What it needs (not done): a placement where each device sits at its spiral's lead (no shared channel between
   the device row and the spiral row), D1 kept to a few tens of fF, and a design re-centred on the extracted
   parasitics (Ld1 smaller by the D1 wiring C, Ls1 shorter by its wiring inductance).
+
+## IIP3 study (branch iip3, 2026-12): not met at all 15 points; netlist left unchanged
+Reference, the committed netlist, full-form `agbench corners` (15 points): all rows pass but IIP3, worst per row:
+P_DC 5.982 mW ff/85, S21 min 10.01 ss/85, ripple 2.97 ss/-40, S11 -10.33 ss/85, S22 -10.16 ff/-40, S12 -27.04 ff/85,
+NF50 4.43 sf/85, **IIP3 -10.58 ff/-40**, K 1.18 sf/-40, ibody85 0.18 uA.
+
+What the simulations show (single-tone-pair at Pin -30 dBm, same 200 ns Hann DFT as the bench; tt/27 and ff/-40):
+- M2 (output stage) sets the IM3: at G2 the stage-1 product is 55 dBc, at OUT 41 dBc. Stage 2 has ~0 dB voltage
+  gain (gm2 ~33 mS into Rd+Ld2 || 50 ohm), so G2 swings as much as OUT.
+- OIP3 stays at +3..+4.3 dBm over every sizing tried (M1 m 25-75, M2 m 5-30, Rfb, current +/-20 %); IIP3 moves only
+  with gain. Bias current: -20 % ID gave gain -1.4 dB and OIP3 -1.0 dB (IIP3 +0.4 only): a PTAT or constant-gm
+  bias cannot close 2.6 dB.
+- M2 alone: gm3 = 0 at ~3.7 mA for the 90 um device (tt/27), i.e. it sits at its sweet spot; what degrades it is the
+  10 MHz beat at S2 (current reuse: M1 is a current source at the tone spacing, 8 pF Cbyp is 2 kohm there):
+  an ideal 1 nF on S2 gave +1.25 dB, 50 pF +0.1 dB (not realisable).
+- M2 headroom: raising D2 by 0.2 V (ideal) +0.4 dB; lowering it 0.1 V -0.9 dB (knee). Ideal RF bypass of Rd +1.45 dB
+  OIP3 but S22 -2.5 dB; shunt feedback D2->G2 lowered OIP3; 2f trap at D2 (ideal) +0.5..0.8 dB.
+- Gain spread is the binding quantity: S21(6.9 GHz, ff/-40) - S21min(ss/85) = 4.6 dB (temperature 2.6 dB, of it
+  0.6 dB from the spiral metal tc; process 0.8 dB; tilt over the band 1.2 dB). With OIP3 ~+3.5 dBm, -8 dBm needs
+  this spread <= ~2.4 dB.
+
+Best candidate (random local search over M1/M2 m, Rfb, Cfb, Cg2, Cout, Cin, Cbyp, XRb2 and the spiral geometry,
+6 sp/3 noise/2 two-tone corners, then full 15-point grid): M2 m=9->12, Cfb 18.26->10.28 um, Cg2 39.65->28.67 um,
+Cout 33.51->37.18 um, Cin 57.74->54.36 um (x2), Cbyp 73.03->75 um, Rfb l 3.92->3.23 um, XRb2 l 2.5->1.2 um,
+Lg1 din 39.5->35.5, Ld1 7 turns din 119.5 -> 8 turns din 112, Lg2 din 35.5->36, Ld2 din 57.5->69.5.
+Why: flatter S21 (ripple 2.97 -> 1.79 dB) lowers the mid-band peak for the same S21 min; bigger M2 +0.5 dB OIP3.
+Full-form 15 points (`agbench corners`, build/corners/uwb_lna-2), **X** = misses:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.416 | 12.84 | 1.34 | -12.70 | -12.13 | -25.58 | 2.60 | -8.42 **X** | 0.89 **X** | 0.92 | 0.18 |
+| tt/27C | 5.461 | 11.78 | 1.33 | -11.92 | -12.55 | -25.62 | 3.45 | -7.87 | 1.15 | 1.09 | 0.18 |
+| tt/85C | 5.489 | 10.41 | 1.34 | -10.70 | -12.84 | -25.56 | 4.30 | -7.19 | 1.47 | 1.27 | 0.18 |
+| ss/-40C | 5.019 | 12.61 | 1.79 | -12.92 | -11.92 | -25.67 | 2.66 | -8.63 **X** | 0.85 **X** | 0.90 | 0.18 |
+| ss/27C | 5.052 | 11.48 | 1.76 | -11.91 | -12.18 | -25.68 | 3.54 | -7.83 | 1.11 | 1.07 | 0.18 |
+| ss/85C | 5.071 | 10.10 | 1.74 | -10.52 | -12.33 | -25.60 | 4.40 | -6.90 | 1.43 | 1.23 | 0.18 |
+| ff/-40C | 5.884 | 13.20 | 0.98 | -12.30 | -11.52 | -25.59 | 2.52 | -8.63 **X** | 0.94 **X** | 0.96 | 0.18 |
+| ff/27C | 5.944 | 12.10 | 1.01 | -11.72 | -11.50 | -25.64 | 3.35 | -8.33 **X** | 1.21 | 1.14 | 0.18 |
+| ff/85C | 5.983 | 10.66 | 1.05 | -10.67 | -11.51 | -25.60 | 4.19 | -7.89 | 1.55 | 1.34 | 0.18 |
+| sf/-40C | 5.419 | 12.95 | 1.28 | -12.91 | -11.93 | -25.69 | 2.61 | -8.40 **X** | 0.87 **X** | 0.92 | 0.18 |
+| sf/27C | 5.465 | 11.84 | 1.26 | -11.71 | -12.28 | -25.72 | 3.48 | -7.73 | 1.13 | 1.08 | 0.18 |
+| sf/85C | 5.496 | 10.46 | 1.25 | -10.45 | -12.54 | -25.64 | 4.34 | -6.95 | 1.45 | 1.25 | 0.18 |
+| fs/-40C | 5.415 | 12.81 | 1.43 | -12.37 | -12.29 | -25.49 | 2.58 | -8.60 **X** | 0.90 **X** | 0.93 | 0.18 |
+| fs/27C | 5.459 | 11.74 | 1.43 | -12.22 | -12.52 | -25.54 | 3.43 | -8.14 **X** | 1.16 | 1.11 | 0.18 |
+| fs/85C | 5.485 | 10.36 | 1.46 | -11.00 | -12.61 | -25.48 | 4.27 | -7.54 | 1.50 | 1.30 | 0.18 |
+
+Worst per row: P_DC 5.983 ff/85, S21 min 10.10 ss/85, ripple 1.79 ss/-40, S11 -10.45 sf/85, S22 -11.50 ff/27,
+S12 -25.48 fs/85, NF50 4.40 ss/85, **IIP3 -8.63 ff/-40** (+1.95 dB; 9 of 15 points now pass), **K 0.849 ss/-40**
+(fails at every -40 C point, dip at ~17 GHz; the search did not run the stab bench). Not committed as the design:
+it breaks K, and S12 margin drops from 2.0 to 0.5 dB.
+Tried on it: a ~50 ohm rppd (w 4u l 0.5u) in series with the M2 gate: K 4.1, IIP3 -7.25 ff/-40, but S21 min falls
+~1.5 dB; 10-20u wide (~15-25 ohm): K 2.2/1.55, IIP3 -8.09/-8.32 ff/-40, S21 min ss/85 8.80/9.42 (fails).
+Next step: re-run the search from this point with the stab bench and a small M2 gate resistor as a variable.
