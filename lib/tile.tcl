@@ -632,9 +632,12 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set xright [expr {$xright + 1.0}]
     set rspines [expr {[dict exists $place right] ? [dict get $place right] : {}}]
     set spinex [dict create]
+    # spines at a given x (place.tcl `spinex {net x}`: a gap left free in the rows, e.g. GND between its loads)
+    set xspines [expr {[dict exists $place spinex] ? [dict get $place spinex] : {}}]
+    dict for {n xv} $xspines { if {$n in $spines} { dict set spinex $n $xv } }
     set rx [expr {$xright + 1.0}]
     foreach n $spines {
-        if {$n ni $rspines} continue
+        if {$n ni $rspines || [dict exists $xspines $n]} continue
         set wd [dict get $netw $n]
         dict set spinex $n [expr {$rx + $wd/2.0}]
         set rx [expr {$rx + $wd + $sp_spine}]
@@ -643,7 +646,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # spine columns left of x = 0
     set sx [expr {-2.0}]
     foreach n $spines {
-        if {$n in $rspines} continue
+        if {$n in $rspines || [dict exists $xspines $n]} continue
         set wd [dict get $netw $n]
         dict set spinex $n [expr {$sx - $wd/2.0}]
         set sx [expr {$sx - $wd - $sp_spine}]

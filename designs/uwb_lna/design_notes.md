@@ -86,32 +86,44 @@ IIP3 (two-tone 6864/6874 MHz, AGB iip3_dbm; short = Pin -35/-30 dBm, 200 ns Hann
 Random search in /tmp/lna2 (scratch; gen.py netlist generator, opt.py / opt2.py cost over tt27, ss85, ff85, sf85, ss-40,
 ff-40 with sp + noise), then all 15 points re-run with the repo benches (short and full form). Spiral din rounded to 0.5 um.
 
-## Post-layout loss budget (measured 2026-12-16 on the committed layout, tt/27, sp bench)
-The extracted netlist of uwb_lna_core (Magic, lib/extract.tcl) with its lna_bias pre-layout, S21 min over 3.1-10.6 GHz:
+## Post-layout: extraction corrected, layout reworked, loss budget (session 3, tt/27, sp bench)
+S21 min over 3.1-10.6 GHz of the extracted uwb_lna_core with lna_bias, at tt/27 (quick loop: tile, DRC, LVS,
+extraction, post-layout sp; every step below is DRC 0 / LVS match unless said):
 
-| Netlist variant (same extraction) | S21 min dB | S11 max dB | S22 max dB | P_DC mW |
-|---|---|---|---|---|
-| devices only (all wiring R shorted, all wiring C removed) | 11.93 | -10.0 | -11.9 | 5.62 |
-| wiring R only | 6.49 | -7.9 | -12.0 | 5.29 |
-| wiring C only | 6.87 | -5.1 | -7.4 | 5.62 |
-| full extraction | 0.52 | -4.5 | -8.1 | 5.29 |
-| pre-layout schematic | 11.76 | -10.0 | -10.6 | 5.48 |
+| Step | S21 min dB |
+|---|---|
+| session 2 layout and extraction | 0.46 |
+| spiral leads ordered to their devices (Ld1 D1-first, Ls1 and Ld2 leads swapped; the pi models are symmetric), M1 under the Ls1/Ld1 leads, M2 under the Lg2/Ld2 leads, Cbyp under Ld1's S2 lead | -0.52 (before the extraction fixes below) |
+| extraction: extresist's coupling copies removed (see below) | 1.87 |
+| extraction: 3 x 3 TopVia2 cuts in the spiral-lead probes | 2.52 |
+| M1/M2 S and D straps 1.6 um, S strap lifted to Metal4 over its whole length (`bar 1.6`) | 3.17 |
+| GND trunk 20 um | 3.41 |
+| Cg2 beside Cbyp (short G2A), Cin bottom plates on IN, gate nets G1/G2 single-layer stubs | 3.76 |
+| bias resistors beside their RF device (G1 trunk 164 -> 94 um, G2 247 -> 36 um) | 4.01 |
+| pre-layout schematic | 11.87 |
 
-- The devices as extracted (regrouped fingers, layout ad/as/pd/ps, pre_layout=0) reproduce the schematic: the loss
-  is all wiring.
-- C: the inter-stage node D1 (Ld1 11.7 nH, fsr 11 GHz) is the one that matters: removing only D1's wiring C
-  gives back 2.9 dB of the 5 dB; every other net is worth 0.1-0.7 dB.
-- R: effective resistance from each device terminal to its spiral lead is 5-9 ohm per RF net (S1, S2, D1, G1),
-  made of the Metal4 stubs across the 40 um routing channel, the Metal3 trunks, and via stacks (Magic's
-  extresist uses 9 ohm per Via1-4 cut, 2.2 ohm per TopVia1 and 1.1 ohm per TopVia2 cut). Shorting the R of one net
-  at a time: GND +1.6 dB, S2 +1.5, S1 +1.0, D1 +0.6, G1 +0.6, others less. The wiring R also lowers the LNA
-  current by 6 % (5.62 -> 5.29 mW).
-- Tried: trunks doubled on Metal2 and stubs on Metal4+5+TopMetal1 for the RF nets (kept, +0.9 dB); trunks on
-  Metal5+TopMetal1 (channel grows by the TopMetal1 spacing: -0.1 dB, dropped); Ld1 leads swapped and Cg2 moved next
-  to M1 (+0.1 / -0.5 dB, dropped).
-- What it needs (not done): a placement where each device sits at its spiral's lead (no shared channel between
-  the device row and the spiral row), D1 kept to a few tens of fF, and a design re-centred on the extracted
-  parasitics (Ld1 smaller by the D1 wiring C, Ls1 shorter by its wiring inductance).
+Extraction fixes (both measured, both in lib/extract.tcl and flow/strip_spirals.py, with a test):
+- Magic 8.3.629 `extresist` adds every coupling capacitor of a net to the net's substrate capacitance and writes
+  that on the resistor subnodes, while the coupling caps and the net's own substrate cap stay in the netlist
+  (Magic issue #550, open): coupling counted twice. Measured here per net: the rnode C sum in the .res.ext equals the
+  .ext coupling sum to the digit (D1: 79.3 fF copied beside 36.3 fF of real substrate C). The subnode caps are now
+  rescaled to carry the net's own substrate C once; total C to GND of the core 1368 -> 730 fF.
+- The lead probe of each spiral had one TopVia2 cut between the lead and the terminal node: 1.1 ohm in series with
+  every spiral terminal (ten of them). Nine cuts now: 0.12 ohm.
+
+Loss budget on the current layout (same extraction, one class of parasitic removed at a time; dB of S21 min back):
+all wiring R +4.0 (GND 0.75, S2 0.53, G1 0.41, S1 0.40, ISNS 0.28, VDD 0.27, G1A 0.24, OUT 0.23, IN 0.21, D1 0.19,
+D2 0.18, G2A 0.16), all wiring C +4.2 (substrate C of all nets 2.2; D1 1.86, G2A 0.68, IN 0.39, D2 0.38, G1A 0.33).
+Mid-band S21 is only about 7 dB: the loss is broadband (resistance), not a detuning a re-centring could take back
+(scaling the spirals' L by 0.5-1.0 moved S21 min by less than 0.2 dB).
+
+Tried and dropped (measured): RF trunks on TopMetal1 with TopMetal2 stubs and via towers (-0.2 dB: TopVia1/2 cuts
+are 2.2/1.1 ohm each, the towers cost what the thick metal saves); Metal5/TopMetal1 on D1, D2, G2A stubs removed
+(-0.1 dB); IN/OUT spines 10 um (-0.3 dB, more C).
+
+What closing it needs: the schematic has 1.9 dB of S21 margin at tt/27 (0.01 dB at ss/85) and the channel-routed
+layout costs about 8 dB. A layout without the shared channel (devices abutting their spiral leads, RF nets as short
+wide straps, a ground plane) and a design with gain margin for about 2 dB of layout loss.
 
 ## IIP3 study (branch iip3, 2026-12): not met at all 15 points; netlist left unchanged
 Reference, the committed netlist, full-form `agbench corners` (15 points): all rows pass but IIP3, worst per row:
