@@ -30,6 +30,7 @@ set place {
             right {OUT}
             thick {GND S1 S2 D1 D2 IN OUT G1A G2A}
             kelvin {VDD XRd ISNS XRd}
+            spinex {GND 277}
             gap 2.0
         }
         uwb_lna {
