@@ -847,6 +847,12 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
         if {$n ni $ports} { set y0 [expr {$y0 - $wd/2}]; set y1 [expr {$y1 + $wd/2}] }
         r metal4 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
+        if {$n in $thick && [dict exists $xspines $n] && $y1 - $y0 > 6.0} {
+            # a spine inside the rows (spinex) of a thick net: Metal5 on it, Via4 patches at its ends
+            r metal5 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
+            r via4 [expr {$xc-$wd/2+0.05}] [expr {$y0+0.05}] [expr {$xc+$wd/2-0.05}] [expr {$y0+2.0}]
+            r via4 [expr {$xc-$wd/2+0.05}] [expr {$y1-2.0}] [expr {$xc+$wd/2-0.05}] [expr {$y1-0.05}]
+        }
         dict for {k ty} $trunk {
             if {[lindex [split $k ,] 1] eq $n} { r via3 [expr {$xc-$wd/2}] [expr {$ty-$wd/2}] [expr {$xc+$wd/2}] [expr {$ty+$wd/2}] }
         }
