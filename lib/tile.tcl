@@ -667,7 +667,11 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             }
             dict set rank $n [expr {$dn && !$up ? 2 : ($up && !$dn ? 0 : 1)}]
         }
-        set ns [lsort -command [list apply {{r a b} {expr {[dict get $r $a] - [dict get $r $b]}}} $rank] $ns]
+        # within a rank the wide nets first: narrower ones then share their tracks (a lower channel)
+        set ns [lsort -command [list apply {{r w a b} {
+            set d [expr {[dict get $r $a] - [dict get $r $b]}]
+            expr {$d != 0 ? $d : ([dict get $w $b] > [dict get $w $a]) - ([dict get $w $a] > [dict get $w $b])}
+        }} $rank $netw] $ns]
         # pack nets into tracks: a net shares a track with nets whose x-spans (plus 2 um) do not overlap
         set trk {}   ;# list of {width spans nets}
         foreach n $ns {
@@ -677,8 +681,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set done 0
             for {set k 0} {$k < [llength $trk]} {incr k} {
                 lassign [lindex $trk $k] tw spans tn
-                # share only with nets of the same width and the same rank (keeps the top/bottom order)
-                if {$tw != $wd || [dict get $rank [lindex $tn 0]] != [dict get $rank $n]} continue
+                # share only with nets no wider and of the same rank (keeps the top/bottom order)
+                if {$wd > $tw || [dict get $rank [lindex $tn 0]] != [dict get $rank $n]} continue
                 set free 1
                 foreach {p q} $spans { if {$a < $q && $p < $b} { set free 0; break } }
                 if {$free} { lset trk $k [list $tw [concat $spans $a $b] [concat $tn $n]]; set done 1; break }
