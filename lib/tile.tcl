@@ -634,7 +634,22 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     set spinex [dict create]
     # spines at a given x (place.tcl `spinex {net x}`: a gap left free in the rows, e.g. GND between its loads)
     set xspines [expr {[dict exists $place spinex] ? [dict get $place spinex] : {}}]
-    dict for {n xv} $xspines { if {$n in $spines} { dict set spinex $n $xv } }
+    dict for {n xv} $xspines {
+        if {$n ni $spines} continue
+        dict set spinex $n $xv
+        # the gap must be free: a spine over a placed cell would short it (LVS would say so, later and less plainly)
+        set hw [expr {[dict get $netw $n]/2.0 + 0.5}]
+        set ctop [tcl::mathfunc::max {*}[dict get $netch $n]]
+        foreach o $objs {
+            lassign $o on cell dx dy orow
+            # the spine climbs from the bottom edge through the rows below its highest channel
+            if {$cell eq "" || $orow >= $ctop} continue
+            lassign [dict get [dict get $L $on] bbox] bx0 - bx1
+            if {$xv - $hw < $bx1 + $dx && $bx0 + $dx < $xv + $hw} {
+                error "tile: spinex $n at x=$xv um crosses $on (x [format %.1f [expr {$bx0+$dx}]]..[format %.1f [expr {$bx1+$dx}]]); move it into a free gap of the rows"
+            }
+        }
+    }
     set rx [expr {$xright + 1.0}]
     foreach n $spines {
         if {$n ni $rspines || [dict exists $xspines $n]} continue

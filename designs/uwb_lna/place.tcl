@@ -21,7 +21,7 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {XCin_1 XCin_2 XCfb XRb1 {skip 12} {group m1 {XM1*} merge 1 bar 1.6} XRfb XCvg1 XRb3b XRb3c {skip 47} XCg2 {skip 2} XCbyp {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
+                {XCin_1 XCin_2 XCfb XRb1 {skip 12} {group m1 {XM1*} merge 1 bar 1.6} XRfb XCvg1 XRb3b XRb3c {skip 10} XCg2 {skip 39} XCbyp {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             faces {up down}
@@ -30,7 +30,7 @@ set place {
             right {OUT}
             thick {GND S1 S2 D1 D2 IN OUT G1A G2A}
             kelvin {VDD XRd ISNS XRd}
-            spinex {GND 277}
+            spinex {GND 324}
             gap 2.0
         }
         uwb_lna {
