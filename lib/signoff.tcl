@@ -69,6 +69,7 @@ proc signoff::cmd {argv} {
     set stage [util::fresh_dir [file join [util::build] signoff] $block]
     set files {}
     set exlog ""
+    set nettab [dict create]
     foreach e [tile::cells_of $block] {
         lassign $e d c
         set net [file join [util::design_dir $d] $d.spice]
@@ -80,12 +81,14 @@ proc signoff::cmd {argv} {
         lappend files [file join $stage $d.spice]
         append exlog "$c: [file tail $pex]\n"
         puts "  $c -> $pex"
+        # per-net parasitics of the extracted netlist (flow/net_parasitics.py): the first thing to read after a loss
+        if {![catch {exec $py [file join [util::home] flow net_parasitics.py] $pex 2>@1} t]} { dict set nettab $c $t }
     }
     puts "== signoff $block: benches, pre-layout and post-layout"
     set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]
     set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
     set bad [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match" || [dict get $guard errors] != 0 || $postbad}]
-    report $block $chk $guard $exlog $pts [dict get $o short] $bad
+    report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab
     puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
     return $bad
 }
@@ -110,7 +113,7 @@ proc signoff::versions {} {
     return [join $v ", "]
 }
 
-proc signoff::report {block chk guard exlog pts short bad} {
+proc signoff::report {block chk guard exlog pts short bad {nettab {}}} {
     set pre [util::load_result $block pre]
     set post [util::load_result $block post]
     set md "# $block sign-off\n\nWritten by `agbench signoff $block` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]; tools: [versions].\n"
@@ -129,6 +132,11 @@ proc signoff::report {block chk guard exlog pts short bad} {
         set p ""
         foreach q [dict get $pre evaluation] { if {[dict get $q check] eq [dict get $e check]} { set p [dict get $q value] } }
         append md "| [dict get $e row] | $fig | [dict get $e brief] | $op $lim | [util::fmt $p] | [util::fmt [dict get $e value]] | [dict get $e corner] | [util::fmt [dict get $e margin]] | [dict get $e status] [dict get $e note] |\n"
+    }
+    dict for {c t} $nettab {
+        append md "\n## Parasitics per net of $c (extracted; C in fF, R the largest between two device terminals of the net)\n\n"
+        append md "| Net | C total | C to GND | largest neighbours | R max (ohm) | between |\n|---|---|---|---|---|---|\n"
+        foreach line [split [string trim $t] \n] { append md "| [join [split $line \t] { | }] |\n" }
     }
     util::spit [file join [util::design_dir $block] signoff.md] $md
     puts "report: [file join [util::design_dir $block] signoff.md]"
