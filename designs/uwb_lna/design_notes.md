@@ -165,3 +165,42 @@ it breaks K, and S12 margin drops from 2.0 to 0.5 dB.
 Tried on it: a ~50 ohm rppd (w 4u l 0.5u) in series with the M2 gate: K 4.1, IIP3 -7.25 ff/-40, but S21 min falls
 ~1.5 dB; 10-20u wide (~15-25 ohm): K 2.2/1.55, IIP3 -8.09/-8.32 ff/-40, S21 min ss/85 8.80/9.42 (fails).
 Next step: re-run the search from this point with the stab bench and a small M2 gate resistor as a variable.
+
+## IIP3 met at all 15 points (branch iip3b, 2026-12): M2 gate resistor XRg2 + re-search with the stab bench
+Random local search (helper scripts, 6 workers) from the iip3 candidate, objective over all 15 points of sp/stab/noise
+(full form) plus a quick two-tone (Pin -30 dBm) at ff/-40 and ss/-40; variables as before plus XRg2 (rppd l=0.5u,
+width), a second Cbyp MIM unit and a shunt RC at G2 (the search dropped both: 2x Cbyp is still ~1 kohm at the 10 MHz
+beat, no IIP3 gain; the G2 shunt RC cost S21/S11). Changes vs main: new XRg2 (rppd w=29u l=0.5u) between Lg2 (new net
+G2R) and the M2 gate; M2 m 9->12; Cfb 18.26->10.51 um; Cg2 39.65->25.69 um; Cout 33.51->50 um; Cin 57.74->54.44 um (x2);
+Cbyp 73.03->70.60 um; Rfb l 3.92->3.23 um; XRb2 l 2.5->3.11 um; Lg1 din 39.5->31.0; Ld1 7 turns din 119.5->127.2;
+Ld2 din 57.5->93.8 (Ls1, Lg2 unchanged, Lg2 din 35.8).
+Why: XRg2 damps the ~17 GHz K dip (K fails at -40 C without it) and is a loss before M2, which lowers gain and
+so raises IIP3 dB for dB (OIP3 is set by M2). The larger Ld2 and Cout win the lost gain back at the band edges.
+The spread between S21(6.9 GHz, cold/fast) and S21min(ss/85) sets IIP3 margin, and this design still has very
+little margin on S21min, K and IIP3.
+Schematic only: the layout/tile has not been redone (Ld2 is ~36 um wider, Cout is larger, there is a new XRg2);
+check the area row and redo the placement before signoff.
+Full-form `agbench corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85` (build/corners/uwb_lna-1), RESULT PASS:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.416 | 12.64 | 2.42 | -12.69 | -10.73 | -25.66 | 2.61 | -7.67 | 1.039 | 1.025 | 0.18 |
+| tt/27C | 5.461 | 11.62 | 2.37 | -12.09 | -11.00 | -25.67 | 3.45 | -7.23 | 1.298 | 1.175 | 0.18 |
+| tt/85C | 5.489 | 10.29 | 2.35 | -11.03 | -11.19 | -25.57 | 4.28 | -6.68 | 1.615 | 1.332 | 0.18 |
+| ss/-40C | 5.019 | 12.45 | 2.78 | -12.58 | -10.41 | -25.74 | 2.65 | -7.89 | 1.024 | 1.014 | 0.18 |
+| ss/27C | 5.052 | 11.36 | 2.72 | -11.86 | -10.53 | -25.71 | 3.53 | -7.19 | 1.289 | 1.160 | 0.18 |
+| ss/85C | 5.071 | 10.02 | 2.66 | -10.80 | -10.53 | -25.59 | 4.38 | -6.37 | 1.599 | 1.302 | 0.18 |
+| ff/-40C | 5.884 | 12.95 | 2.16 | -12.24 | -10.91 | -25.70 | 2.53 | -7.88 | 1.067 | 1.044 | 0.18 |
+| ff/27C | 5.944 | 11.89 | 2.14 | -11.69 | -11.35 | -25.72 | 3.36 | -7.74 | 1.335 | 1.207 | 0.18 |
+| ff/85C | 5.983 | 10.50 | 2.15 | -10.88 | -11.82 | -25.63 | 4.19 | -7.46 | 1.679 | 1.388 | 0.18 |
+| sf/-40C | 5.419 | 12.76 | 2.35 | -12.84 | -10.52 | -25.77 | 2.61 | -7.65 | 1.024 | 1.015 | 0.18 |
+| sf/27C | 5.464 | 11.69 | 2.29 | -11.90 | -10.72 | -25.76 | 3.47 | -7.09 | 1.283 | 1.163 | 0.18 |
+| sf/85C | 5.496 | 10.36 | 2.25 | -10.79 | -10.82 | -25.64 | 4.32 | -6.43 | 1.594 | 1.312 | 0.18 |
+| fs/-40C | 5.415 | 12.60 | 2.52 | -12.41 | -10.91 | -25.59 | 2.59 | -7.84 | 1.051 | 1.033 | 0.18 |
+| fs/27C | 5.459 | 11.57 | 2.48 | -12.37 | -11.25 | -25.60 | 3.43 | -7.52 | 1.315 | 1.189 | 0.18 |
+| fs/85C | 5.485 | 10.23 | 2.47 | -11.33 | -11.55 | -25.50 | 4.25 | -7.05 | 1.644 | 1.356 | 0.18 |
+
+Worst per row (margin): P_DC 5.983 mW ff/85 (0.017; fixed by XRd, unchanged), S21 min 10.02 dB ss/85 (0.02; slow,
+hot, high resistors), ripple 2.78 dB ss/-40 (0.22), S11 -10.79 sf/85 (0.79), S22 -10.41 ss/-40 (0.41), S12 -25.50 fs/85
+(0.50), NF50 4.38 ss/85 (0.12; thermal noise at 85 C), IIP3 -7.89 dBm ss/-40 (0.11; highest gain at cold), K 1.024
+sf/-40 (0.024; the ~17 GHz dip at cold, highest gm), ibody85 0.18 uA (4.8).

@@ -9,27 +9,27 @@ m1 W/L (ng, instances)        97.5u/0.13u (39, 39)          netlist
 m1 gm, Id                     34.53 mS, 4.441 mA            kit .op (PSP, rfmode=1)
 m1 Cgs, Cgd, gds              61.73 fF, 49.04 fF, 2.393 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
 m1 fT (kit fug)               49.61 GHz                     kit .op
-m2 W/L (ng, instances)        90u/0.13u (45, 9)             netlist
-m2 gm, Id                     32.2 mS, 4.126 mA             kit .op (PSP, rfmode=1)
-m2 Cgs, Cgd, gds              59.15 fF, 46.12 fF, 1.734 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
-m2 fT (kit fug)               48.68 GHz                     kit .op
-Cfb                           503.1 fF                      netlist / spiral model
-Cg2                           2365 fF                       netlist / spiral model
-Lg1                           1.217 nH                      netlist / spiral model
-Lg2                           0.6206 nH                     netlist / spiral model
+m2 W/L (ng, instances)        120u/0.13u (60, 12)           netlist
+m2 gm, Id                     42.94 mS, 5.502 mA            kit .op (PSP, rfmode=1)
+m2 Cgs, Cgd, gds              78.84 fF, 61.47 fF, 2.313 mS  kit .op: Cgs = gm/(2pi fug) - Cgd, Cgd = cgdol+|cgd|
+m2 fT (kit fug)               48.71 GHz                     kit .op
+Cfb                           167.4 fF                      netlist / spiral model
+Cg2                           994.1 fF                      netlist / spiral model
+Lg1                           0.9573 nH                     netlist / spiral model
+Lg2                           0.6262 nH                     netlist / spiral model
 Ls1                           0.05357 nH                    netlist / spiral model
-RL                            40.35 ohm                     netlist / spiral model
-Rfb                           544.6 ohm                     netlist / spiral model
-f02 = w02/2pi                 26.59 GHz                     w02 = sqrt((1+Cgs2/Cg2)/(Lg2 Cgs2))
-fT1 = wT1/2pi                 86.65 GHz                     wT1 = gm2/Cgs2
-ac current gain               3.258 (10.26 dB)              |id2/id1|max = wT1/w02
-S11 notch 1 (input stage)     17.97 GHz                     1/(2pi sqrt((Lg1+Ls1) Cgs1))
-S11 notch 2 (inter-stage LC)  26.59 GHz                     1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))
-S21 estimate                  8.001 dB                      gm1 (wT1/w02) (RL||50)
-NF50 estimate                 2.283 dB                      1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
+RL                            40.51 ohm                     netlist / spiral model
+Rfb                           454.9 ohm                     netlist / spiral model
+f02 = w02/2pi                 23.53 GHz                     w02 = sqrt((1+Cgs2/Cg2)/(Lg2 Cgs2))
+fT1 = wT1/2pi                 86.68 GHz                     wT1 = gm2/Cgs2
+ac current gain               3.683 (11.33 dB)              |id2/id1|max = wT1/w02
+S11 notch 1 (input stage)     20.15 GHz                     1/(2pi sqrt((Lg1+Ls1) Cgs1))
+S11 notch 2 (inter-stage LC)  23.53 GHz                     1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))
+S21 estimate                  9.085 dB                      gm1 (wT1/w02) (RL||50)
+NF50 estimate                 2.329 dB                      1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
 IIP3 of M1 alone              13.62 dBm                     A^2 = 4/3 g1/g3 at the gate, P = A^2/(2*50)
-port-to-M2-gate gain          13.52 (22.62 dB)              gm1/(w Cgs2) at 6.869 GHz
-IIP3 estimate (cascade)       -0.4473 dBm                   1/A^2 = 1/A1^2 + Av^2/A2^2
+port-to-M2-gate gain          10.15 (20.13 dB)              gm1/(w Cgs2) at 6.869 GHz
+IIP3 estimate (cascade)       -0.9433 dBm                   1/A^2 = 1/A1^2 + Av^2/A2^2
 P_DC estimate                 5.429 mW                      VDD Id (stacked: one current) + bias block
 ```
 
@@ -37,11 +37,11 @@ P_DC estimate                 5.429 mW                      VDD Id (stacked: one
 
 ```
 Spiral  Geometry                                           L           Q@6GHz  SRF        R
-Lg1     shape octagon turns 4 width 4 spacing 2 din 39.5   1.217 nH    7.04    70.08 GHz  6.519 ohm
+Lg1     shape octagon turns 4 width 4 spacing 2 din 30.9   0.9573 nH   6.436   84.43 GHz  5.608 ohm
 Ls1     shape octagon turns 1 width 8 spacing 2 din 26.5   0.05357 nH  4.417   554.7 GHz  0.4571 ohm
-Ld1     shape octagon turns 7 width 4 spacing 2 din 119.5  11.69 nH    14.89   11.01 GHz  29.59 ohm
-Lg2     shape octagon turns 3 width 4 spacing 2 din 35.5   0.6206 nH   5.714   122.5 GHz  4.094 ohm
-Ld2     shape octagon turns 3 width 5 spacing 2 din 57.5   1.034 nH    8.015   70.38 GHz  4.866 ohm
+Ld1     shape octagon turns 7 width 4 spacing 2 din 127.2  12.53 nH    15.23   10.4 GHz   31.02 ohm
+Lg2     shape octagon turns 3 width 4 spacing 2 din 35.8   0.6262 nH   5.732   121.6 GHz  4.118 ohm
+Ld2     shape octagon turns 3 width 5 spacing 2 din 93.8   1.809 nH    9.504   44.66 GHz  7.174 ohm
 ```
 
 ## First milestone: the specification confirmed from hand analysis (2026-12-16; fixed after this)
