@@ -237,12 +237,23 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             set nnear [expr {$face eq "up" ? $nA : $nB}]; set nfar [expr {$face eq "up" ? $nB : $nA}]
             lassign [pinrect $cell $near] - x0 y0 x1 y1
             set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
-            if {$face eq "up" && $w >= 1.0} {
+            # a short, very wide resistor (w >= 12 um, e.g. a gate damping resistor) takes its far head up beside the
+            # near head's stub, with a via field over that part of the head (measured with the jog: 12.5 ohm of head
+            # strip in series with a 7 ohm resistor)
+            set split [expr {$face eq "up" && $w >= 12.0}]
+            if {$split} {
+                set sx0 [expr {$xc - 4.0}]; set sx1 [expr {$xc + 4.0}]
+                foreach m {metal1 metal2 metal3} { lappend paint [list $m $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
+                foreach v {via1 via2} { lappend paint [list $v $x0 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]] }
+                lappend paint [list metal4 $sx0 [expr {$yc-0.25}] $sx1 [expr {$yc+0.25}]] [list via3 $sx0 [expr {$yc-0.15}] $sx1 [expr {$yc+0.15}]]
+                lappend terms [list $nnear $xc $yc $face 8.0]
+            } elseif {$face eq "up" && $w >= 1.0} {
                 # wide head (a low-ohmic resistor, e.g. a sense resistor): via rows across the whole head,
                 # so the wiring adds no ohms of single vias in series with it
                 foreach m {metal1 metal2 metal3 metal4} { lappend paint [list $m $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
                 foreach v {via1 via2 via3} { lappend paint [list $v $x0 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]] }
-                lappend terms [list $nnear $xc $yc $face [expr {$x1-$x0}]]
+                # the stub at most 8 um wide: a wider Metal4 line takes the wide-metal spacing (M4.f) to its neighbours
+                lappend terms [list $nnear $xc $yc $face [expr {min($x1-$x0, 8.0)}]]
             } else {
                 lappend paint {*}[stack_paint $xc $yc 1 4]
                 lappend terms [list $nnear $xc $yc $face $stub]
@@ -251,7 +262,21 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             set xc [expr {($x0+$x1)/2.0}]; set yc [expr {($y0+$y1)/2.0}]
             set xl [expr {$cx0 - 0.6}]
             set hw 0.15
-            if {$face eq "up" && $w >= 1.0} {
+            if {$split} {
+                # far head: via field Metal1-Metal4 over its part left of the near head's stub, its own stub up there
+                set fx1 [expr {$sx0 - 1.0}]
+                foreach m {metal1 metal2 metal3 metal4} { lappend paint [list $m $x0 [expr {$yc-0.25}] $fx1 [expr {$yc+0.25}]] }
+                foreach v {via1 via2 via3} { lappend paint [list $v $x0 [expr {$yc-0.15}] $fx1 [expr {$yc+0.15}]] }
+                foreach m {metal1 metal2} { lappend paint [list $m $fx1 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
+                lappend paint [list via1 $fx1 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]]
+                lappend terms [list $nfar [expr {($x0 + $fx1)/2.0}] $yc $face [expr {min($fx1 - $x0, 8.0)}]]
+                if {$nSub ne ""} {
+                    set ys [expr {$cy1 - 0.15}]; set xsb [expr {$cx1 - 0.15}]
+                    lappend paint {*}[stack_paint $xsb $ys 1 4]
+                    lappend terms [list $nSub $xsb $ys $face $stub]
+                }
+                set bb [list $cx0 $cy0 $cx1 $cy1]
+            } elseif {$face eq "up" && $w >= 1.0} {
                 # wide head: via rows across the head, a 1 um via column at the jog's end
                 set hw 0.5
                 foreach m {metal1 metal2} { lappend paint [list $m $x0 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
@@ -262,15 +287,17 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 lappend paint {*}[stack_paint $xc $yc 1 2]
                 lappend paint {*}[stack_paint $xl $yc 2 4]
             }
-            lappend paint [list metal2 [expr {$xl-$hw}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
-            lappend terms [list $nfar $xl $yc $face [expr {2*$hw}]]
-            if {$nSub ne ""} {
-                set ys [expr {$face eq "up" ? $cy1 - 0.15 : $cy0 + 0.15}]
-                set xsb [expr {$cx1 - 0.15}]
-                lappend paint {*}[stack_paint $xsb $ys 1 4]
-                lappend terms [list $nSub $xsb $ys $face $stub]
+            if {!$split} {
+                lappend paint [list metal2 [expr {$xl-$hw}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
+                lappend terms [list $nfar $xl $yc $face [expr {2*$hw}]]
+                if {$nSub ne ""} {
+                    set ys [expr {$face eq "up" ? $cy1 - 0.15 : $cy0 + 0.15}]
+                    set xsb [expr {$cx1 - 0.15}]
+                    lappend paint {*}[stack_paint $xsb $ys 1 4]
+                    lappend terms [list $nSub $xsb $ys $face $stub]
+                }
+                set bb [list [expr {$xl-$hw-0.2}] $cy0 $cx1 $cy1]
             }
-            set bb [list [expr {$xl-$hw-0.2}] $cy0 $cx1 $cy1]
         }
         cap_cmim {
             set w [um [dict get $params w]]; set l [um [dict get $params l]]

@@ -21,16 +21,16 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {XCin_1 XCin_2 XCfb XRb1 {skip 12} {group m1 {XM1*} merge 1 bar 1.6} XRfb XCvg1 XRb3b XRb3c {skip 10} XCg2 {skip 39} XCbyp {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
+                {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6} XRb1 XRfb XCvg1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             faces {up down}
             wide {VDD GND}
-            widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 3.0 G2A 3.0 G1 4.0 G2 2.0}
+            widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 3.0 G2A 3.0 G1 4.0 G2 4.0 G2R 4.0}
             right {OUT}
             thick {GND S1 S2 D1 D2 IN OUT G1A G2A}
             kelvin {VDD XRd ISNS XRd}
-            spinex {GND 324}
+            spinex {GND 296}
             gap 2.0
         }
         uwb_lna {
