@@ -17,21 +17,21 @@ transistor-level value is below -10.0 dB; NF50 within 1.0 dB. S12 is reported, n
 
 | figure | max model error (dB)   | at (GHz)   | limit    | result |
 |-------|------------------------|------------|----------|--------|
-| s21   | 0.005                  | 4.10       | 1.0 dB   | PASS   |
-| s11   | 0.016                  | 9.10       | 1 / 2 dB | PASS   |
-| s22   | 0.027                  | 7.00       | 1 / 2 dB | PASS   |
-| s12   | 0.025                  | 3.10       | report   | -      |
-| nf50  | 0.100                  | 10.60      | 1.0 dB   | PASS   |
+| s21   | 0.020                  | 3.10       | 1.0 dB   | PASS   |
+| s11   | 0.026                  | 3.10       | 1 / 2 dB | PASS   |
+| s22   | 0.129                  | 4.40       | 1 / 2 dB | PASS   |
+| s12   | 0.029                  | 3.10       | report   | -      |
+| nf50  | 0.059                  | 3.10       | 1.0 dB   | PASS   |
 
 | figure | transistor level | model |
 |---|---|---|
-| s21_min_db | 11.87 | 11.87 |
-| s21_max_db | 14.08 | 14.08 |
-| s21_ripple_db | 2.21 | 2.21 |
-| s11_max_db | -12.19 | -12.19 |
-| s22_max_db | -11.28 | -11.26 |
-| s12_max_db | -27.24 | -27.24 |
-| nf50_max_db | 3.53 | 3.62 |
-| nf50_min_db | 2.62 | 2.58 |
+| s21_min_db | 11.62 | 11.62 |
+| s21_max_db | 13.99 | 14.01 |
+| s21_ripple_db | 2.37 | 2.39 |
+| s11_max_db | -12.09 | -12.12 |
+| s22_max_db | -11.00 | -11.00 |
+| s12_max_db | -25.67 | -25.67 |
+| nf50_max_db | 3.45 | 3.48 |
+| nf50_min_db | 2.85 | 2.81 |
 
 NF50 curves and S curves side by side: `views_compare.csv` (GHz, dB). Result: PASS
