@@ -62,21 +62,28 @@ Everything the brief names is installed on the machine (ngspice 45, KLayout 0.30
 OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6.
 
 ## State of the design (measured, 2026-12-16)
-- Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): every row
-  passes but IIP3 (-10.6 dBm at ff/-40, -9.5 at tt/27, limit -8 dBm). Thin margins: S21 min 10.01 dB (ss/85), ripple
-  2.97 dB (ss/-40), P_DC 5.982 mW (ff/85). No limit was moved. Full grid: 85 s on 8 cores (docs/benchmark.md for 2).
+- Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): **every row
+  passes**. Thin margins: P_DC 5.983 mW (ff/85), S21 min 10.02 dB (ss/85), IIP3 -7.89 dBm (ss/-40), K 1.024 (sf/-40),
+  NF50 4.38 dB (ss/85). IIP3 was met with a damping resistor in M2's gate (XRg2) and a re-centred design
+  (designs/uwb_lna/design_notes.md). No limit was moved. Full grid: about 3 min on 8 cores (docs/benchmark.md for 2).
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
-  of the LNA current 1.94 % (3 sigma, 40 runs, seed 11).
+  of the LNA current 1.88 % (3 sigma, 40 runs, seed 11).
 - Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
-  uwb_lna with lna_bias 0.344 mm2. After extraction the LNA misses S21, S11, S22 and NF badly (wiring R and C of
-  the channel router: loss budget in designs/uwb_lna/design_notes.md); the two-tone transient aborts on the
-  extracted netlist. See designs/uwb_lna/signoff.md.
+  uwb_lna with lna_bias 0.364 mm2. **After extraction the LNA misses S21, S11, S22 and NF** (designs/uwb_lna/signoff.md):
+  the channel-routed layout costs about 8 dB of S21 (loss budget and what was done in design_notes.md, "Post-layout").
+  The extraction itself was corrected this session: Magic's extresist counted every coupling capacitor twice
+  (Magic issue #550; lib/extract.tcl now keeps each net's substrate C once) and each spiral lead probe put 1.1 ohm in
+  series with the spiral. signoff.md lists the parasitics per net of each extracted cell.
 - Planted faults (`agbench fault`): a spec row counts as catching a fault only at a PVT point (of all 15, short
   form) where the good block passes that row; a row the good block already misses there cannot count.
 - The measured misses are listed in tests/cases/known_failing.tcl; CI holds every other check to PASS and fails on any
   change to that list.
 
 ## Notes on tools
+- Kit DRC (run_drc.py) runs with 2 threads under a 20-minute limit (flow/drc.sh): with 8 threads KLayout 0.30.8
+  segfaulted once and hung once on this block.
+- Magic 8.3.629 extresist adds coupling caps to the substrate C of both nets while keeping them (issue #550): corrected
+  in lib/extract.tcl (test extract-decouple).
 - KLayout LVS `simplify` merges parallel devices, so M1 (m=39) is compared as one device of the summed width.
 - ngspice-45: `destroy all` inside a Monte Carlo loop crashes with the PSP models (the MC deck avoids it).
 - Magic 8.3.629 crashes on metal resistors in resistance extraction; spirals are cut out of a GDS copy and

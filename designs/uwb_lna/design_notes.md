@@ -36,7 +36,7 @@
   - Power: core pdc_mw max 5.67 mW (ff/85) incl. the in-core dividers (~0.045 mW), so lna_bias has <= 0.33 mW at ff/85.
   - Loop: the bias loop sees gm1*Rd ~ 4 from VG1 to the drop; keep it slow (the core's XCvg1 + XRb1 is the pole at G1: 10 kohm * M1 Cgs).
 
-## Measured, FULL form (sp 191 points, noise 76 points, stab 381 points), all 15 PVT points, k = 0.1450
+## Measured, FULL form (sp 191 points, noise 76 points, stab 381 points), all 15 PVT points, k = 0.1450 (session 2 design; superseded by the last section)
 (X = misses spec; pdc is the core only, the ideal bench servo draws nothing; vdrop = V(VDD)-V(ISNS))
 
 | corner | T (C) | vg1_v | vdrop_rd_v | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | k_min | ibody85_ua | mu_min |
@@ -67,7 +67,7 @@ IIP3 (two-tone 6864/6874 MHz, AGB iip3_dbm; short = Pin -35/-30 dBm, 200 ns Hann
 | ss/85 | -8.03 **X** | 0.975 | 3.00 | |
 | ff/-40 | -10.3 **X** | 0.967 | 3.02 | |
 
-## What misses spec (limits NOT moved)
+## What missed spec in the session 2 design (limits NOT moved; IIP3 since met, see the last section)
 - **S21 min at ss/85: 9.92 dB** (limit 10; full form, 9.96 short). The low band edge at res_wcs: the servo gives
   -10 % ID there (ID = k*VDD/Rd with Rd +10 %), and ff/85 with +10 % ID already uses 5.67 mW of the 5.7 mW core share,
   so k cannot rise. Every other S21 row passes (ripple worst 2.94 dB at ss/-40). At 85 C S21 min and NF trade
@@ -101,6 +101,8 @@ extraction, post-layout sp; every step below is DRC 0 / LVS match unless said):
 | Cg2 beside Cbyp (short G2A), Cin bottom plates on IN, gate nets G1/G2 single-layer stubs | 3.76 |
 | bias resistors beside their RF device (G1 trunk 164 -> 94 um, G2 247 -> 36 um) | 4.01 |
 | pre-layout schematic | 11.87 |
+| design with XRg2 (last section), same placement rules, new sizes | 2.36 (pre-layout 11.62) |
+| XRg2's far head lifted beside its near head (its 12.5 ohm head strip out of G2), G2/G2R trunks 4 um | 3.04 |
 
 Extraction fixes (both measured, both in lib/extract.tcl and flow/strip_spirals.py, with a test):
 - Magic 8.3.629 `extresist` adds every coupling capacitor of a net to the net's substrate capacitance and writes
@@ -111,7 +113,7 @@ Extraction fixes (both measured, both in lib/extract.tcl and flow/strip_spirals.
 - The lead probe of each spiral had one TopVia2 cut between the lead and the terminal node: 1.1 ohm in series with
   every spiral terminal (ten of them). Nine cuts now: 0.12 ohm.
 
-Loss budget on the current layout (same extraction, one class of parasitic removed at a time; dB of S21 min back):
+Loss budget on the session-3 layout of the earlier design (same extraction, one class of parasitic removed at a time; dB of S21 min back):
 all wiring R +4.0 (GND 0.75, S2 0.53, G1 0.41, S1 0.40, ISNS 0.28, VDD 0.27, G1A 0.24, OUT 0.23, IN 0.21, D1 0.19,
 D2 0.18, G2A 0.16), all wiring C +4.2 (substrate C of all nets 2.2; D1 1.86, G2A 0.68, IN 0.39, D2 0.38, G1A 0.33).
 Mid-band S21 is only about 7 dB: the loss is broadband (resistance), not a detuning a re-centring could take back
@@ -190,8 +192,8 @@ Why: XRg2 damps the ~17 GHz K dip (K fails at -40 C without it) and is a loss be
 so raises IIP3 dB for dB (OIP3 is set by M2). The larger Ld2 and Cout win the lost gain back at the band edges.
 The spread between S21(6.9 GHz, cold/fast) and S21min(ss/85) sets IIP3 margin, and this design still has very
 little margin on S21min, K and IIP3.
-Schematic only: the layout/tile has not been redone (Ld2 is ~36 um wider, Cout is larger, there is a new XRg2);
-check the area row and redo the placement before signoff.
+Layout redone on main for this design (XRg2 between Cbyp and M2, G2/G2R trunks 4 um, the far head of the 29 um wide
+XRg2 lifted beside its near head): DRC 0, LVS match, uwb_lna 0.364 mm2; post-layout see signoff.md.
 Full-form `agbench corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85` (build/corners/uwb_lna-1), RESULT PASS:
 
 | point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
