@@ -10,6 +10,10 @@ nBuLay-isolated sg13_lv_nmos) with its bias block `lna_bias`.
     make          # main job: hand analysis, 15 PVT points, Monte Carlo, sign-off of lna_bias and uwb_lna, views, datasheet
     make test     # the test suite (CI runs this through .ci/run); ends with "N passed, N failed"
 
+CI runs the short forms of the benches at tt/27, ss/85 and ff/-40, a 10-run Monte Carlo, both layouts with DRC/LVS,
+the planted faults, and the uwb_lna sign-off with the post-layout sp, noise, stab and fbb benches; the post-layout
+two-tone bench (about 19 min per PVT point on the extracted netlist) runs in `make signoff` only.
+
 Needs on PATH: `tclsh` 8.6 (with tcltest), `ngspice` 45, `magic` 8.3, `klayout` 0.30, `netgen`, `openvaf`, and
 the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `flow/check_tools.sh` checks them all and
 names what is missing. agbench sets `PDK=ihp-sg13g2` itself for ngspice (a shell may carry `PDK=sky130A`, and the
