@@ -16,7 +16,7 @@ test lvsnet-malformed {a line that is no X-line is a clear error} -body {
 } -returnCodes error -match glob -result {malformed netlist bad.spice: 'R1 A B 50' is not an X-line*}
 test extract-decouple {extraction: extresist's coupling copies on the subnodes are replaced by each net's own substrate C (spread by the copies' weights); coupling caps stay} -body {
     set cs {{C1 A B 40f} {C2 A GND 8f} {C3 B GND 2f} {C4 A.n0 GND 30f} {C5 A.n1 GND 10f} {C6 B.n0 GND 40f}}
-    set out [extract::decouple $cs $::root/tests/cases/extract/decouple/two_nets.res.ext fixed]
+    set out [extract::decouple $cs $::root/tests/cases/extract/decouple/two_nets_res.txt fixed]
     set sum [dict create]
     foreach c $out {
         lassign $c - a b v
