@@ -93,22 +93,21 @@ proc extract::decouple {cs resext fixedvar} {
         if {[regexp {^rnode "([^"]+)" \S+ (\S+)} $l -> n c] && $c > 0} { dict set rcap $n [expr {$c * 1e-18}] }
     }
     # which C lines are the rnode copies: subnode -> substrate with the rnode's value (and the substrate's name)
-    set copy [dict create]; set rsum [dict create]; set subs {}
+    set copy [dict create]; set subs {}
     set i 0
     foreach c $cs {
         lassign $c - a b v
         foreach {x y} [list $a $b $b $a] {
             if {[dict exists $rcap $x] && [base $y] ne [base $x] && abs([num $v] - [dict get $rcap $x]) <= 1e-3 * [dict get $rcap $x]} {
                 dict set copy $i [list $x $y]
-                set r0 [expr {[dict exists $rsum [base $x]] ? [dict get $rsum [base $x]] : 0.0}]
-                dict set rsum [base $x] [expr {$r0 + [num $v]}]
                 lappend subs $y
                 break
             }
         }
         incr i
     }
-    # the substrate is the node most copies go to (a coupling cap of equal value to another net is no copy)
+    # the substrate is the node most copies go to (a coupling cap of equal value to another net is no copy);
+    # rsum: per net, the copies' total
     if {![llength $subs]} { return $cs }
     set cnt [dict create]
     foreach y $subs { dict incr cnt $y }

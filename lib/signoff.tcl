@@ -82,7 +82,9 @@ proc signoff::cmd {argv} {
         append exlog "$c: [file tail $pex]\n"
         puts "  $c -> $pex"
         # per-net parasitics of the extracted netlist (flow/net_parasitics.py): the first thing to read after a loss
-        if {![catch {exec $py [file join [util::home] flow net_parasitics.py] $pex 2>@1} t]} { dict set nettab $c $t }
+        if {[catch {exec $py [file join [util::home] flow net_parasitics.py] $pex 2>@1} t]} {
+            puts "  $c: per-net parasitics table not written: [lindex [split $t \n] end]"
+        } else { dict set nettab $c $t }
     }
     puts "== signoff $block: benches, pre-layout and post-layout"
     set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]

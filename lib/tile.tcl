@@ -270,11 +270,6 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 foreach m {metal1 metal2} { lappend paint [list $m $fx1 [expr {$yc-0.25}] $x1 [expr {$yc+0.25}]] }
                 lappend paint [list via1 $fx1 [expr {$yc-0.15}] $x1 [expr {$yc+0.15}]]
                 lappend terms [list $nfar [expr {($x0 + $fx1)/2.0}] $yc $face [expr {min($fx1 - $x0, 8.0)}]]
-                if {$nSub ne ""} {
-                    set ys [expr {$cy1 - 0.15}]; set xsb [expr {$cx1 - 0.15}]
-                    lappend paint {*}[stack_paint $xsb $ys 1 4]
-                    lappend terms [list $nSub $xsb $ys $face $stub]
-                }
                 set bb [list $cx0 $cy0 $cx1 $cy1]
             } elseif {$face eq "up" && $w >= 1.0} {
                 # wide head: via rows across the head, a 1 um via column at the jog's end
@@ -290,13 +285,13 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             if {!$split} {
                 lappend paint [list metal2 [expr {$xl-$hw}] [expr {$yc-0.25}] $xc [expr {$yc+0.25}]]
                 lappend terms [list $nfar $xl $yc $face [expr {2*$hw}]]
-                if {$nSub ne ""} {
-                    set ys [expr {$face eq "up" ? $cy1 - 0.15 : $cy0 + 0.15}]
-                    set xsb [expr {$cx1 - 0.15}]
-                    lappend paint {*}[stack_paint $xsb $ys 1 4]
-                    lappend terms [list $nSub $xsb $ys $face $stub]
-                }
                 set bb [list [expr {$xl-$hw-0.2}] $cy0 $cx1 $cy1]
+            }
+            if {$nSub ne ""} {
+                set ys [expr {$face eq "up" ? $cy1 - 0.15 : $cy0 + 0.15}]
+                set xsb [expr {$cx1 - 0.15}]
+                lappend paint {*}[stack_paint $xsb $ys 1 4]
+                lappend terms [list $nSub $xsb $ys $face $stub]
             }
         }
         cap_cmim {
