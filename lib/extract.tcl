@@ -214,6 +214,9 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
             dict set p ng [expr {$ng0 * $k}]
             dict unset p m
             dict set d params $p
+            # written back as k units: the kit's RF model puts its gate and bulk resistances (rgo, rbulko) once per
+            # instance, so one instance of k*ng fingers is not k contacted units (measured: stage-1 gain -2.2 dB)
+            dict set d mult $k
         }
         if {[string match sg13_* $m]} { lappend sch_mos $d } elseif {[string match spiral_* $m]} { lappend sch_sp $d } else { lappend sch_other $d }
     }
@@ -324,7 +327,9 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
             # rfmode=1 only where the schematic has it (the RF devices): on the bias devices (l up to 20 um) the
             # RF model made the two-tone transient abort at its first step (measured)
             set rf [expr {[dict exists $i params rfmode] && [dict get $i params rfmode]}]
-            lappend out_mos [dict create name [dict get $i name] fingers $chunk ng [llength $chunk] model $model rf $rf]
+            set mult [expr {[dict exists $i mult] ? [dict get $i mult] : 1}]
+            if {[llength $chunk] % $mult} { lappend errors "X[dict get $i name]: [llength $chunk] layout fingers do not split into m=$mult units" }
+            lappend out_mos [dict create name [dict get $i name] fingers $chunk ng [llength $chunk] model $model rf $rf mult $mult]
         }
         while {$pos < [llength $order]} {
             lappend errors "layout finger X[dict get [lindex $order $pos] name] left over in group [lrange $pick 2 end]"
@@ -385,11 +390,13 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
             }
         }
         foreach n $nodes { dict set conn $n 1 }
-        append body [format "X%s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu%s pre_layout=%d\n" \
-            [dict get $m name] [join $nodes] [dict get $m model] [expr {$w*1e6}] \
-            [expr {[num [dict get [dict get [lindex $fs 0] params] l]]*1e6}] [llength $fs] \
-            [expr {$ad*1e12}] [expr {$as*1e12}] [expr {$pd*1e6}] [expr {$ps*1e6}] \
-            [expr {[dict get $m rf] ? " rfmode=1" : ""}] [dict get $opt -prelayout]]
+        # m=k schematic instances: k equal units (w, ng, ad/as/pd/ps per unit), as the schematic draws them
+        set k [expr {[dict exists $m mult] ? [dict get $m mult] : 1}]
+        append body [format "X%s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu%s%s pre_layout=%d\n" \
+            [dict get $m name] [join $nodes] [dict get $m model] [expr {$w*1e6/$k}] \
+            [expr {[num [dict get [dict get [lindex $fs 0] params] l]]*1e6}] [expr {[llength $fs]/$k}] \
+            [expr {$ad*1e12/$k}] [expr {$as*1e12/$k}] [expr {$pd*1e6/$k}] [expr {$ps*1e6/$k}] \
+            [expr {$k > 1 ? " m=$k" : ""}] [expr {[dict get $m rf] ? " rfmode=1" : ""}] [dict get $opt -prelayout]]
     }
     # R/C devices take the name of a schematic device of the same model and size; devices that touch
     # labelled pin nets choose first

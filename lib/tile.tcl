@@ -108,6 +108,15 @@ proc tile::stack_paint {x y a b} {
 # build (once) the leaf cell of an instance; return dict: cell bbox terms paint
 #   terms: list of {net x y side width} in cell coordinates (x y = start of the Metal4 stub)
 #   paint: list of {layer x0 y0 x1 y1} drawn in the parent over the instance (escapes, stacks)
+# space (um) between two channel tracks, each {top width}: TopMetal2 tracks keep TM2.b / TM2.bR
+proc tile::tmspace {a b} {
+    variable sp_track
+    lassign $a ta wa; lassign $b tb wb
+    if {!$ta && !$tb} { return $sp_track }
+    if {$ta && $tb && ($wa > 5.0 || $wb > 5.0)} { return 5.1 }
+    return 2.1
+}
+
 proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
     variable stub
     variable built
@@ -430,6 +439,10 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
     set thick [expr {[dict exists $place thick] ? [dict get $place thick] : {}}]
+    # top nets (place.tcl `top`): trunks on TopMetal2 (11 mohm/sq, 3.2 aF/um2 to substrate, against Metal2's 88
+    # and 18), reached from each stub through a TopMetal1 patch (TopVia1, TopVia2 fields); a trunk whose every stub
+    # cannot get a patch keeps its Metal3 as well
+    set topnets [expr {[dict exists $place top] ? [dict get $place top] : {}}]
     set insts [dict get $subckt insts]
     set ports [dict get $subckt pins]
     # kelvin {netA inst netB inst}: the sense resistor inst carries the port pins of both its nets
@@ -726,12 +739,19 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             }
             if {!$done} { lappend trk [list $wd [list $a $b] [list $n]] }
         }
-        set y $sp_track; set tl {}
+        # TopMetal2 tracks (place.tcl `top`) keep TM2.b (2.0 um) to their neighbours, TM2.bR (5.0 um) next to a
+        # line wider than 5 um, and the same to the spirals of the row above
+        set y $sp_track; set tl {}; set prev {}
         foreach tr $trk {
             lassign $tr wd spans tn
+            set istop [expr {[lindex $tn 0] in $topnets}]
+            set sp [expr {$prev eq "" ? ($istop ? 2.1 : $sp_track) : [tmspace $prev [list $istop $wd]]}]
+            set y [expr {$y - $sp_track + $sp}]
             foreach n $tn { lappend tl $n [expr {$y + $wd/2.0}] }
             set y [expr {$y + $wd + $sp_track}]
+            set prev [list $istop $wd]
         }
+        if {$prev ne "" && [lindex $prev 0]} { set y [expr {$y - $sp_track + 5.1}] }
         dict set tracks $c $tl
         dict set chh $c [expr {max($y, 2.0)}]
     }
@@ -803,15 +823,20 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         leaf::ptie_ring [expr {$x0-$t}] [expr {$y0+$ry-$t}] [expr {$x1+$t}] [expr {$y1+$ry+$t}]
     }
     # trunks: per channel, per net, from its leftmost to rightmost stub (to the spine when it has one)
-    set trunk [dict create]
+    set trunk [dict create]; set toptr [dict create]
     dict for {c tl} $tracks {
         foreach {n ty} $tl {
             set ty [expr {$ty + [dict get $chy $c]}]
             set xs [net_xs $terms $n $c $spinex $netw]
             set wd [dict get $netw $n]
             set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
-            r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
-            if {$n in $thick} {
+            if {$n in $topnets} {
+                # drawn once its stubs are known (TopMetal2 trunks, below)
+                dict set toptr $c,$n [list $xa $xb $ty $wd]
+            } else {
+                r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
+            }
+            if {$n in $thick && $n ni $topnets} {
                 r metal2 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
                 foreach xv [lsort -real -unique [concat $xa $xb $xs]] {
                     set v0 [expr {max($xa, $xv-1.0)}]; set v1 [expr {min($xb, $xv+1.0)}]
@@ -826,12 +851,12 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set named($n) 1
                 set lx [expr {min($xa + 0.5, ($xa + $xb)/2.0)}]
                 box [g [expr {$lx-0.1}]]um [g [expr {$ty-0.1}]]um [g [expr {$lx+0.1}]]um [g [expr {$ty+0.1}]]um
-                label $n FreeSans 0.3 0 0 0 c metal3
+                label $n FreeSans 0.3 0 0 0 c [expr {$n in $topnets ? "metal7" : "metal3"}]
             }
         }
     }
     # stubs (Metal4) from each terminal to its trunk, Via3 onto the trunk
-    set stubs {}; set tm1 {}
+    set stubs {}; set tm1 {}; set m5s {}; set tm1done {}; set toppts [dict create]
     foreach t $terms {
         lassign $t net x y row side wd edge
         set c [expr {$side eq "down" ? $row : $row + 1}]
@@ -841,7 +866,11 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set tw [dict get $netw $net]
         set ya [expr {min($yy, $ty - $tw/2)}]; set yb [expr {max($yy, $ty + $tw/2)}]
         r metal4 [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb
-        r via3 [expr {$x-$wd/2}] [expr {$ty-$tw/2}] [expr {$x+$wd/2}] [expr {$ty+$tw/2}]
+        if {$net in $topnets} {
+            dict lappend toppts $c,$net [list $x $wd 0]
+        } else {
+            r via3 [expr {$x-$wd/2}] [expr {$ty-$tw/2}] [expr {$x+$wd/2}] [expr {$ty+$tw/2}]
+        }
         if {$net in $thick && $wd >= 0.6} {
             # the part inside the channel: from the row edge to the far side of the trunk
             set c0 [dict get $chy $c]; set c1 [expr {$c0 + [dict get $chh $c]}]
@@ -849,6 +878,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             if {$sb - $sa >= 3.0} {
                 set x0 [expr {$x-$wd/2}]; set x1 [expr {$x+$wd/2}]
                 r metal5 $x0 $sa $x1 $sb
+                lappend m5s [list $net $x0 $sa $x1 $sb]
                 r via4 $x0 $sa $x1 [expr {$sa+1.0}]; r via4 $x0 [expr {$sb-1.0}] $x1 $sb
                 # TopMetal1 inset 0.9 um from the stub's sides: neighbouring stubs sit 0.45 um apart (TM1.b 1.64); full
                 # length, so it meets the TopMetal1 of its own cap plate or lead pad at the row edge without a notch
@@ -874,8 +904,67 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         }
         if {!$ok} continue
         r metal6 $t0 $u0 $t1 $u1
+        lappend tm1done $t
         r via5 [expr {$t0+0.45}] [expr {$u0+0.45}] [expr {$t1-0.45}] [expr {$u0+1.4}]
         r via5 [expr {$t0+0.45}] [expr {$u1-1.4}] [expr {$t1-0.45}] [expr {$u1-0.45}]
+    }
+    # TopMetal2 trunks (place.tcl `top`): each stub and spine reaches the trunk through a TopMetal1 patch over the
+    # trunk (its own TopMetal1 strip where it has one), a Metal5 pad where it has no Metal5 yet, and Via4, TopVia1,
+    # TopVia2 fields. A patch closer than TM1.b to another net's TopMetal1 (or a pad closer than M5.b to another
+    # net's Metal5) is not drawn; the trunk then keeps a Metal3 layer reached by Via3 as before.
+    set m3top [dict create]
+    dict for {cn tr} $toptr {
+        lassign [split $cn ,] c n
+        lassign $tr xa xb ty tw
+        set pts [expr {[dict exists $toppts $cn] ? [dict get $toppts $cn] : {}}]
+        if {$n in $spines} { lappend pts [list [dict get $spinex $n] [dict get $netw $n] [expr {$n in $thick && [dict exists $xspines $n]}]] }
+        set u0 [expr {$ty-$tw/2}]; set u1 [expr {$ty+$tw/2}]
+        set fallback 0; set done {}
+        foreach pt $pts {
+            lassign $pt x wd spm5
+            set px0 [expr {$x - max(0.95, $wd/2)}]; set px1 [expr {$x + max(0.95, $wd/2)}]
+            foreach o $tm1done {
+                lassign $o m o0 v0 o1 v1
+                if {$m eq $n && $o0 < $x && $x < $o1 && $v0 <= $u0 && $u1 <= $v1 && $o1 - $o0 >= 1.9} { set px0 $o0; set px1 $o1 }
+            }
+            set m5 $spm5
+            foreach o $m5s {
+                lassign $o m o0 v0 o1 v1
+                if {$m eq $n && $o0 <= $x && $x <= $o1 && $v0 <= $u0 && $u1 <= $v1} { set m5 1 }
+            }
+            set ok 1
+            foreach o [concat $tm1done $done] {
+                lassign $o m o0 v0 o1 v1
+                set near [expr {$px0 < $o1 + 1.7 && $o0 < $px1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
+                set over [expr {$m eq $n && $px0 < $o1 && $o0 < $px1 && $u0 < $v1 && $v0 < $u1}]
+                if {$near && !$over} { set ok 0; break }
+            }
+            if {$ok && !$m5} {
+                foreach o [concat $m5s $stubs] {
+                    lassign $o m o0 v0 o1 v1
+                    if {$m ne $n && $px0 < $o1 + 0.25 && $o0 < $px1 + 0.25 && $u0 < $v1 + 0.25 && $v0 < $u1 + 0.25} { set ok 0; break }
+                }
+            }
+            if {!$ok} { set fallback 1; continue }
+            lappend done [list $n $px0 $u0 $px1 $u1]
+            r metal6 $px0 $u0 $px1 $u1
+            r via6 $px0 $u0 $px1 $u1
+            if {!$m5} {
+                r metal5 $px0 $u0 $px1 $u1
+                lappend m5s [list $n $px0 $u0 $px1 $u1]
+                r via4 [expr {$x-$wd/2}] $u0 [expr {$x+$wd/2}] $u1
+            }
+            set m50 [expr {$m5 ? max($px0, $x-$wd/2) : $px0}]; set m51 [expr {$m5 ? min($px1, $x+$wd/2) : $px1}]
+            if {$m51 - $m50 >= 1.32} { r via5 [expr {$m50+0.45}] [expr {$u0+0.45}] [expr {$m51-0.45}] [expr {$u1-0.45}] }
+        }
+        set tm1done [concat $tm1done $done]
+        r metal7 $xa $u0 $xb $u1
+        if {$fallback || ![llength $done]} {
+            dict set m3top $cn 1
+            r metal3 $xa $u0 $xb $u1
+            foreach pt $pts { lassign $pt x wd; r via3 [expr {$x-$wd/2}] $u0 [expr {$x+$wd/2}] $u1 }
+            puts "TILE $sub: $n channel $c: TopMetal2 trunk keeps Metal3 ([expr {[llength $pts] - [llength $done]}] of [llength $pts] stubs without a TopMetal1 patch)"
+        }
     }
     # spines and via3 onto their trunks; ports: full height, labelled at both ends
     set pins [dict create]
@@ -895,6 +984,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             r via4 [expr {$xc-$wd/2+0.05}] [expr {$y1-2.0}] [expr {$xc+$wd/2-0.05}] [expr {$y1-0.05}]
         }
         dict for {k ty} $trunk {
+            if {[dict exists $toptr $k]} continue
             if {[lindex [split $k ,] 1] eq $n} { r via3 [expr {$xc-$wd/2}] [expr {$ty-$wd/2}] [expr {$xc+$wd/2}] [expr {$ty+$wd/2}] }
         }
         lappend stubs [list $n [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1]
