@@ -440,8 +440,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
     set thick [expr {[dict exists $place thick] ? [dict get $place thick] : {}}]
     # top nets (place.tcl `top`): trunks on TopMetal2 (11 mohm/sq, 3.2 aF/um2 to substrate, against Metal2's 88
-    # and 18), reached from each stub through a TopMetal1 patch (TopVia1, TopVia2 fields); a trunk whose every stub
-    # cannot get a patch keeps its Metal3 as well
+    # and 18), reached from each stub through a TopMetal1 patch (TopVia1, TopVia2 fields)
     set topnets [expr {[dict exists $place top] ? [dict get $place top] : {}}]
     set insts [dict get $subckt insts]
     set ports [dict get $subckt pins]
@@ -722,36 +721,43 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set d [expr {[dict get $r $a] - [dict get $r $b]}]
             expr {$d != 0 ? $d : ([dict get $w $b] > [dict get $w $a]) - ([dict get $w $a] > [dict get $w $b])}
         }} $rank $netw] $ns]
-        # pack nets into tracks: a net shares a track with nets whose x-spans (plus 2 um) do not overlap
-        set trk {}   ;# list of {width spans nets}
-        foreach n $ns {
-            set xs [net_xs $terms $n $c $spinex $netw]
-            set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-            set wd [dict get $netw $n]
-            set done 0
-            for {set k 0} {$k < [llength $trk]} {incr k} {
-                lassign [lindex $trk $k] tw spans tn
-                # share only with nets no wider and of the same rank (keeps the top/bottom order)
-                if {$wd > $tw || [dict get $rank [lindex $tn 0]] != [dict get $rank $n]} continue
-                set free 1
-                foreach {p q} $spans { if {$a < $q && $p < $b} { set free 0; break } }
-                if {$free} { lset trk $k [list $tw [concat $spans $a $b] [concat $tn $n]]; set done 1; break }
+        # pack nets into tracks: a net shares a track with nets whose x-spans (plus 2 um) do not overlap.
+        # Two stacks from the channel floor: TopMetal2 trunks (place.tcl `top`) and Metal3 trunks lie on
+        # different layers, so they share the channel's height.
+        set tl {}; set ymax 0.0
+        foreach stack [list [lmap n $ns {expr {$n in $topnets ? $n : [continue]}}] [lmap n $ns {expr {$n ni $topnets ? $n : [continue]}}]] {
+            set trk {}   ;# list of {width spans nets}
+            foreach n $stack {
+                set xs [net_xs $terms $n $c $spinex $netw]
+                set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+                set wd [dict get $netw $n]
+                set done 0
+                for {set k 0} {$k < [llength $trk]} {incr k} {
+                    lassign [lindex $trk $k] tw spans tn
+                    # share only with nets no wider and of the same rank (keeps the top/bottom order)
+                    if {$wd > $tw || [dict get $rank [lindex $tn 0]] != [dict get $rank $n]} continue
+                    set free 1
+                    foreach {p q} $spans { if {$a < $q && $p < $b} { set free 0; break } }
+                    if {$free} { lset trk $k [list $tw [concat $spans $a $b] [concat $tn $n]]; set done 1; break }
+                }
+                if {!$done} { lappend trk [list $wd [list $a $b] [list $n]] }
             }
-            if {!$done} { lappend trk [list $wd [list $a $b] [list $n]] }
+            # TopMetal2 tracks keep TM2.b (2.0 um) to their neighbours, TM2.bR (5.0 um) next to a line wider
+            # than 5 um, and the same to the spirals of the row above
+            set y $sp_track; set prev {}
+            foreach tr $trk {
+                lassign $tr wd spans tn
+                set istop [expr {[lindex $tn 0] in $topnets}]
+                set sp [expr {$prev eq "" ? ($istop ? 2.1 : $sp_track) : [tmspace $prev [list $istop $wd]]}]
+                set y [expr {$y - $sp_track + $sp}]
+                foreach n $tn { lappend tl $n [expr {$y + $wd/2.0}] }
+                set y [expr {$y + $wd + $sp_track}]
+                set prev [list $istop $wd]
+            }
+            if {$prev ne "" && [lindex $prev 0]} { set y [expr {$y - $sp_track + 5.1}] }
+            set ymax [expr {max($ymax, $y)}]
         }
-        # TopMetal2 tracks (place.tcl `top`) keep TM2.b (2.0 um) to their neighbours, TM2.bR (5.0 um) next to a
-        # line wider than 5 um, and the same to the spirals of the row above
-        set y $sp_track; set tl {}; set prev {}
-        foreach tr $trk {
-            lassign $tr wd spans tn
-            set istop [expr {[lindex $tn 0] in $topnets}]
-            set sp [expr {$prev eq "" ? ($istop ? 2.1 : $sp_track) : [tmspace $prev [list $istop $wd]]}]
-            set y [expr {$y - $sp_track + $sp}]
-            foreach n $tn { lappend tl $n [expr {$y + $wd/2.0}] }
-            set y [expr {$y + $wd + $sp_track}]
-            set prev [list $istop $wd]
-        }
-        if {$prev ne "" && [lindex $prev 0]} { set y [expr {$y - $sp_track + 5.1}] }
+        set y $ymax
         dict set tracks $c $tl
         dict set chh $c [expr {max($y, 2.0)}]
     }
@@ -911,8 +917,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # TopMetal2 trunks (place.tcl `top`): each stub and spine reaches the trunk through a TopMetal1 patch over the
     # trunk (its own TopMetal1 strip where it has one), a Metal5 pad where it has no Metal5 yet, and Via4, TopVia1,
     # TopVia2 fields. A patch closer than TM1.b to another net's TopMetal1 (or a pad closer than M5.b to another
-    # net's Metal5) is not drawn; the trunk then keeps a Metal3 layer reached by Via3 as before.
-    set m3top [dict create]
+    # net's Metal5) cannot be drawn: an error naming the net.
     dict for {cn tr} $toptr {
         lassign [split $cn ,] c n
         lassign $tr xa xb ty tw
@@ -960,10 +965,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set tm1done [concat $tm1done $done]
         r metal7 $xa $u0 $xb $u1
         if {$fallback || ![llength $done]} {
-            dict set m3top $cn 1
-            r metal3 $xa $u0 $xb $u1
-            foreach pt $pts { lassign $pt x wd; r via3 [expr {$x-$wd/2}] $u0 [expr {$x+$wd/2}] $u1 }
-            puts "TILE $sub: $n channel $c: TopMetal2 trunk keeps Metal3 ([expr {[llength $pts] - [llength $done]}] of [llength $pts] stubs without a TopMetal1 patch)"
+            # Metal3 under a TopMetal2 trunk would short the Metal3 trunks that share the channel's height
+            error "tile: $sub: net $n (place.tcl `top`), channel $c: [expr {[llength $pts] - [llength $done]}] of [llength $pts] stubs cannot reach TopMetal2 (a TopMetal1 patch would sit closer than TM1.b to another net's TopMetal1); leave $n out of `top`"
         }
     }
     # spines and via3 onto their trunks; ports: full height, labelled at both ends
