@@ -922,7 +922,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         lassign [split $cn ,] c n
         lassign $tr xa xb ty tw
         set pts [expr {[dict exists $toppts $cn] ? [dict get $toppts $cn] : {}}]
-        if {$n in $spines} { lappend pts [list [dict get $spinex $n] [dict get $netw $n] [expr {$n in $thick && [dict exists $xspines $n]}]] }
+        # (a spine of a top net outside the rows is TopMetal2 itself and meets the trunk directly)
+        if {$n in $spines && [dict exists $xspines $n]} { lappend pts [list [dict get $spinex $n] [dict get $netw $n] [expr {$n in $thick}]] }
         set u0 [expr {$ty-$tw/2}]; set u1 [expr {$ty+$tw/2}]
         set fallback 0; set done {}
         foreach pt $pts {
@@ -979,7 +980,18 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         if {$n in $ports} { lappend ys 0.0 }
         set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
         if {$n ni $ports} { set y0 [expr {$y0 - $wd/2}]; set y1 [expr {$y1 + $wd/2}] }
-        r metal4 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
+        # a top net's spine outside the rows: TopMetal2 (its port pad at the bottom edge stacked down to Metal4)
+        set tm2sp [expr {$n in $topnets && ![dict exists $xspines $n]}]
+        if {$tm2sp} {
+            r metal7 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] [expr {$y1 + ($n in $ports ? $wd/2 : 0)}]
+            if {$n in $ports} {
+                foreach m {metal4 metal5 metal6 via6} { r $m [expr {$xc-$wd/2}] 0.0 [expr {$xc+$wd/2}] 4.0 }
+                r via4 [expr {$xc-$wd/2+0.05}] 0.05 [expr {$xc+$wd/2-0.05}] 3.95
+                r via5 [expr {$xc-$wd/2+0.45}] 0.45 [expr {$xc+$wd/2-0.45}] 3.55
+            }
+        } else {
+            r metal4 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
+        }
         if {$n in $thick && [dict exists $xspines $n] && $y1 - $y0 > 6.0} {
             # a spine inside the rows (spinex) of a thick net: Metal5 on it, Via4 patches at its ends
             r metal5 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
@@ -990,7 +1002,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             if {[dict exists $toptr $k]} continue
             if {[lindex [split $k ,] 1] eq $n} { r via3 [expr {$xc-$wd/2}] [expr {$ty-$wd/2}] [expr {$xc+$wd/2}] [expr {$ty+$wd/2}] }
         }
-        lappend stubs [list $n [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1]
+        if {!$tm2sp} { lappend stubs [list $n [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1] }
         if {$n in $ports} {
             r metal4 [expr {$xc-$wd/2}] 0.0 [expr {$xc+$wd/2}] 0.5
             label $n FreeSans 0.3 0 0 0 c metal4
