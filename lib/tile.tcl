@@ -885,7 +885,10 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set x0 [expr {$x-$wd/2}]; set x1 [expr {$x+$wd/2}]
                 r metal5 $x0 $sa $x1 $sb
                 lappend m5s [list $net $x0 $sa $x1 $sb]
-                r via4 $x0 $sa $x1 [expr {$sa+1.0}]; r via4 $x0 [expr {$sb-1.0}] $x1 $sb
+                # via patches of a third of the strip, up to 3 um: Via4 is 9 ohm a cut, a 1 um patch of a 4 um
+                # stub (18 cuts) was 0.5 ohm at each end
+                set vp [expr {min(3.0, ($sb - $sa)/3.0)}]
+                r via4 $x0 $sa $x1 [expr {$sa+$vp}]; r via4 $x0 [expr {$sb-$vp}] $x1 $sb
                 # TopMetal1 inset 0.9 um from the stub's sides: neighbouring stubs sit 0.45 um apart (TM1.b 1.64); full
                 # length, so it meets the TopMetal1 of its own cap plate or lead pad at the row edge without a notch
                 # at the far side of the channel it keeps TM1.b to the other row's TopMetal1 (lead pads, cap plates)
@@ -911,8 +914,10 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         if {!$ok} continue
         r metal6 $t0 $u0 $t1 $u1
         lappend tm1done $t
-        r via5 [expr {$t0+0.45}] [expr {$u0+0.45}] [expr {$t1-0.45}] [expr {$u0+1.4}]
-        r via5 [expr {$t0+0.45}] [expr {$u1-1.4}] [expr {$t1-0.45}] [expr {$u1-0.45}]
+        # TopVia1 patches at both ends, a third of the strip up to 3 um (2.2 ohm a cut)
+        set vp [expr {min(3.45, 0.45 + ($u1 - $u0)/3.0)}]
+        r via5 [expr {$t0+0.45}] [expr {$u0+0.45}] [expr {$t1-0.45}] [expr {$u0+$vp}]
+        r via5 [expr {$t0+0.45}] [expr {$u1-$vp}] [expr {$t1-0.45}] [expr {$u1-0.45}]
     }
     # TopMetal2 trunks (place.tcl `top`): each stub and spine reaches the trunk through a TopMetal1 patch over the
     # trunk (its own TopMetal1 strip where it has one), a Metal5 pad where it has no Metal5 yet, and Via4, TopVia1,
