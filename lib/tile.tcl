@@ -729,7 +729,9 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set trk {}   ;# list of {width spans nets}
             foreach n $stack {
                 set xs [net_xs $terms $n $c $spinex $netw]
-                set a [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+                # (a TopMetal2 trunk runs 2 um past its end stubs, so their patches sit wholly on it: TM2.b 2.0 to the next)
+                set mg [expr {$n in $topnets ? 3.5 : 1.0}]
+                set a [expr {[tcl::mathfunc::min {*}$xs] - $mg}]; set b [expr {[tcl::mathfunc::max {*}$xs] + $mg}]
                 set wd [dict get $netw $n]
                 set done 0
                 for {set k 0} {$k < [llength $trk]} {incr k} {
@@ -838,7 +840,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
             if {$n in $topnets} {
                 # drawn once its stubs are known (TopMetal2 trunks, below)
-                dict set toptr $c,$n [list $xa $xb $ty $wd]
+                dict set toptr $c,$n [list [expr {$xa - 2.0}] [expr {$xb + 2.0}] $ty $wd]
             } else {
                 r metal3 $xa [expr {$ty-$wd/2}] $xb [expr {$ty+$wd/2}]
             }
@@ -933,39 +935,50 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         set fallback 0; set done {}
         foreach pt $pts {
             lassign $pt x wd spm5
-            set px0 [expr {$x - max(0.95, $wd/2)}]; set px1 [expr {$x + max(0.95, $wd/2)}]
-            foreach o $tm1done {
-                lassign $o m o0 v0 o1 v1
-                if {$m eq $n && $o0 < $x && $x < $o1 && $v0 <= $u0 && $u1 <= $v1 && $o1 - $o0 >= 1.9} { set px0 $o0; set px1 $o1 }
-            }
             set m5 $spm5
             foreach o $m5s {
                 lassign $o m o0 v0 o1 v1
                 if {$m eq $n && $o0 <= $x && $x <= $o1 && $v0 <= $u0 && $u1 <= $v1} { set m5 1 }
             }
-            set ok 1
-            foreach o [concat $tm1done $done] {
+            # patch candidates, widest first (TopVia2 is 1.1 ohm a cut, 1.96 um pitch): 4 um or the stub's width,
+            # the stub's own TopMetal1 strip, the 1.9 um minimum
+            set cands [list [list [expr {$x - max(2.0, $wd/2)}] [expr {$x + max(2.0, $wd/2)}]]]
+            foreach o $tm1done {
                 lassign $o m o0 v0 o1 v1
-                set near [expr {$px0 < $o1 + 1.7 && $o0 < $px1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
-                set over [expr {$m eq $n && $px0 < $o1 && $o0 < $px1 && $u0 < $v1 && $v0 < $u1}]
-                if {$near && !$over} { set ok 0; break }
+                if {$m eq $n && $o0 < $x && $x < $o1 && $v0 <= $u0 && $u1 <= $v1 && $o1 - $o0 >= 1.9} { lappend cands [list $o0 $o1] }
             }
-            if {$ok && !$m5} {
-                foreach o [concat $m5s $stubs] {
+            lappend cands [list [expr {$x - 0.95}] [expr {$x + 0.95}]]
+            set ok 0
+            foreach cd $cands {
+                lassign $cd px0 px1
+                set ok 1
+                foreach o [concat $tm1done $done] {
                     lassign $o m o0 v0 o1 v1
-                    if {$m ne $n && $px0 < $o1 + 0.25 && $o0 < $px1 + 0.25 && $u0 < $v1 + 0.25 && $v0 < $u1 + 0.25} { set ok 0; break }
+                    set near [expr {$px0 < $o1 + 1.7 && $o0 < $px1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
+                    # same net: overlapping is one shape; a wider patch over its own strip makes no notch
+                    set over [expr {$m eq $n && $px0 < $o1 && $o0 < $px1 && $u0 < $v1 && $v0 < $u1}]
+                    if {$near && !$over} { set ok 0; break }
                 }
+                if {$ok && (!$m5 || $px1 - $px0 > $wd)} {
+                    # a Metal5 pad (no Metal5 strip here, or the patch wider than it) keeps M5.b to other nets' Metal5
+                    foreach o $m5s {
+                        lassign $o m o0 v0 o1 v1
+                        if {$m ne $n && $px0 < $o1 + 0.25 && $o0 < $px1 + 0.25 && $u0 < $v1 + 0.25 && $v0 < $u1 + 0.25} { set ok 0; break }
+                    }
+                }
+                if {$ok} break
             }
             if {!$ok} { set fallback 1; continue }
             lappend done [list $n $px0 $u0 $px1 $u1]
             r metal6 $px0 $u0 $px1 $u1
             r via6 $px0 $u0 $px1 $u1
-            if {!$m5} {
+            if {!$m5 || $px1 - $px0 > $wd} {
                 r metal5 $px0 $u0 $px1 $u1
                 lappend m5s [list $n $px0 $u0 $px1 $u1]
                 r via4 [expr {$x-$wd/2}] $u0 [expr {$x+$wd/2}] $u1
             }
-            set m50 [expr {$m5 ? max($px0, $x-$wd/2) : $px0}]; set m51 [expr {$m5 ? min($px1, $x+$wd/2) : $px1}]
+            set m50 $px0; set m51 $px1
+            if {$m5 && $px1 - $px0 <= $wd} { set m50 [expr {max($px0, $x-$wd/2)}]; set m51 [expr {min($px1, $x+$wd/2)}] }
             if {$m51 - $m50 >= 1.32} { r via5 [expr {$m50+0.45}] [expr {$u0+0.45}] [expr {$m51-0.45}] [expr {$u1-0.45}] }
         }
         set tm1done [concat $tm1done $done]
