@@ -310,7 +310,7 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             lassign $nodes nP nM
             # both plates escape on the face side: MINUS as a Metal5 strip (left), PLUS as a TopMetal1 strip
             # (right) with TopVia1 to a Metal5 pad, each with Via4 to Metal4; vias >= 2.5 um from the MIM.
-            set a [expr {min(4.0, ($w + 1.2) / 3.0)}]
+            set a [expr {min(8.0, ($w + 1.2) / 3.0)}]
             set m0 -0.6; set m1 [expr {-0.6 + $a}]
             set p1 [expr {$w - 0.2}]; set p0 [expr {$p1 - $a}]
             if {$face eq "up"} {
