@@ -27,7 +27,7 @@ namespace eval spiral {
     variable lead_drop 2000 ;# lead B TM1 below the underpass run, so the pin band holds the lead only
     variable margin 2000    ;# marker beyond the metal on left/right/top
     variable jog 2000       ;# leads inset from the outer extent: ports may touch the bottom edge only
-    variable lead_out 6000  ;# lead run below the marker: the via pad to the lower metals fills it (cuts, not ohms)
+    variable lead_out 10000 ;# lead run below the marker: the via pad to the lower metals fills it (cuts, not ohms)
 }
 
 proc spiral::nm {um} { return [expr {int(round($um * 1000.0))}] }
