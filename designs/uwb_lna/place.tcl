@@ -26,7 +26,7 @@ set place {
             }
             faces {up down}
             wide {VDD GND}
-            widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 3.0 G2A 3.0 G1 4.0 G2 4.0 G2R 4.0}
+            widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 4.0 G2A 4.0 G1 4.0 G2 4.0 G2R 4.0}
             right {OUT}
             thick {GND S1 S2 D1 D2 IN OUT G1A G2A}
             top {S1 S2 D1 D2 IN OUT G1A G2A}
