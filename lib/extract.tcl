@@ -184,7 +184,8 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     # 2. Magic in batch
     set script [file join $outdir ${top}_extract.tcl]
     spit $script [magic_script $strip $top $outdir]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    # the kit's Magic setup, from the PDK adapter (the one place that knows kit paths)
+    set rc [pdk::magicrc]
     set cwd [pwd]; cd $outdir
     set err [catch {exec [dict get $opt -magic] -dnull -noconsole -rcfile $rc $script >& [file join $outdir magic.log]}]
     cd $cwd

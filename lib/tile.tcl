@@ -1195,7 +1195,7 @@ proc tile::cmd {argv} {
     set drv [file join $out run_magic.tcl]
     util::spit $drv "source [file join $home lib tile.tcl]\nif {\[catch {tile::build $block $out} e\]} { puts \"TILE-ERROR \$e\"; puts \$::errorInfo }\nquit -noprompt\n"
     set t0 [clock milliseconds]
-    catch {exec $magic -dnull -noconsole -rcfile [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] $drv 2>@1} log
+    catch {exec $magic -dnull -noconsole -rcfile [pdk::magicrc] $drv 2>@1} log
     util::spit [file join $out magic.log] $log
     foreach l [split $log \n] { if {[string match TILE* $l]} { puts $l } }
     set top [lindex [cells_of $block] end 1]
