@@ -125,6 +125,10 @@ proc signoff::report {block chk guard exlog pts short bad {nettab {}}} {
     append md "| KLayout LVS, deep, strict ports | [dict get $chk lvs] |\n"
     append md "| agbench guard-ring check | [dict get $guard errors] errors |\n"
     append md "| Magic RC extraction (flat; spirals as pi models) | [string map {\n "; "} [string trim $exlog]] |\n"
+    if {[llength [split [string trim $exlog] \n]] > 1} {
+        # said plainly: the benches join the extracted cells through the schematic's top subckt
+        append md "\nEach cell is extracted flat on its own; the top cell's own wiring between them (the short runs from the\ncells' pins to the block's, and the bias nets between the cells) is not extracted.\n"
+    }
     if {[dict get $chk drc_errors] != 0} { append md "\nDRC errors (first):\n```\n[dict get $chk drc_text]\n```\n" }
     if {[dict get $chk lvs] ne "match"} { append md "\nLVS:\n```\n[dict get $chk lvs_text]\n```\n" }
     append md "\n## Specification after extraction ([join [lmap p $pts {join $p /}] {, }][expr {$short ? ", short-form benches" : ""}])\n\n"

@@ -218,3 +218,51 @@ Worst per row (margin): P_DC 5.983 mW ff/85 (0.017; fixed by XRd, unchanged), S2
 hot, high resistors), ripple 2.78 dB ss/-40 (0.22), S11 -10.79 sf/85 (0.79), S22 -10.41 ss/-40 (0.41), S12 -25.50 fs/85
 (0.50), NF50 4.38 ss/85 (0.12; thermal noise at 85 C), IIP3 -7.89 dBm ss/-40 (0.11; highest gain at cold), K 1.024
 sf/-40 (0.024; the ~17 GHz dip at cold, highest gm), ibody85 0.18 uA (4.8).
+
+## Post-layout, session 4: extraction keeps the schematic's MOS units; TopMetal2 channel (tt/27, sp bench)
+Quick loop as before (tile, DRC, LVS, extraction, post-layout sp at tt/27); every step DRC 0 / LVS match:
+
+| Step | S21 min dB |
+|---|---|
+| session 3 end (committed layout) | 3.04 |
+| RF trunks on TopMetal2 (place.tcl `top`), reached through TopMetal1 patches with TopVia1/2 fields | 3.60 |
+| extraction: an m=k MOS instance written back as k units (below) | 5.73 |
+| TopMetal2 and Metal3 trunks as two stacks sharing the channel height (channel 56 -> 30 um) | 6.34 |
+| IN/OUT port spines on TopMetal2 | 6.61 |
+| Via4/TopVia1 patches of the stacked stubs a third of the strip (up to 3 um) | 6.75 |
+| TopMetal1 patches as wide as the stub (more TopVia2 cuts), TopMetal2 trunks 2 um past their end stubs | 7.12 |
+| MIM escapes up to 8 um wide on the large caps | 7.25 |
+| spiral lead pads 8.3 um long | 7.31 |
+| G1A/G2A trunks 4 um | 7.34 |
+| pre-layout schematic | 11.62 |
+
+The extraction fix: the schematic draws M1 as 39 units (w=2.5u ng=1 m=39) and M2 as 12 units (w=10u ng=5 m=12);
+the extractor wrote each as one instance of all its fingers (w=97.5u ng=39). The kit's RF model is not invariant to
+that: PSP's gate resistance is RSHG*(...)/NF + RGO per instance (RGO = 40 ohm in rfmode) and the bulk resistances are
+NF*RBULKO with RBULKO = 0.002*ng/w, so one 39-finger instance carries 40 ohm in M1's gate where 39 contacted units
+carry 1 ohm. Measured on the schematic alone (M1 only rewritten): stage-1 gain at 4 GHz 4.15 -> 3.23 (-2.2 dB). The
+layout contacts every finger's gate (a gate via column at every source column), so the units are what is drawn; the
+extractor now writes `w ng ad as pd ps` per unit with `m=k`, and checks that the fingers split into k equal units.
+A test (signoff-lna) checks the extracted M1 line.
+
+Where the rest goes (layout of this section, S21 min 7.31 dB at tt/27; Magic's extraction rules edited in a scratch
+copy of the kit, one class of resistance set to ~0 at a time; dB back):
+Via1-Via4 (9 ohm a cut) +0.82, TopVia1/TopVia2 (2.2 / 1.1 ohm a cut) +0.73, Metal1-Metal5 +1.15, TopMetal1/2 +0.28,
+contacts to diffusion and poly +0.28. Capacitance (6.61 dB layout, per net removed): substrate C of all nets +1.8,
+G2 +1.5, D2 +1.3, D1 +1.25. Inside the M2 finger array alone (leaf extracted by itself): G-D 19 fF, D-S 21 fF
+(M1 array 12.6 / 16.5 fF); 12 fF of M2's G-D is the Metal1/poly level of the fingers, 7 fF the gate's Metal3 strap
+beside the drain strap.
+Layout loss against frequency (tt/27): 2.9 dB at 3.1 GHz, 4.4 dB at 6.9 GHz, 4.3 dB at 10.6 GHz.
+
+Tried and dropped (measured): G1, G2, G2R, ISNS also on TopMetal2 (-0.2 dB, or no TopMetal1 patch fits); GND spine
+beside M1 (no change); GND trunk 8 um (-0.15) or 16 um (no change); MIM escape pads 4 um tall (-0.04); Metal5 of the
+stubs down into the device row (DRC errors).
+
+Why the block cannot meet S21 after extraction with this schematic (measured figures, no limit moved):
+- The schematic meets S21 min >= 10 dB at ss/85 with 0.02 dB to spare and IIP3 >= -8 dBm at ss/-40 with 0.11 dB.
+  IIP3 = OIP3 - G(6.86 GHz), OIP3 set by M2: at ss/-40 G(6.9 GHz) = 13.26 dB, so OIP3 = +5.4 dBm (ff/-40: 13.64 dB,
+  +5.8 dBm); that gain is 3.2 dB above S21 min at ss/85 (10.02 dB). So the schematic cannot carry more gain without
+  failing IIP3 before extraction.
+- Any layout loss therefore fails S21 after extraction; this one is 2.9-4.5 dB across the band (S21 min at ss/85
+  after extraction: see signoff.md). Meeting both needs either ~1 dB of layout loss at most or a design with
+  several dB more OIP3 at the same 6 mW (a different M2 stage or bias), which is a new design, not a re-tune.
