@@ -883,6 +883,8 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             # the part inside the channel: from the row edge to the far side of the trunk
             set c0 [dict get $chy $c]; set c1 [expr {$c0 + [dict get $chh $c]}]
             set sa [expr {max($ya, $c0)}]; set sb [expr {min($yb, $c1)}]
+            # a terminal deep in a face-up row (a MOS band): Metal5 down to it as well (over the device, no Metal5 there)
+            if {$side eq "up" && $ya < $c0 - 5.0} { set sa $ya }
             if {$sb - $sa >= 3.0} {
                 set x0 [expr {$x-$wd/2}]; set x1 [expr {$x+$wd/2}]
                 r metal5 $x0 $sa $x1 $sb
