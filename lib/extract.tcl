@@ -12,7 +12,8 @@
 # with extresist R and cthresh-0 C; the raw netlist is then rewritten:
 #   - each probe pair becomes `X<inst> <tipA> <tipB> <sub> spiral_<name>` (pi model of lib/spiral.tcl),
 #     the probe plates' own R/C are dropped;
-#   - MOS fingers are regrouped into the schematic's instances (same split, w, ng), rfmode=1 where the schematic has it
+#   - MOS fingers are regrouped into the schematic's instances (same split, w, ng; an m=k instance as k units X<name>_1..k,
+#     each at its own subnodes), rfmode=1 where the schematic has it
 #     (the RF devices), pre_layout=0 (the kit's switch for extracted netlists), ad/as/pd/ps from layout;
 #   - rppd/cap_cmim keep Magic's sizes, checked against the schematic; rppd gets postsim=1 (the kit's switch:
 #     the head-contact part rqrc/w leaves the model, Magic extracts that contact itself);
@@ -369,35 +370,40 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     set conn [dict create]
     foreach p $pins { dict set conn $p 1 }
     foreach m $out_mos {
-        set fs [dict get $m fingers]
-        set w 0.0; set ad 0.0; set as 0.0; set pd 0.0; set ps 0.0
-        foreach f $fs {
-            set p [dict get $f params]
-            set w [expr {$w + [num [dict get $p w]]}]
-            foreach k {ad as pd ps} { if {[dict exists $p $k]} { set $k [expr {[set $k] + [num [dict get $p $k]]}] } }
-        }
-        set nodes {}
-        foreach t {0 1 2 3} {
-            set cnt [dict create]
-            foreach f $fs { dict incr cnt [lindex [dict get $f nodes] $t] }
-            # the subnode most fingers of this instance share
-            lappend nodes [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
-        }
-        # the fingers of one instance act in parallel: join their subnodes of each terminal into one node
-        foreach t {0 1 2 3} {
-            foreach f $fs {
-                set n [lindex [dict get $f nodes] $t]
-                if {$n ne [lindex $nodes $t]} { dict set alias $n [lindex $nodes $t] }
-            }
-        }
-        foreach n $nodes { dict set conn $n 1 }
-        # m=k schematic instances: k equal units (w, ng, ad/as/pd/ps per unit), as the schematic draws them
+        # an m=k schematic instance is written as its k units, each at its own subnodes, so the wiring between
+        # the units (straps, gate feeds) stays in the netlist; the fingers of one unit act in parallel
         set k [expr {[dict exists $m mult] ? [dict get $m mult] : 1}]
-        append body [format "X%s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu%s%s pre_layout=%d\n" \
-            [dict get $m name] [join $nodes] [dict get $m model] [expr {$w*1e6/$k}] \
-            [expr {[num [dict get [dict get [lindex $fs 0] params] l]]*1e6}] [expr {[llength $fs]/$k}] \
-            [expr {$ad*1e12/$k}] [expr {$as*1e12/$k}] [expr {$pd*1e6/$k}] [expr {$ps*1e6/$k}] \
-            [expr {$k > 1 ? " m=$k" : ""}] [expr {[dict get $m rf] ? " rfmode=1" : ""}] [dict get $opt -prelayout]]
+        set all [dict get $m fingers]
+        set per [expr {[llength $all] / $k}]
+        for {set u 0} {$u < $k} {incr u} {
+            set fs [lrange $all [expr {$u * $per}] [expr {($u + 1) * $per - 1}]]
+            set w 0.0; set ad 0.0; set as 0.0; set pd 0.0; set ps 0.0
+            foreach f $fs {
+                set p [dict get $f params]
+                set w [expr {$w + [num [dict get $p w]]}]
+                foreach q {ad as pd ps} { if {[dict exists $p $q]} { set $q [expr {[set $q] + [num [dict get $p $q]]}] } }
+            }
+            set nodes {}
+            foreach t {0 1 2 3} {
+                set cnt [dict create]
+                foreach f $fs { dict incr cnt [lindex [dict get $f nodes] $t] }
+                # the subnode most fingers of this unit share
+                lappend nodes [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
+            }
+            # the fingers of one unit act in parallel: join their subnodes of each terminal into one node
+            foreach t {0 1 2 3} {
+                foreach f $fs {
+                    set n [lindex [dict get $f nodes] $t]
+                    if {$n ne [lindex $nodes $t]} { dict set alias $n [lindex $nodes $t] }
+                }
+            }
+            foreach n $nodes { dict set conn $n 1 }
+            append body [format "X%s %s %s w=%.4gu l=%.4gu ng=%d ad=%.4gp as=%.4gp pd=%.4gu ps=%.4gu%s pre_layout=%d\n" \
+                [dict get $m name][expr {$k > 1 ? "_[expr {$u + 1}]" : ""}] [join $nodes] [dict get $m model] [expr {$w*1e6}] \
+                [expr {[num [dict get [dict get [lindex $fs 0] params] l]]*1e6}] [llength $fs] \
+                [expr {$ad*1e12}] [expr {$as*1e12}] [expr {$pd*1e6}] [expr {$ps*1e6}] \
+                [expr {[dict get $m rf] ? " rfmode=1" : ""}] [dict get $opt -prelayout]]
+        }
     }
     # R/C devices take the name of a schematic device of the same model and size; devices that touch
     # labelled pin nets choose first
@@ -466,7 +472,7 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     append head "* [llength $out_mos] MOS instances, [llength $other] R/C devices, [llength $out_sp] spirals as spiral_<name> pi subckts\n"
     append head "* extresist coupling copies (Magic issue #550): $fixed\n"
     append head "* dropped: $probe_r R + $probe_c C of the spiral lead probes, $dropped C on dangling nodes,\n"
-    append head "*          $nalias R between fingers of one merged MOS instance (their subnodes joined)\n"
+    append head "*          $nalias R between fingers of one MOS unit (their subnodes joined)\n"
     append head ".subckt $subname [join $pins]\n"
     set text "$head$body.ends $subname\n"
     set path [file join $outdir ${subname}_pex.spice]
