@@ -166,12 +166,12 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 foreach v {via1 via2 via3} { lappend paint [list $v $a0 [expr {$sy0+0.05}] $a1 [expr {$sy1-0.05}]] }
                 foreach m {metal3 metal4} { lappend paint [list $m $b0 $dy0 $b1 $dy1] }
                 foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
-                # S and D straps doubled on Metal2+Metal3 over their whole length (via rows): the far fingers
-                # see no ohms of a single Metal1/Metal2 strap (measured: several ohm in series with S1/S2)
+                # S strap stacked Metal2-Metal4 over its whole length (via rows): the far fingers see no ohms of a
+                # single Metal1 strap (measured: several ohm in series with S1/S2). The D strap stays Metal2 (lifted
+                # on its band only): a Metal3 D strap beside the gate's Metal3 strap added 7 fF of G-D coupling
+                # (M2 array) and cost 0.23 dB of S21 with every unit at its own subnodes in the extraction
                 foreach m {metal2 metal3 metal4} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
                 foreach v {via1 via2 via3} { lappend paint [list $v [expr {$sx0+0.05}] [expr {$sy0+0.05}] [expr {$sx1-0.05}] [expr {$sy1-0.05}]] }
-                lappend paint [list metal3 $dx0 $dy0 $dx1 $dy1]
-                lappend paint [list via2 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}]]
                 # gate: a Via1+Via2 at every source column (between the drain fingers) onto a Metal3 strap along
                 # the whole gate bar, lifted to Metal4 left of the source band by a via field (measured before:
                 # about 39 ohm of single vias and Metal1 bar in series with the gate)
