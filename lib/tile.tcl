@@ -1017,6 +1017,15 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             r metal5 [expr {$xc-$wd/2}] $y0 [expr {$xc+$wd/2}] $y1
             r via4 [expr {$xc-$wd/2+0.05}] [expr {$y0+0.05}] [expr {$xc+$wd/2-0.05}] [expr {$y0+2.0}]
             r via4 [expr {$xc-$wd/2+0.05}] [expr {$y1-2.0}] [expr {$xc+$wd/2-0.05}] [expr {$y1-0.05}]
+            # and TopMetal1 through the rows (TopVia1 fields at its ends), kept 1.7 um below the channel it feeds
+            set fl {}
+            dict for {k ty} $trunk { lassign [split $k ,] kc kn; if {$kn eq $n} { lappend fl [dict get $chy $kc] } }
+            set t1 [expr {[tcl::mathfunc::min {*}$fl] - 1.7}]
+            if {$t1 - $y0 > 10.0 && $wd >= 3.0} {
+                r metal6 [expr {$xc-$wd/2+0.9}] $y0 [expr {$xc+$wd/2-0.9}] $t1
+                r via5 [expr {$xc-$wd/2+1.35}] [expr {$y0+0.45}] [expr {$xc+$wd/2-1.35}] [expr {$y0+3.45}]
+                r via5 [expr {$xc-$wd/2+1.35}] [expr {$t1-3.45}] [expr {$xc+$wd/2-1.35}] [expr {$t1-0.45}]
+            }
         }
         dict for {k ty} $trunk {
             if {[dict exists $toptr $k]} continue
