@@ -401,7 +401,7 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
     set yb0 [expr {$by0 - 1.4}]; set yb1 $by1
     foreach m {metal1 metal2} { lappend paint [list $m $bx0 $yb0 $bx1 $yb1] }
     lappend paint [list via1 [expr {$bx0+0.05}] [expr {$yb0+0.05}] [expr {$bx1-0.05}] [expr {$yb1-0.05}]]
-    set xl [expr {$cx0 - 1.2}]; set hw 1.0
+    set xl [expr {$cx0 - 2.2}]; set hw 2.0
     lappend paint [list metal2 [expr {$xl-$hw}] $yb0 $bx0 $yb1]
     foreach m {metal3 metal4} { lappend paint [list $m [expr {$xl-$hw}] $yb0 [expr {$xl+$hw}] $yb1] }
     foreach v {via2 via3} { lappend paint [list $v [expr {$xl-$hw+0.05}] [expr {$yb0+0.05}] [expr {$xl+$hw-0.05}] [expr {$yb1-0.05}]] }
@@ -786,7 +786,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         }
     }
     # Kelvin straps of the sense resistor (see rppd_kelvin): port pins at the block's bottom edge
-    set kpins [dict create]
+    set kpins [dict create]; set tm1obst {}
     foreach o $objs {
         lassign $o n cell dx dy row
         if {$cell eq "" || ![dict exists [dict get $L $n] kel]} continue
@@ -812,6 +812,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set xc [expr {$xc + $dx - 1.8}]
                 r metal5 $x0 0.0 $x1 $yt
                 r metal6 $x0 0.0 $x1 $yt
+                lappend tm1obst [list $net $x0 0.0 $x1 $yt]
                 r via5 [expr {$x0+0.5}] [expr {$yt-4.0}] [expr {$x1-0.5}] [expr {$yt-0.5}]
                 r via5 [expr {$x0+0.5}] 2.5 [expr {$x1-0.5}] 6.0
                 r metal4 $x0 0.0 $xc 2.0
@@ -903,11 +904,12 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         }
         lappend stubs [list $net [expr {$x-$wd/2}] $ya [expr {$x+$wd/2}] $yb]
     }
-    # TopMetal1 of thick stubs, left out where another stub's lies closer than TM1.b (1.64 um) without touching it
+    # TopMetal1 of thick stubs, left out where another stub's (or a Kelvin strap's) lies closer than TM1.b (1.64 um)
+    # without touching it
     foreach t $tm1 {
         lassign $t n t0 u0 t1 u1
         set ok 1
-        foreach o $tm1 {
+        foreach o [concat $tm1 $tm1obst] {
             lassign $o m o0 v0 o1 v1
             if {$o eq $t} continue
             # near but not overlapping: a space (other net) or a notch (same net)
@@ -954,7 +956,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             foreach cd $cands {
                 lassign $cd px0 px1
                 set ok 1
-                foreach o [concat $tm1done $done] {
+                foreach o [concat $tm1done $done $tm1obst] {
                     lassign $o m o0 v0 o1 v1
                     set near [expr {$px0 < $o1 + 1.7 && $o0 < $px1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
                     # same net: overlapping is one shape; a wider patch over its own strip makes no notch

@@ -28,8 +28,8 @@ set place {
             wide {VDD GND}
             widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 4.0 G2A 4.0 G1 4.0 G2 4.0 G2R 4.0}
             right {OUT}
-            thick {GND S1 S2 D1 D2 IN OUT G1A G2A}
-            top {S1 S2 D1 D2 IN OUT G1A G2A}
+            thick {GND S1 S2 D1 D2 IN OUT G1A G2A ISNS}
+            top {S1 S2 D1 D2 IN OUT G1A G2A ISNS}
             kelvin {VDD XRd ISNS XRd}
             spinex {GND 296}
             gap 2.0
