@@ -73,12 +73,12 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
   of the LNA current 1.88 % (3 sigma, 40 runs, seed 11).
 - Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
-  uwb_lna with lna_bias 0.360 mm2. **After extraction the LNA misses S21, S11, S22 and NF** (designs/uwb_lna/signoff.md):
-  S21 min 5.6 dB at ss/85 (schematic 10.02), NF 5.7 dB. The layout costs 2.9-4.5 dB of S21 across the band, and the
+  uwb_lna with lna_bias 0.36 mm2. **After extraction the LNA misses S21, S11, S22 and NF** (designs/uwb_lna/signoff.md):
+  S21 min 6.0 dB at ss/85 (schematic 10.02), NF 5.6 dB. The layout costs 2.9-4.5 dB of S21 across the band, and the
   schematic cannot carry more gain without failing IIP3 (design_notes.md, "Post-layout, session 4": loss budget by
   parasitic class, and why this is a design limit, not a re-tune). RF trunks run on TopMetal2 (place.tcl `top`).
-  The extraction writes an m=k MOS instance back as k units, as drawn: the kit's RF model puts its gate resistance
-  once per instance (one 39-finger M1 had carried 40 ohm in its gate). Earlier: Magic's extresist counted every
+  The extraction writes an m=k MOS instance back as its k units, as drawn, each at its own subnodes: the kit's RF
+  model puts its gate resistance once per instance (one 39-finger M1 had carried 40 ohm in its gate). Earlier: Magic's extresist counted every
   coupling capacitor twice (Magic issue #550; lib/extract.tcl keeps each net's substrate C once). signoff.md lists
   the parasitics per net of each extracted cell; the top cell's own short wiring between the two extracted cells
   is not extracted (said in signoff.md).

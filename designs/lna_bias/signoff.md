@@ -1,6 +1,6 @@
 # lna_bias sign-off
 
-Written by `agbench signoff lna_bias` on 2026-12-16 13:18; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629.
+Written by `agbench signoff lna_bias` on 2026-12-16 14:29; tools: ngspice ngspice-45, klayout KLayout 0.30.8, magic 8.3.629.
 Result: **PASS**.
 
 | Check | Result |
@@ -15,7 +15,7 @@ Result: **PASS**.
 | Row | Check | Brief | Limit in force | Pre-layout worst | Post-layout worst | at | Margin | Result |
 |---|---|---|---|---|---|---|---|---|
 | ibody | ibody85_ua | 5 uA or less | <= 5 | 0.1818 | 0.1812 | ff/-40C | 4.819 | PASS  |
-| startup | startup_ok | (derived) starts at every corner and supply ramp | >= 1 | 1 | 1 | tt/27C | 0 | PASS  |
+| startup | startup_ok | (derived) starts at every corner and supply ramp | >= 1 | 1 | 1 | ss/85C | 0 | PASS  |
 | pbias | pdc_bias_mw | (derived) part of P_DC 6 mW | <= 0.5 | 0.08619 | 0.08508 | tt/27C | 0.4149 | PASS  |
 | vbs | vbs_v | (derived) 0.5-0.6 V as the paper's FBB | >= 0.45 | 0.4997 | 0.4996 | ff/-40C | 0.04959 | PASS  |
 | vbs | vbs_v | (derived) 0.5-0.6 V as the paper's FBB | <= 0.6 | 0.4997 | 0.4996 | ff/-40C | 0.1004 | PASS  |
@@ -27,14 +27,14 @@ Result: **PASS**.
 |---|---|---|---|---|---|
 | ISNS | 70.9 | 42.6 | VBS 10, VDD 6 | 0.00 |  |
 | VBS | 41.0 | 23.0 | ISNS 10, VG1 5 | 136.96 | VBS.t0-VBS.t1 |
-| VDD | 151.5 | 111.8 | vp 7, tail 7 | 140.86 | VDD.t0-VDD.t3 |
+| VDD | 151.5 | 111.8 | vp 7, tail 7 | 140.86 | VDD.t11-VDD.t12 |
 | VG1 | 80.6 | 53.1 | inm 13, VBS 5 | 72.68 | VG1.t2-VG1.t3 |
-| da | 25.3 | 11.4 | inp 6, su 3 | 73.83 | da.t3-da.t5 |
+| da | 25.3 | 11.4 | inp 6, su 3 | 73.83 | da.t0-da.t5 |
 | inm | 72.4 | 11.8 | tail 43, VG1 13 | 102.72 | inm.t0-inm.t2 |
 | inp | 69.7 | 15.1 | tail 43, da 6 | 100.13 | inp.t0-inp.t2 |
 | k1 | 7.7 | 6.1 | k2 1, VDD 1 | 90.33 | k1.t0-k1.t1 |
 | k2 | 7.7 | 6.0 | vrf 1, k1 1 | 90.33 | k2.t0-k2.t1 |
-| ns | 29.6 | 11.4 | tail 6, VDD 5 | 105.30 | ns.t1-ns.t3 |
+| ns | 29.6 | 11.4 | tail 6, VDD 5 | 105.30 | ns.t0-ns.t2 |
 | ra1 | 7.7 | 6.0 | vrf 1, ra2 1 | 90.33 | ra1.t0-ra1.t1 |
 | ra2 | 7.7 | 6.0 | ra3 1, ra1 1 | 90.33 | ra2.t0-ra2.t1 |
 | ra3 | 7.7 | 6.0 | ra4 1, ra2 1 | 90.33 | ra3.t0-ra3.t1 |
@@ -65,11 +65,11 @@ Result: **PASS**.
 | sb6 | 7.2 | 6.0 | sb7 1, sb5 1 | 90.33 | sb6.t0-sb6.t1 |
 | sb7 | 7.2 | 6.0 | sb8 1, sb6 1 | 90.33 | sb7.t0-sb7.t1 |
 | sb8 | 7.1 | 6.5 | sb7 1 | 90.33 | sb8.t0-sb8.t1 |
-| su | 12.7 | 4.0 | da 3, tail 3 | 96.57 | su.t0-su.t2 |
+| su | 12.7 | 4.0 | da 3, tail 3 | 96.57 | su.t1-su.t2 |
 | tail | 171.6 | 27.2 | inp 43, inm 43 | 122.07 | tail.t4-tail.t7 |
 | vbt | 6.1 | 4.5 | VBS 1, VDD 1 | 111.38 | vbt.t0-vbt.t1 |
-| vn | 53.0 | 20.4 | tail 14, vp 14 | 92.91 | vn.t0-vn.t4 |
-| vp | 52.0 | 27.5 | vn 14, VDD 7 | 98.95 | vp.t2-vp.t8 |
+| vn | 53.0 | 20.4 | tail 14, vp 14 | 92.91 | vn.t2-vn.t4 |
+| vp | 52.0 | 27.5 | vn 14, VDD 7 | 98.95 | vp.t0-vp.t8 |
 | vrf | 7.7 | 6.0 | ra1 1, k2 1 | 90.33 | vrf.t0-vrf.t1 |
 | xa | 110.3 | 69.4 | xb 22, tail 13 | 102.95 | xa.t3-xa.t4 |
 | xb | 54.6 | 16.4 | xa 22, tail 10 | 98.41 | xb.t0-xb.t1 |

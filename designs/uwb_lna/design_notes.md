@@ -234,6 +234,11 @@ Quick loop as before (tile, DRC, LVS, extraction, post-layout sp at tt/27); ever
 | MIM escapes up to 8 um wide on the large caps | 7.25 |
 | spiral lead pads 8.3 um long | 7.31 |
 | G1A/G2A trunks 4 um | 7.34 |
+| stacked stubs of MOS bands deep in the device row carry Metal5/TopMetal1 down to the band | 7.37 |
+| extraction: each of the k units at its own subnodes (the straps between units stay in the netlist) | 7.37 |
+| MOS D strap on Metal2 only (its Metal3 beside the gate's Metal3 strap: 7 fF of G-D coupling in M2) | 7.60 |
+| GND spine through the rows also on TopMetal1 | 7.65 |
+| ISNS (Ld2 to Rd) on TopMetal2 with stacked stubs, Rd's head-B jog 4 um | 7.71 |
 | pre-layout schematic | 11.62 |
 
 The extraction fix: the schematic draws M1 as 39 units (w=2.5u ng=1 m=39) and M2 as 12 units (w=10u ng=5 m=12);
@@ -242,10 +247,11 @@ that: PSP's gate resistance is RSHG*(...)/NF + RGO per instance (RGO = 40 ohm in
 NF*RBULKO with RBULKO = 0.002*ng/w, so one 39-finger instance carries 40 ohm in M1's gate where 39 contacted units
 carry 1 ohm. Measured on the schematic alone (M1 only rewritten): stage-1 gain at 4 GHz 4.15 -> 3.23 (-2.2 dB). The
 layout contacts every finger's gate (a gate via column at every source column), so the units are what is drawn; the
-extractor now writes `w ng ad as pd ps` per unit with `m=k`, and checks that the fingers split into k equal units.
-A test (signoff-lna) checks the extracted M1 line.
+extractor now writes the k units X<name>_1..k (fingers in order along the array, `w ng ad as pd ps` of each unit),
+each at its own subnodes, so the straps between the units stay in the netlist instead of being joined away; it
+checks that the fingers split into k equal units. A test (signoff-lna) checks the 39 extracted units of M1.
 
-Where the rest goes (layout of this section, S21 min 7.31 dB at tt/27; Magic's extraction rules edited in a scratch
+Where the rest goes (layout at S21 min 7.31 dB at tt/27; Magic's extraction rules edited in a scratch
 copy of the kit, one class of resistance set to ~0 at a time; dB back):
 Via1-Via4 (9 ohm a cut) +0.82, TopVia1/TopVia2 (2.2 / 1.1 ohm a cut) +0.73, Metal1-Metal5 +1.15, TopMetal1/2 +0.28,
 contacts to diffusion and poly +0.28. Capacitance (6.61 dB layout, per net removed): substrate C of all nets +1.8,
