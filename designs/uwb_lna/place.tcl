@@ -4,10 +4,12 @@
 # p+ guard ring (GND); merge 1 draws identical parallel instances as one finger array (one isolated well).
 # faces: per row, where the terminals escape (up: to the channel above; down: below; default down).
 # The core is two rows facing one channel: devices, caps and resistors below (face up), spirals above
-# (leads down), each device under the spirals it connects to, so RF nets are short Metal3 runs in one
-# channel and no RF net needs a spine. Every tie ring (groups, rppd third terminal) is wired to GND in metal.
+# (leads down), each device under the spirals it connects to, so RF nets are short runs in one channel and
+# no RF net needs a spine. Every tie ring (groups, rppd third terminal) is wired to GND in metal.
 # thick: RF nets whose trunks are doubled on Metal2 and whose stubs cross the channel on Metal4+5 and TopMetal1.
-# thick: RF nets whose trunks are doubled on Metal2 and whose stubs cross the channel on Metal4+5 and TopMetal1.
+# top: nets whose trunks run on TopMetal2 instead (11 mohm/sq, least C to substrate), reached from each stub by a
+# TopMetal1 patch with TopVia1/2 fields; they stack apart from the Metal3 trunks and share the channel's height;
+# a top net's port spine outside the rows is TopMetal2 too. A stub that cannot get a patch is an error.
 # widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
 # right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
 # bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
