@@ -105,9 +105,6 @@ proc tile::stack_paint {x y a b} {
     return $out
 }
 
-# build (once) the leaf cell of an instance; return dict: cell bbox terms paint
-#   terms: list of {net x y side width} in cell coordinates (x y = start of the Metal4 stub)
-#   paint: list of {layer x0 y0 x1 y1} drawn in the parent over the instance (escapes, stacks)
 # space (um) between two channel tracks, each {top width}: TopMetal2 tracks keep TM2.b / TM2.bR
 proc tile::tmspace {a b} {
     variable sp_track
@@ -117,6 +114,9 @@ proc tile::tmspace {a b} {
     return 2.1
 }
 
+# build (once) the leaf cell of an instance; return dict: cell bbox terms paint
+#   terms: list of {net x y side width} in cell coordinates (x y = start of the Metal4 stub)
+#   paint: list of {layer x0 y0 x1 y1} drawn in the parent over the instance (escapes, stacks)
 proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
     variable stub
     variable built
@@ -401,6 +401,7 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
     set yb0 [expr {$by0 - 1.4}]; set yb1 $by1
     foreach m {metal1 metal2} { lappend paint [list $m $bx0 $yb0 $bx1 $yb1] }
     lappend paint [list via1 [expr {$bx0+0.05}] [expr {$yb0+0.05}] [expr {$bx1-0.05}] [expr {$yb1-0.05}]]
+    # (the jog carries Ld2's current into head B: 4 um wide, a 2 um jog was 1.3 ohm of Metal4 stub in series)
     set xl [expr {$cx0 - 2.2}]; set hw 2.0
     lappend paint [list metal2 [expr {$xl-$hw}] $yb0 $bx0 $yb1]
     foreach m {metal3 metal4} { lappend paint [list $m [expr {$xl-$hw}] $yb0 [expr {$xl+$hw}] $yb1] }
