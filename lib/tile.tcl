@@ -105,6 +105,23 @@ proc tile::stack_paint {x y a b} {
     return $out
 }
 
+# rectangles {x0 y0 x1 y1} closer than gap um (gap 0: overlapping)
+proc tile::near {a b gap} {
+    lassign $a ax0 ay0 ax1 ay1; lassign $b bx0 by0 bx1 by1
+    expr {$ax0 < $bx1 + $gap && $bx0 < $ax1 + $gap && $ay0 < $by1 + $gap && $by0 < $ay1 + $gap}
+}
+
+# TopMetal1 rectangle {net x0 y0 x1 y1} clear of the others (same form): none closer than TM1.b (1.64 um) without
+# touching it; near but apart is a space (other net) or a notch (same net), overlapping the same net is one shape
+proc tile::tm1_clear {t others} {
+    set n [lindex $t 0]; set r [lrange $t 1 end]
+    foreach o $others {
+        set q [lrange $o 1 end]
+        if {[near $r $q 1.7] && !([lindex $o 0] eq $n && [near $r $q 0])} { return 0 }
+    }
+    return 1
+}
+
 # space (um) between two channel tracks, each {top width}: TopMetal2 tracks keep TM2.b / TM2.bR
 proc tile::tmspace {a b} {
     variable sp_track
@@ -747,17 +764,17 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             }
             # TopMetal2 tracks keep TM2.b (2.0 um) to their neighbours, TM2.bR (5.0 um) next to a line wider
             # than 5 um, and the same to the spirals of the row above
-            set y $sp_track; set prev {}
+            # (the channel floor counts as a Metal3 track)
+            set y 0.0; set prev {0 0}
             foreach tr $trk {
                 lassign $tr wd spans tn
-                set istop [expr {[lindex $tn 0] in $topnets}]
-                set sp [expr {$prev eq "" ? ($istop ? 2.1 : $sp_track) : [tmspace $prev [list $istop $wd]]}]
-                set y [expr {$y - $sp_track + $sp}]
+                set cur [list [expr {[lindex $tn 0] in $topnets}] $wd]
+                set y [expr {$y + [tmspace $prev $cur]}]
                 foreach n $tn { lappend tl $n [expr {$y + $wd/2.0}] }
-                set y [expr {$y + $wd + $sp_track}]
-                set prev [list $istop $wd]
+                set y [expr {$y + $wd}]
+                set prev $cur
             }
-            if {$prev ne "" && [lindex $prev 0]} { set y [expr {$y - $sp_track + 5.1}] }
+            set y [expr {$y + ([lindex $prev 0] ? 5.1 : $sp_track)}]
             set ymax [expr {max($ymax, $y)}]
         }
         set y $ymax
@@ -909,16 +926,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     # without touching it
     foreach t $tm1 {
         lassign $t n t0 u0 t1 u1
-        set ok 1
-        foreach o [concat $tm1 $tm1obst] {
-            lassign $o m o0 v0 o1 v1
-            if {$o eq $t} continue
-            # near but not overlapping: a space (other net) or a notch (same net)
-            set near [expr {$t0 < $o1 + 1.7 && $o0 < $t1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
-            set over [expr {$m eq $n && $t0 < $o1 && $o0 < $t1 && $u0 < $v1 && $v0 < $u1}]
-            if {$near && !$over} { set ok 0; break }
-        }
-        if {!$ok} continue
+        if {![tm1_clear $t [concat $tm1 $tm1obst]]} continue
         r metal6 $t0 $u0 $t1 $u1
         lappend tm1done $t
         # TopVia1 patches at both ends, a third of the strip up to 3 um (2.2 ohm a cut)
@@ -937,7 +945,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         # (a spine of a top net outside the rows is TopMetal2 itself and meets the trunk directly)
         if {$n in $spines && [dict exists $xspines $n]} { lappend pts [list [dict get $spinex $n] [dict get $netw $n] [expr {$n in $thick}]] }
         set u0 [expr {$ty-$tw/2}]; set u1 [expr {$ty+$tw/2}]
-        set fallback 0; set done {}
+        set done {}
         foreach pt $pts {
             lassign $pt x wd spm5
             set m5 $spm5
@@ -956,24 +964,17 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
             set ok 0
             foreach cd $cands {
                 lassign $cd px0 px1
-                set ok 1
-                foreach o [concat $tm1done $done $tm1obst] {
-                    lassign $o m o0 v0 o1 v1
-                    set near [expr {$px0 < $o1 + 1.7 && $o0 < $px1 + 1.7 && $u0 < $v1 + 1.7 && $v0 < $u1 + 1.7}]
-                    # same net: overlapping is one shape; a wider patch over its own strip makes no notch
-                    set over [expr {$m eq $n && $px0 < $o1 && $o0 < $px1 && $u0 < $v1 && $v0 < $u1}]
-                    if {$near && !$over} { set ok 0; break }
-                }
+                # (a wider patch over the net's own strip is one shape, no notch)
+                set ok [tm1_clear [list $n $px0 $u0 $px1 $u1] [concat $tm1done $done $tm1obst]]
                 if {$ok && (!$m5 || $px1 - $px0 > $wd)} {
                     # a Metal5 pad (no Metal5 strip here, or the patch wider than it) keeps M5.b to other nets' Metal5
                     foreach o $m5s {
-                        lassign $o m o0 v0 o1 v1
-                        if {$m ne $n && $px0 < $o1 + 0.25 && $o0 < $px1 + 0.25 && $u0 < $v1 + 0.25 && $v0 < $u1 + 0.25} { set ok 0; break }
+                        if {[lindex $o 0] ne $n && [near [list $px0 $u0 $px1 $u1] [lrange $o 1 end] 0.25]} { set ok 0; break }
                     }
                 }
                 if {$ok} break
             }
-            if {!$ok} { set fallback 1; continue }
+            if {!$ok} continue
             lappend done [list $n $px0 $u0 $px1 $u1]
             r metal6 $px0 $u0 $px1 $u1
             r via6 $px0 $u0 $px1 $u1
@@ -988,9 +989,9 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         }
         set tm1done [concat $tm1done $done]
         r metal7 $xa $u0 $xb $u1
-        if {$fallback || ![llength $done]} {
+        if {[llength $done] < [llength $pts]} {
             # Metal3 under a TopMetal2 trunk would short the Metal3 trunks that share the channel's height
-            error "tile: $sub: net $n (place.tcl `top`), channel $c: [expr {[llength $pts] - [llength $done]}] of [llength $pts] stubs cannot reach TopMetal2 (a TopMetal1 patch would sit closer than TM1.b to another net's TopMetal1); leave $n out of `top`"
+            error "tile: $sub: net $n (place.tcl `top`), channel $c: [expr {[llength $pts] - [llength $done]}] of [llength $pts] stubs cannot reach TopMetal2 (a TopMetal1 patch would sit closer than TM1.b to another net's TopMetal1, or its Metal5 pad closer than M5.b to another net's Metal5); leave $n out of `top`"
         }
     }
     # spines and via3 onto their trunks; ports: full height, labelled at both ends
@@ -1049,7 +1050,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
         for {set j [expr {$i+1}]} {$j < [llength $stubs]} {incr j} {
             lassign [lindex $stubs $j] nb bx0 by0 bx1 by1
             if {$na eq $nb} continue
-            if {$ax0 < $bx1 + 0.205 && $bx0 < $ax1 + 0.205 && $ay0 < $by1 + 0.205 && $by0 < $ay1 + 0.205} {
+            if {[near [list $ax0 $ay0 $ax1 $ay1] [list $bx0 $by0 $bx1 $by1] 0.205]} {
                 incr conflicts
                 if {$conflicts <= 10} { puts [format "TILE %s: Metal4 conflict %s / %s near x=%.2f y=%.2f (%s) / (%s)" $sub $na $nb $ax0 $ay0 [lrange [lindex $stubs $i] 1 end] [lrange [lindex $stubs $j] 1 end]] }
             }
