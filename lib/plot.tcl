@@ -30,7 +30,7 @@ proc plot::histogram {file values title xlabel {nbins 12}} {
 
 # curves: x list and named y lists on one linear frame; series = {name ys color ...}; hlines = {y label ...}
 proc plot::curves {file title xlabel ylabel xs series {hlines {}}} {
-    set W 560; set H 340; set x0 70; set y0 280; set pw 440; set ph 230
+    set W 600; set H 340; set x0 70; set y0 280; set pw 440; set ph 230
     set all {}
     foreach {n ys c} $series { lappend all {*}$ys }
     foreach {y l} $hlines { lappend all $y }
@@ -44,6 +44,7 @@ proc plot::curves {file title xlabel ylabel xs series {hlines {}}} {
     append s "<text x='[expr {$W/2}]' y='20' text-anchor='middle' font-size='13'>$title</text>\n"
     append s "<rect x='$x0' y='[expr {$y0-$ph}]' width='$pw' height='$ph' fill='none' stroke='black'/>\n"
     foreach {y l} $hlines {
+        set l [string map {& &amp; < &lt; > &gt;} $l]   ;# labels such as 'S11 <= -10' are text, not XML
         set yy [{*}$Y $y $ylo $yhi $y0 $ph]
         append s [format "<line x1='%d' y1='%.1f' x2='%d' y2='%.1f' stroke='gray' stroke-dasharray='4'/>\n<text x='%d' y='%.1f' fill='gray'>%s</text>\n" $x0 $yy [expr {$x0+$pw}] $yy [expr {$x0+4}] [expr {$yy-3}] $l]
     }
@@ -51,8 +52,11 @@ proc plot::curves {file title xlabel ylabel xs series {hlines {}}} {
     foreach {n ys c} $series {
         set pts {}
         foreach x $xs y $ys { if {$y ne ""} { lappend pts [format %.1f,%.1f [{*}$X $x $xlo $xhi $x0 $pw] [{*}$Y $y $ylo $yhi $y0 $ph]] } }
-        append s "<polyline fill='none' stroke='$c' stroke-width='1.5' points='[join $pts { }]'/>\n"
-        append s "<text x='[expr {$x0+$pw+5}]' y='[expr {$y0-$ph+14*$k+10}]' fill='$c'>$n</text>\n"
+        # a colour written as #rrggbb:dash draws the curve dashed (e.g. the post-layout one beside the schematic's)
+        lassign [split $c :] col dash
+        set da [expr {$dash ne "" ? " stroke-dasharray='6,3'" : ""}]
+        append s "<polyline fill='none' stroke='$col' stroke-width='1.5'$da points='[join $pts { }]'/>\n"
+        append s "<text x='[expr {$x0+$pw+5}]' y='[expr {$y0-$ph+14*$k+10}]' fill='$col'>$n</text>\n"
         incr k
     }
     foreach f {0 0.5 1} {

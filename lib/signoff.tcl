@@ -90,7 +90,9 @@ proc signoff::cmd {argv} {
     set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]
     set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
     set bad [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match" || [dict get $guard errors] != 0 || $postbad}]
-    report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab
+    set extra [overlays $block [lindex $pts 0]]
+    append extra [budget::run $design $files [lindex $pts 0] [dict get $o short]]
+    report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab $extra
     puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
     return $bad
 }
@@ -115,7 +117,38 @@ proc signoff::versions {} {
     return [join $v ", "]
 }
 
-proc signoff::report {block chk guard exlog pts short bad {nettab {}}} {
+# overlays: pre- and post-layout curves of the sp and noise benches at one point, as SVG beside signoff.md;
+# returns the Markdown that shows them ("" when the block has no such bench)
+proc signoff::overlays {block pt} {
+    set pre [util::load_result $block pre]; set post [util::load_result $block post]
+    lassign $pt c t
+    set md ""
+    foreach {bench csv cols ylabel hl} {
+        sp sp.csv {s21 s11 s22} dB {10 {S21 >= 10} -10 {S11, S22 <= -10}}
+        noise noise.csv {nf50} {NF50 (dB)} {4.5 {NF50 <= 4.5}}
+    } {
+        set key [list $bench $c $t]
+        if {![dict exists $pre runs $key] || ![dict exists $post runs $key]} continue
+        set a [file join [dict get $pre runs $key] $csv]; set b [file join [dict get $post runs $key] $csv]
+        if {![file exists $a] || ![file exists $b]} continue
+        set ta [plot::csv $a]; set tb [plot::csv $b]
+        set xs [lmap f [plot::column $ta frequency] {expr {$f/1e9}}]
+        set series {}
+        foreach col $cols color {#1f4e9c #b8322a #2a8a3a} {
+            if {$col eq ""} break
+            set ya [plot::column $ta $col]; set yb [plot::column $tb $col]
+            if {[llength $ya] != [llength $xs] || [llength $yb] != [llength $xs]} continue
+            lappend series "$col pre" $ya $color "$col post" $yb $color:dash
+        }
+        set svg [file join [util::design_dir $block] signoff_$bench.svg]
+        plot::curves $svg "$block $bench, pre- and post-layout, $c/${t}C" "frequency (GHz)" $ylabel $xs $series $hl
+        append md "\n!\[pre- and post-layout $bench\]([file tail $svg])\n"
+    }
+    if {$md ne ""} { set md "\n## Pre- and post-layout curves ($c/${t}C)\n$md" }
+    return $md
+}
+
+proc signoff::report {block chk guard exlog pts short bad {nettab {}} {extra {}}} {
     set pre [util::load_result $block pre]
     set post [util::load_result $block post]
     set md "# $block sign-off\n\nWritten by `agbench signoff $block` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]; tools: [versions].\n"
@@ -139,6 +172,7 @@ proc signoff::report {block chk guard exlog pts short bad {nettab {}}} {
         foreach q [dict get $pre evaluation] { if {[dict get $q check] eq [dict get $e check]} { set p [dict get $q value] } }
         append md "| [dict get $e row] | $fig | [dict get $e brief] | $op $lim | [util::fmt $p] | [util::fmt [dict get $e value]] | [dict get $e corner] | [util::fmt [dict get $e margin]] | [dict get $e status] [dict get $e note] |\n"
     }
+    append md $extra
     dict for {c t} $nettab {
         append md "\n## Parasitics per net of $c (extracted; C in fF, R the largest between two device terminals of the net)\n\n"
         append md "| Net | C total | C to GND | largest neighbours | R max (ohm) | between |\n|---|---|---|---|---|---|\n"

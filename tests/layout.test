@@ -15,7 +15,7 @@ test layout-lef {Magic writes the LEF of the tiled block with its pins} -body {
 } -result {1 1 1 1}
 # The two-tone bench on the extracted netlist (about 9000 wiring R) takes about 19 min per PVT point on this machine:
 # CI signs off the other four benches after extraction; `make signoff` (the main job) runs all five.
-test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout sp, noise, stab, fbb at the CI points, misses as listed} -body {
+test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout sp, noise, stab, fbb at the CI points, misses as listed; loss budget (all wiring R or C out gives S21 back) and pre/post curves} -body {
     lassign [agb signoff uwb_lna -short 1 -benches sp,noise,stab,fbb] rc out
     set md [util::slurp $::root/designs/uwb_lna/signoff.md]
     set post [util::load_result uwb_lna post]
@@ -24,6 +24,8 @@ test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout sp, 
         [glob $::root/build/signoff/uwb_lna-*/ex_uwb_lna_core/uwb_lna_core_pex.spice]] end]
     list [regexp {SIGNOFF uwb_lna: (PASS|FAIL)} $out] [string match "*KLayout LVS*| match |*" $md] [string match "*guard-ring check | 0 errors*" $md] [expr {[failing $post] eq [known uwb_lna post]}] \
          [regexp -all {CRASH (?!iip3)} $out] [regexp {\| nf50 \| nf50_max_db .*\| [0-9.]+ \| [0-9.]+ \|} $md] \
-         [llength [regexp -all -line -inline {^XM1_\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos w=2.5u l=0.13u ng=1 .* rfmode=1} [util::slurp $pex]]]
-} -result {1 1 1 1 0 1 39}
+         [llength [regexp -all -line -inline {^XM1_\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos w=2.5u l=0.13u ng=1 .* rfmode=1} [util::slurp $pex]]] \
+         [regexp {\| all nets \| \+([0-9.]+) \| \+([0-9.]+) \|} $md -> bR bC] [expr {$bR > 0.5 && $bC > 0.5}] \
+         [file exists $::root/designs/uwb_lna/signoff_sp.svg]
+} -result {1 1 1 1 0 1 39 1 1 1}
 cleanupTests

@@ -25,4 +25,12 @@ test extract-decouple {extraction: extresist's coupling copies on the subnodes a
     list [lsearch -inline -index 0 $out C1] [format %.3g [dict get $sum A]] [format %.3g [dict get $sum B]] \
         [format %.3g [extract::num [lindex [lsearch -inline -index 0 $out C4] 3]]] [llength $out] [string match "2 nets*" $fixed]
 } -result {{C1 A B 40f} 8e-15 2e-15 6e-15 4 1}
+test budget-variant {loss budget: one net's wiring R to 1 mohm, or every C that touches it out; devices and other nets untouched} -body {
+    set net "XM1 D.t0 G S B sg13_lv_nmos w=1u l=0.13u\nR0 D.t0 D.n1 9.0\nR1 G.t0 G.n2 4.5\nC1 D.n1 GND 2f\nC2 D.t0 G.n2 1f\nC3 G GND 3f"
+    lassign [budget::variant $net R D] r nr
+    lassign [budget::variant $net C D] c nc
+    lassign [budget::variant $net R *] ra nra
+    list [budget::nets $net] $nr [regexp -line {^R0 D.t0 D.n1 1m$} $r] [regexp -line {^R1 G.t0 G.n2 4.5$} $r] \
+        $nc [regexp -all -line {^C} $c] [regexp -line {^C3 G GND 3f$} $c] [regexp -line {^XM1 } $c] $nra [regexp -all -line { 1m$} $ra]
+} -result {{D G GND} 1 1 1 2 1 1 1 2 2}
 cleanupTests

@@ -13,6 +13,10 @@ Every stage reads designs as data. These contracts are what `bin/agbench` relies
 - `benches/<bench>.cir` hand-written ngspice decks (see below).
 - `spec.tcl`          the spec table (rows, see lib/spec.tcl).
 - `hand.tcl`          hand-analysis parameters (uwb_lna).
+- `design.tcl`        top subckt, PDK, blocks it uses, its benches, and (RF blocks) `budget {bench figure}`: the
+                      bench and figure `agbench signoff` re-runs at its first point with one extracted net's wiring R
+                      set to 1 mohm, or its parasitic C taken out, at a time (lib/budget.tcl): the layout loss budget
+                      printed in signoff.md, beside SVG curves of the pre- and post-layout sp and noise benches.
 
 ## Bench deck rules (so a designer can run it by hand and agbench can rewrite it)
 - The deck includes design files by bare name: `.include uwb_lna.spice` (agbench copies every
