@@ -43,10 +43,10 @@ proc signoff::lvs_netlist {netfile spirals} {
 # agbench signoff <block>: layout (tile), KLayout DRC + LVS, own guard-ring check, Magic RC extraction,
 # benches re-run on the extracted netlist beside the schematic ones; short report designs/<block>/signoff.md
 proc signoff::cmd {argv} {
-    if {[llength $argv] < 1} { util::fail "usage: agbench signoff <design> ?-points tt/27,ss/85,ff/-40? ?-short 0|1? ?-benches b1,b2?" }
+    if {[llength $argv] < 1} { util::fail "usage: agbench signoff <design> ?-points tt/27,ss/85,ff/-40? ?-short 0|1? ?-benches b1,b2? ?-budget 1|0?" }
     set argv [lassign $argv block]
     set design [util::design $block]
-    set o [util::options $argv [dict create points tt/27,ss/85,ff/-40 short 0 benches [join [dict get $design benches] ,]] signoff]
+    set o [util::options $argv [dict create points tt/27,ss/85,ff/-40 short 0 benches [join [dict get $design benches] ,] budget 1] signoff]
     set pts {}
     foreach p [split [dict get $o points] ,] {
         if {![regexp {^(\w+)/(-?[0-9.]+)$} $p -> c t]} { util::fail "bad point '$p'; write corner/temp, e.g. ss/85" }
@@ -91,7 +91,8 @@ proc signoff::cmd {argv} {
     set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
     set bad [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match" || [dict get $guard errors] != 0 || $postbad}]
     set extra [overlays $block [lindex $pts 0]]
-    append extra [budget::run $design $files [lindex $pts 0] [dict get $o short]]
+    # the loss budget (one run per net and parasitic class) is left out by -budget 0 in a quick layout loop
+    if {[dict get $o budget]} { append extra [budget::run $design $files [lindex $pts 0] [dict get $o short]] }
     report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab $extra
     puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
     return $bad
