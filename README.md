@@ -30,7 +30,8 @@ kit's `.spiceinit` resolves `$PDK`). KLayout DRC/LVS run with `$PYTHON_EXE` (the
     agbench mc lna_bias -runs 40 -seed 11
     agbench tile uwb_lna                          # own Magic Tcl placement + routing from designs/<b>/place.tcl, area per block
     agbench signoff uwb_lna                       # KLayout DRC (full deck) + LVS, own guard-ring check, Magic RC extraction,
-                                                  # benches re-run post-layout beside the schematic figures -> signoff.md
+                                                  # benches re-run post-layout beside the schematic figures, per-net loss
+                                                  # budget and pre/post curves -> signoff.md (-budget 0: without the budget)
     agbench fault uwb_lna m1_w_half | -list | -mutants -n 5 -seed 1
     agbench views uwb_lna                         # xschem symbol, Verilog-A model (OpenVAF) checked against transistor level
     agbench datasheet uwb_lna                     # Markdown datasheet from measured results, SVG plots, CSV curves, .s2p
