@@ -1130,7 +1130,13 @@ proc tile::build {block outdir} {
         set subckt [subckt_for $c $cd $nets]
         set wide [expr {[dict exists $cd wide] ? [dict get $cd wide] : {}}]
         set t0 [::tcl::clock::milliseconds]
-        set info [build_block $c $subckt $cd $spirals $blocks $wide]
+        if {[dict exists $cd script]} {
+            # a hand floorplan (place.tcl `script file`): the design's own Magic Tcl draws the cell, proc floor::build
+            uplevel #0 [list source [file join [tile::designs] $d [dict get $cd script]]]
+            set info [floor::build $c $subckt $cd $spirals $blocks]
+        } else {
+            set info [build_block $c $subckt $cd $spirals $blocks $wide]
+        }
         dict set blocks $c $info
         lassign [dict get $info bbox] x0 y0 x1 y1
         set line [format "TILE-BLOCK %s %.2f x %.2f um = %.4f mm2 (m4 conflicts %d, %d ms)" $c \
