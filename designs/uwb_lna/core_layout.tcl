@@ -117,6 +117,27 @@ proc floor::cmim {w l} {
     return $cm($cell)
 }
 
+# The connectivity this floorplan draws (uwb_lna.spice as designed, first two or four nodes per instance). A pin whose
+# net in the netlist read differs (a planted fault, a mutant, a changed schematic) is left unconnected, so the layout
+# follows the netlist it was drawn from and LVS against the true schematic sees the difference.
+namespace eval floor {
+    variable want {
+        XCin_1 {G1A IN} XCin_2 {G1A IN} XLg1 {G1A G1} XCvg1 {VG1 GND} XRb1 {VG1 G1} XM1 {D1 G1 S1 VBS} XLs1 {GND S1}
+        XRfb {D1 FB} XCfb {FB G1A} XLd1 {D1 S2} XCbyp {S2 GND} XCg2 {D1 G2A} XLg2 {G2A G2R} XRg2 {G2R G2} XRb2 {VDD G2}
+        XRb3a {G2 RB3A} XRb3b {RB3A RB3B} XRb3c {RB3B GND} XM2 {D2 G2 S2 B2} XRb4 {VDD B2} XRb5 {B2 GND} XRd {VDD ISNS}
+        XLd2 {D2 ISNS} XCout {D2 OUT}
+    }
+}
+proc floor::ok {inst k} {
+    variable want; variable nodes
+    set w [lindex [dict get $want $inst] $k]
+    set n [lindex [dict get $nodes $inst] $k]
+    if {$w ne $n} { puts "FLOOR warning: $inst node [expr {$k+1}] is $n in the netlist, not $w: left unconnected" }
+    expr {$w eq $n}
+}
+# y of a strap end over a spiral lead tip at yt: onto the pad when the lead's net is right, else 2 um short of it (dir +1 above)
+proc floor::lead {inst k yt dir} { expr {[ok $inst $k] ? $yt + $dir*6.0 : $yt - $dir*2.0} }
+
 # MOS leaf (tile::leaf_for, face up): Metal4 rectangles of the S strap (full length, Metal2-4), the D band (Metal3/4),
 # the gate strip (Metal4 over the gate's Metal3 strap), the body and NWell-ring stacks; cell coordinates
 proc floor::mos {lf} {
@@ -158,6 +179,8 @@ proc floor::build {sub subckt place spirals blocks} {
     array unset P
     set byname [dict create]
     foreach i [dict get $subckt insts] { dict set byname [lindex $i 0] $i }
+    variable nodes [dict create]
+    foreach i [dict get $subckt insts] { dict set nodes [lindex $i 0] [lindex $i 1] }
     # ---- leaves (each leaf proc switches the edit cell, so all are built before the block is opened)
     set tile::bars [dict create XM1 1.6 XM2 1.6]
     foreach m {XM1 XM2} { set I($m) [mos [tile::leaf_for [dict get $byname $m] $spirals $blocks up 1]] }
@@ -247,10 +270,18 @@ proc floor::draw {sub Ilist ports} {
     set x [expr {[lindex $bCbyp 0] + 2.0}]
     set y0 [expr {[lindex $bCbyp 3] + 4.0}]
     # (flipped where the head a neighbour links to must sit at the bottom)
-    foreach {r o} {XRb2 n XRb3a v XRb3b n XRb3c v XRb5 v XRb4 n} {
+    foreach {r o} {XRb3b n XRb3c v XRb5 v XRb4 n} {
         set b [put $r $I($r) $o $x $y0]
         set x [expr {[lindex $b 2] + 3.0}]
     }
+    # Rb3a and Rb2 turned, their G2 heads (Rb3a A, Rb2 B) just above the top end of XRg2's head B
+    set gx [cx [at XRg2 B]]
+    set hb [tr 270 0 0 [dict get $I(XRb3a) A]]
+    lassign [tr 270 0 0 [dict get $I(XRb3a) bbox]] x0 y0 x1 y1
+    put XRb3a $I(XRb3a) 270 [expr {$gx - [cx $hb] + $x0}] [expr {[lindex $bRg2 3] + 2.5}]
+    set hb [tr 90 0 0 [dict get $I(XRb2) B]]
+    lassign [tr 90 0 0 [dict get $I(XRb2) bbox]] x0 y0 x1 y1
+    put XRb2 $I(XRb2) 90 [expr {$gx - [cx $hb] + $x0}] [expr {[lindex [at XRb3a bbox] 3] + 1.0}]
     foreach n [lsort [array names P]] { puts [format "FLOOR %-7s %s" $n [lmap v [at $n bbox] {format %.2f $v}]] }
     return [route $sub $ports]
 }
@@ -271,119 +302,133 @@ proc floor::route {sub ports} {
     leaf::ptie_ring {*}$rM2
     # ---------------- S1: M1's source strap (Via4 on its Metal4) down on Metal5, stacked to a TopMetal2 plate on Ls1's lead
     lassign [at XM1 S] x0 y0 x1 y1
-    R via4 [expr {$x0+0.05}] [expr {$y0+0.05}] [expr {$x1-0.05}] [expr {$y1-0.05}]
+    if {[ok XM1 2]} { R via4 [expr {$x0+0.05}] [expr {$y0+0.05}] [expr {$x1-0.05}] [expr {$y1-0.05}] }
     R metal5 $x0 1.0 $x1 $y1
     stack $x0 1.0 $x1 [expr {$r1y0 - 0.5}] 5 7
     lassign [at XLs1 padB] a0 - a1
-    R metal7 [expr {min($x0,$a0)}] -6.0 [expr {max($x1,$a1)}] [expr {$r1y0 - 0.5}]
-    R metal6 [expr {min($x0,$a0)}] -6.0 [expr {max($x1,$a1)}] [expr {$r1y0 - 0.5}]
+    set yl [lead XLs1 1 0.0 -1]
+    R metal7 [expr {min($x0,$a0)}] $yl [expr {max($x1,$a1)}] [expr {$r1y0 - 0.5}]
+    R metal6 [expr {min($x0,$a0)}] $yl [expr {max($x1,$a1)}] [expr {$r1y0 - 0.5}]
     label_net S1 [expr {$x0+1}] 3.0 metal7
     # ---------------- D1: M1's drain band up (Metal5), stack above the ring, TopMetal2 to Ld1's lead and over Cg2's plate
     lassign [at XM1 D] dx0 dy0 dx1 dy1
-    R via4 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}]
+    if {[ok XM1 0]} { R via4 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}] }
     R metal5 $dx0 $dy0 $dx1 [expr {$r1y1 + 6.5}]
     stack $dx0 [expr {$r1y1 + 0.5}] $dx1 [expr {$r1y1 + 6.5}] 4 7
     lassign [mim XCg2] cx0 cy0 cx1 cy1
     set d1y0 [expr {$r1y1 + 0.5}]
-    R metal7 $dx0 $d1y0 [expr {$cx0 + 14.0}] [expr {$HS + 6.0}]
-    R via6 [expr {$cx0 + 0.3}] $d1y0 [expr {$cx0 + 13.5}] [expr {$cy1 - 0.3}]
+    R metal7 $dx0 $d1y0 [expr {$cx0 + 14.0}] [lead XLd1 0 $HS 1]
+    if {[ok XCg2 0]} { R via6 [expr {$cx0 + 0.3}] $d1y0 [expr {$cx0 + 13.5}] [expr {$cy1 - 0.3}] }
     label_net D1 [expr {$dx0+1}] [expr {$HS + 2.0}] metal7
     # Rfb's D1 head (A, right) on Metal4 into the stack
     lassign [at XRfb A] a0 b0 a1 b1
-    R metal4 $a0 $b0 [expr {$dx0 + 0.5}] $b1
+    if {[ok XRfb 0]} { R metal4 $a0 $b0 [expr {$dx0 + 0.5}] $b1 }
     # ---------------- G1: Lg1's lead down on TopMetal2 to a stack left of M1, Metal4 into the gate strip
     lassign [at XM1 G] gx0 gy0 gx1 gy1
     set gc [expr {($gy0+$gy1)/2.0}]
     set sx0 [expr {$r1x0 - 9.0}]; set sx1 [expr {$r1x0 - 1.0}]
     stack $sx0 [expr {$gc - 3.0}] $sx1 [expr {$gc + 3.0}] 4 7
     lassign [at XLg1 padB] l0 - l1
-    R metal7 $sx0 [expr {$gc - 3.0}] [expr {max($sx1, $l1)}] [expr {$HS + 6.0}]
-    R metal4 $sx1 $gy0 [expr {$gx0 + 0.5}] $gy1
+    R metal7 $sx0 [expr {$gc - 3.0}] [expr {max($sx1, $l1)}] [lead XLg1 1 $HS 1]
+    if {[ok XM1 1]} { R metal4 $sx1 $gy0 [expr {$gx0 + 0.5}] $gy1 }
     set ox0 [expr {$r1x0 + 0.8}]
     R metal4 $sx1 [expr {$gc - 3.0}] [expr {$ox0 + 2.7}] [expr {$gc + 1.5}]
     label_net G1 [expr {$sx0+1}] $gc metal7
     # Rb1's G1 head (B, bottom) on Metal4 to the stack
     lassign [at XRb1 B] a0 b0 a1 b1
-    R metal4 $a0 $b0 [expr {$sx0 + 2.0}] $b1
-    R metal4 [expr {$sx0 + 1.0}] $b0 [expr {$sx0 + 2.0}] [expr {$gc - 2.5}]
+    if {[ok XRb1 1]} {
+        R metal4 $a0 $b0 [expr {$sx0 + 2.0}] $b1
+        R metal4 [expr {$sx0 + 1.0}] $b0 [expr {$sx0 + 2.0}] [expr {$gc - 2.5}]
+    }
     # ---------------- G1A: Lg1's lead down over both Cin plates (TopMetal2, TopVia2 fields), Cfb's bottom plate joined
     lassign [at XLg1 padA] l0 - l1
     set ga0 [expr {$l0 - 2.0}]; set ga1 [expr {$l1 + 2.0}]
     lassign [mim XCin_2] - c2y0
-    R metal7 $ga0 [expr {$c2y0 + 2.0}] $ga1 [expr {$HS + 6.0}]
+    R metal7 $ga0 [expr {$c2y0 + 2.0}] $ga1 [lead XLg1 0 $HS 1]
     foreach c {XCin_1 XCin_2} {
         lassign [mim $c] - y0 - y1
-        R via6 $ga0 [expr {$y0 + 1.0}] $ga1 [expr {$y1 - 1.0}]
+        if {[ok $c 0]} { R via6 $ga0 [expr {$y0 + 1.0}] $ga1 [expr {$y1 - 1.0}] }
     }
     label_net G1A [expr {$ga0+1}] [expr {$HS - 4.0}] metal7
     lassign [at XCfb bbox] fx0 fy0 fx1 fy1
-    R metal5 $ga0 $fy0 $fx0 $fy1
+    if {[ok XCfb 1]} { R metal5 $ga0 $fy0 $fx0 $fy1 }
     stack $ga0 $fy0 $ga1 $fy1 5 7
     # ---------------- G2A: Cg2's bottom plate down (Metal5), stacked to TopMetal2 on Lg2's lead
     lassign [at XCg2 bbox] bx0 by0 bx1 by1
     lassign [mim XCg2] cx0 cy0 cx1 cy1
-    R metal5 $bx0 0.5 $cx1 $by0
+    if {[ok XCg2 1]} { R metal5 $bx0 0.5 $cx1 $by0 }
     stack $bx0 0.5 $cx1 [expr {$cy0 - 1.7}] 5 7
-    R metal7 $bx0 -6.0 $cx1 [expr {$cy0 - 1.7}]
+    R metal7 $bx0 [expr {[ok XLg2 0] ? -6.0 : 0.5}] $cx1 [expr {$cy0 - 1.7}]
     label_net G2A [expr {$bx0+1}] 2.0 metal7
     # ---------------- G2R: Lg2's lead (B) to XRg2's head A (left), stacked on the head field
     lassign [at XRg2 A] ax0 ay0 ax1 ay1
-    R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}]
+    if {[ok XRg2 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
     stack $ax0 $ay0 $ax1 $ay1 5 7
     lassign [at XLg2 padB] l0 - l1
-    R metal7 $l0 -6.0 [expr {$l1 + 2.0}] 5.0
+    R metal7 $l0 [expr {[ok XLg2 1] ? -6.0 : 2.0}] [expr {$l1 + 2.0}] 5.0
     R metal7 $l0 0.5 $ax1 5.0
     R metal7 [expr {$ax1 - 2.0}] 0.5 $ax1 $ay1
     label_net G2R [expr {$l0+1}] 2.0 metal7
     # ---------------- G2: XRg2's head B (right) on Metal4/Metal5 into M2's gate strip
     lassign [at XRg2 B] bx0 by0 bx1 by1
-    R via4 [expr {$bx0+0.05}] [expr {$by0+0.05}] [expr {$bx1-0.05}] [expr {$by1-0.05}]
-    R metal5 $bx0 $by0 $bx1 $by1
     lassign [at XM2 G] gx0 gy0 gx1 gy1
     set gc [expr {($gy0+$gy1)/2.0}]
     set ox0 [expr {$r2x0 + 0.8}]
-    R metal4 $bx0 $gy0 [expr {$gx0 + 0.5}] $gy1
-    R metal4 $bx0 [expr {$gc - 1.5}] [expr {$ox0 + 2.7}] [expr {$gc + 3.0}]
-    R metal5 $bx0 [expr {$gc - 1.5}] [expr {$ox0 + 2.7}] [expr {$gc + 3.0}]
-    R via4 [expr {$ox0 + 0.5}] [expr {$gc - 1.45}] [expr {$ox0 + 2.65}] [expr {$gc + 2.95}]
+    if {[ok XRg2 1]} {
+        R via4 [expr {$bx0+0.05}] [expr {$by0+0.05}] [expr {$bx1-0.05}] [expr {$by1-0.05}]
+        R metal5 $bx0 $by0 $bx1 $by1
+        R metal4 $bx0 [expr {$gc - 1.5}] [expr {$ox0 + 2.7}] [expr {$gc + 3.0}]
+        R metal5 $bx0 [expr {$gc - 1.5}] [expr {$ox0 + 2.7}] [expr {$gc + 3.0}]
+        R via4 [expr {$ox0 + 0.5}] [expr {$gc - 1.45}] [expr {$ox0 + 2.65}] [expr {$gc + 2.95}]
+        if {[ok XM2 1]} { R metal4 $bx0 $gy0 [expr {$gx0 + 0.5}] $gy1 }
+    }
     label_net G2 [expr {$bx0 + 0.5}] [expr {$by1 - 1.0}] metal4
     # ---------------- S2: M2's source strap (top, M2 is flipped) up, TopMetal2 strap to Ld1's S2 lead and over Cbyp's plate
     lassign [at XM2 S] x0 y0 x1 y1
-    R via4 [expr {$x0+0.05}] [expr {$y0+0.05}] [expr {$x1-0.05}] [expr {$y1-0.05}]
+    if {[ok XM2 2]} { R via4 [expr {$x0+0.05}] [expr {$y0+0.05}] [expr {$x1-0.05}] [expr {$y1-0.05}] }
     R metal5 $x0 $y0 $x1 [expr {$r2y1 + 6.0}]
     stack $x0 [expr {$r2y1 + 0.5}] $x1 [expr {$r2y1 + 6.0}] 5 7
     lassign [mim XCbyp] cx0 cy0 cx1 cy1
-    R metal7 $x0 [expr {$r2y1 + 0.5}] [expr {$cx1 - 0.3}] $HS
-    R metal7 [expr {$cx0 + 0.3}] [expr {$HS - 1.0}] [expr {$cx1 - 0.3}] [expr {$cy0 + 14.0}]
-    R via6 [expr {$cx0 + 0.3}] [expr {$cy0 + 0.3}] [expr {$cx1 - 0.3}] [expr {$cy0 + 14.0}]
+    set okl [ok XLd1 1]
+    R metal7 $x0 [expr {$r2y1 + 0.5}] [expr {$cx1 - 0.3}] [expr {$okl ? $HS : $HS - 2.0}]
+    R metal7 [expr {$cx0 + 0.3}] [expr {$HS - 3.0}] [expr {$cx1 - 0.3}] [expr {$cy0 + 14.0}]
+    if {[ok XCbyp 0]} { R via6 [expr {$cx0 + 0.3}] [expr {$cy0 + 0.3}] [expr {$cx1 - 0.3}] [expr {$cy0 + 14.0}] }
     lassign [at XLd1 padB] l0 - l1
-    R metal7 [expr {$l0 - 2.0}] [expr {$HS - 1.0}] [expr {$l1 + 2.0}] [expr {$HS + 6.0}]
+    if {$okl} { R metal7 [expr {$l0 - 2.0}] [expr {$HS - 1.0}] [expr {$l1 + 2.0}] [expr {$HS + 6.0}] }
     label_net S2 [expr {$x1 + 2.0}] [expr {$HS - 2.0}] metal7
     # ---------------- D2: M2's drain band (bottom) down, stack below the ring, TopMetal2 to Ld2's lead and over Cout's plate
     lassign [at XM2 D] dx0 dy0 dx1 dy1
-    R via4 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}]
+    if {[ok XM2 0]} { R via4 [expr {$dx0+0.05}] [expr {$dy0+0.05}] [expr {$dx1-0.05}] [expr {$dy1-0.05}] }
     R metal5 $dx0 0.5 $dx1 $dy1
     stack $dx0 0.5 $dx1 [expr {$r2y0 - 0.5}] 5 7
     lassign [at XLd2 padA] l0 - l1
     lassign [mim XCout] cx0 cy0 cx1 cy1
     set d2x0 [expr {$ax1 + 6.0}]
-    R metal7 $d2x0 -12.0 [expr {$l1 + 2.0}] [expr {$r2y0 - 0.5}]
+    if {[ok XLd2 0]} {
+        R metal7 $d2x0 -12.0 [expr {$l1 + 2.0}] [expr {$r2y0 - 0.5}]
+    } else {
+        R metal7 $d2x0 -12.0 [expr {$l0 - 2.0}] [expr {$r2y0 - 0.5}]
+        R metal7 $d2x0 2.0 [expr {$l1 + 2.0}] [expr {$r2y0 - 0.5}]
+    }
     R metal7 [expr {$cx0 + 0.3}] -12.0 $d2x0 -2.5
-    R via6 [expr {$cx0 + 0.3}] -12.0 [expr {$cx1 - 0.3}] [expr {$cy1 - 0.3}]
+    if {[ok XCout 0]} { R via6 [expr {$cx0 + 0.3}] -12.0 [expr {$cx1 - 0.3}] [expr {$cy1 - 0.3}] }
     label_net D2 [expr {$dx0+1}] 2.0 metal7
     # ---------------- ISNS: Ld2's lead (B) to Rd's head B (bottom): Metal4/Metal5 over the tie ring to a stack below Rd
     lassign [at XRd B] bx0 by0 bx1 by1
     lassign [at XRd bbox] rx0 ry0 rx1 ry1
-    R via4 [expr {$bx0+0.05}] [expr {$by0+0.05}] [expr {$bx1-0.05}] [expr {$by1-0.05}]
-    R metal5 $bx0 0.5 $bx1 $by1
-    R metal4 $bx0 0.5 $bx1 $by1
+    set okb [ok XRd 1]
+    if {$okb} {
+        R via4 [expr {$bx0+0.05}] [expr {$by0+0.05}] [expr {$bx1-0.05}] [expr {$by1-0.05}]
+        R metal5 $bx0 0.5 $bx1 $by1
+        R metal4 $bx0 0.5 $bx1 $by1
+    }
     stack $bx0 0.5 $bx1 [expr {$ry0 - 0.4}] 4 7
     lassign [at XLd2 padB] l0 - l1
-    R metal7 [expr {min($bx0, $l0)}] -6.0 [expr {max($bx1, $l1)}] [expr {$ry0 - 0.4}]
+    R metal7 [expr {min($bx0, $l0)}] [expr {[ok XLd2 1] ? -6.0 : 2.0}] [expr {max($bx1, $l1)}] [expr {$ry0 - 0.4}]
     label_net ISNS [expr {$bx0+1}] 1.5 metal7
     # ---------------- VDD: Rd's head A (top) up over the tie ring to a stack, TopMetal2 strap down the right edge
     lassign [at XRd A] ax0 ay0 ax1 ay1
-    R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}]
+    if {[ok XRd 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
     R metal5 $ax0 $ay0 $ax1 [expr {$ry1 + 4.5}]
     stack $ax0 [expr {$ry1 + 0.5}] [expr {$ax1}] [expr {$ry1 + 4.5}] 2 7
     set vx0 [expr {$rx1 + 3.0}]; set vx1 [expr {$vx0 + 8.0}]
@@ -404,7 +449,7 @@ proc floor::route {sub ports} {
     dict set pins VDD [pin VDD [expr {($vx0 + $vx1)/2}] 8.0 $Y]
     # ISNS Kelvin tap: Metal3 from the right end of head B's field, current-free, down to its pin
     set tx [expr {$vx0 - 1.2}]
-    R metal3 [expr {$bx1 - 0.6}] $by0 $tx [expr {$by0 + 0.5}]
+    R metal3 [expr {$okb ? $bx1 - 0.6 : $rx1 + 0.5}] $by0 $tx [expr {$by0 + 0.5}]
     R metal3 [expr {$tx - 0.3}] $Y $tx [expr {$by0 + 0.5}]
     R metal4 [expr {$tx - 0.3}] $Y $tx [expr {$Y + 1.0}]
     R via3 [expr {$tx - 0.3}] [expr {$Y + 0.05}] $tx [expr {$Y + 0.95}]
@@ -415,7 +460,7 @@ proc floor::route {sub ports} {
     lassign [at XCin_1 bbox] - - cinx1
     lassign [at XLs1 bbox] lsx0
     set gx0 [expr {$cinx1 + 2.0}]; set gx1 [expr {$lsx0 - 2.0}]
-    R metal7 $gx0 -6.0 $l1 10.0
+    R metal7 $gx0 [lead XLs1 0 0.0 -1] $l1 10.0
     R metal7 $gx0 $Y $gx1 10.0
     R metal6 $gx0 $Y $gx1 10.0
     R via6 $gx0 $Y $gx1 10.0
@@ -424,7 +469,7 @@ proc floor::route {sub ports} {
     lassign [at XCbyp bbox] bx0 by0 bx1 by1
     R metal7 $gr0 [expr {$Y + 4.0}] $gr1 $by1
     # (a bridge 26 um tall: metal wider than 30 um both ways must be slotted, Slt.c)
-    R metal5 $bx1 $by0 [expr {$gr0 + 3.0}] [expr {$by0 + 26.0}]
+    R metal5 [expr {[ok XCbyp 1] ? $bx1 : $bx1 + 1.0}] $by0 [expr {$gr0 + 3.0}] [expr {$by0 + 26.0}]
     stack [expr {$bx1 + 2.5}] $by0 $gr1 [expr {$by0 + 26.0}] 5 7
     foreach m {metal4 metal5 metal6} { R $m $gx0 $Y $gx1 [expr {$Y + 4.0}] }
     R via4 [expr {$gx0 + 0.05}] [expr {$Y + 0.05}] [expr {$gx1 - 0.05}] [expr {$Y + 3.95}]
@@ -434,14 +479,14 @@ proc floor::route {sub ports} {
     # ---------------- IN: the Cin bottom plates joined by a Metal5 column on their left, down to the pin
     lassign [at XCin_1 bbox] cx0 - - cy1
     set ix0 [expr {$cx0 - 6.0}]
-    R metal5 $ix0 $Y $cx0 $cy1
-    foreach c {XCin_1 XCin_2} { lassign [at $c bbox] - y0 - y1; R metal5 $ix0 $y0 [expr {$cx0 + 0.6}] $y1 }
+    R metal5 $ix0 $Y [expr {$cx0 - 1.0}] $cy1
+    foreach c {XCin_1 XCin_2} { lassign [at $c bbox] - y0 - y1; if {[ok $c 1]} { R metal5 $ix0 $y0 [expr {$cx0 + 0.6}] $y1 } }
     R metal4 $ix0 $Y [expr {$ix0 + 4.0}] [expr {$Y + 2.0}]
     R via4 [expr {$ix0 + 0.05}] [expr {$Y + 0.05}] [expr {$ix0 + 3.95}] [expr {$Y + 1.95}]
     dict set pins IN [pin IN [expr {$ix0 + 2.0}] 4.0 $Y]
     # ---------------- OUT: Cout's bottom plate down on Metal5 (beside Lg2), Metal4 at the pin
     lassign [at XCout bbox] cx0 cy0 cx1 cy1
-    R metal5 $cx0 $Y [expr {$cx0 + 6.0}] [expr {$cy0 + 0.6}]
+    R metal5 $cx0 $Y [expr {$cx0 + 6.0}] [expr {[ok XCout 1] ? $cy0 + 0.6 : $cy0 - 1.0}]
     R metal4 $cx0 $Y [expr {$cx0 + 6.0}] [expr {$Y + 2.0}]
     R via4 [expr {$cx0 + 0.05}] [expr {$Y + 0.05}] [expr {$cx0 + 5.95}] [expr {$Y + 1.95}]
     dict set pins OUT [pin OUT [expr {$cx0 + 3.0}] 6.0 $Y]
@@ -507,7 +552,7 @@ proc floor::dcwires {Y} {
     lassign [at XCin_1 bbox] cinx0
     set xvbs [expr {$cinx0 - 14.0}]; set xvg1 [expr {$cinx0 - 11.0}]
     # VBS: M1's body stack up on Metal3, across on Metal2 above the strip's wires, down the left edge
-    set b [at XM1 B]; set bx [cx $b]; set by [cy $b]
+    set b [at XM1 B]; set bx [cx $b]; set by [expr {[ok XM1 3] ? [cy $b] : [cy $b] + 1.5}]
     wire metal3 0.3 [list $bx $by $bx 33.55]
     v2 $bx 33.55
     wire metal2 0.3 [list $bx 33.55 $xvbs 33.55 $xvbs [expr {$Y + 0.5}]]
@@ -524,23 +569,36 @@ proc floor::dcwires {Y} {
     wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 6.0 $xvd 6.0]
     # B2: M2's body stack down on Metal3, across on Metal2 (y 4.5), up the column on Metal3 to the bias string
     set b [at XM2 B]
-    wire metal3 0.3 [list [cx $b] [cy $b] [cx $b] 4.5]
+    wire metal3 0.3 [list [cx $b] [expr {[ok XM2 3] ? [cy $b] : [cy $b] - 1.5}] [cx $b] 4.5]
     v2 [cx $b] 4.5
     wire metal2 0.3 [list [cx $b] 4.5 $xb2 4.5]
     v2 $xb2 4.5
     # G2 to the bias string: from the top end of XRg2's head B on Metal3, across on Metal2 (y 36.5)
     lassign [at XRg2 B] gx0 gy0 gx1 gy1
     set gxc [expr {($gx0+$gx1)/2}]
-    wire metal3 0.4 [list $gxc [expr {$gy1 - 0.5}] $gxc 36.5]
-    v2 $gxc 36.5
-    wire metal2 0.3 [list $gxc 36.5 $xg2 36.5]
-    v2 $xg2 36.5
+    set h2 [at XRb2 B]
+    # (0.2 um: it passes 0.25 um from Rb3a's tie-ring stack, M3.b)
+    if {[ok XRg2 1] && [ok XRb3a 0] && [ok XRb2 1]} { wire metal3 0.2 [list $gxc [expr {$gy1 - 0.5}] $gxc [cy $h2]] }
+    # RB3A: Rb3a's far head (B) across on Metal2 to the column beside Cbyp; Rb2's VDD head (A) to the VDD column
+    set h [at XRb3a B]
+    wire metal2 0.3 [list [expr {[ok XRb3a 1] ? [cx $h] : [cx $h] + 1.0}] [cy $h] $xg2 [cy $h]]
+    v2 $xg2 [cy $h]
+    set h [at XRb2 A]
+    wire metal2 0.3 [list [expr {[ok XRb2 0] ? [cx $h] : [cx $h] + 1.0}] [cy $h] $xvd [cy $h]]
+    v2 $xvd [cy $h]
+    # their tie rings: Metal1 bridges, Rb3a's down onto XRg2's ring, Rb2's onto Rb3a's at its right end (clear of the G2 heads)
+    lassign [at XRb3a bbox] x0 y0 x1 y1
+    lassign [at XRg2 bbox] - - - gy1t
+    R metal1 [expr {$x0 + 0.5}] [expr {$gy1t - 0.3}] [expr {$x0 + 1.0}] [expr {$y0 + 0.3}]
+    set ya1 $y1
+    lassign [at XRb2 bbox] x0 y0 x1 y1
+    R metal1 [expr {$x1 - 1.0}] [expr {$ya1 - 0.3}] [expr {$x1 - 0.5}] [expr {$y0 + 0.3}]
     # VG1: Rb1's head A up on Metal3 (y 31), left to the VG1 column and down; Cvg1's top plate joins it
     set a [at XRb1 A]
-    wire metal3 0.3 [list [cx $a] [cy $a] [cx $a] 31.0 $xvg1 31.0 $xvg1 [expr {$Y + 0.5}]]
+    wire metal3 0.3 [list [cx $a] [expr {[ok XRb1 0] ? [cy $a] : [cy $a] + 1.5}] [cx $a] 31.0 $xvg1 31.0 $xvg1 [expr {$Y + 0.5}]]
     dict set pins VG1 [pinstack VG1 $xvg1 $Y 3]
     lassign [mim XCvg1] mx0 my0 mx1 my1
-    R metal6 [expr {$mx1 - 4.0}] [expr {$my1 - 1.0}] [expr {$mx1 - 0.2}] [expr {$my1 + 3.0}]
+    R metal6 [expr {$mx1 - 4.0}] [expr {[ok XCvg1 0] ? $my1 - 1.0 : $my1 + 0.9}] [expr {$mx1 - 0.2}] [expr {$my1 + 3.0}]
     foreach m {metal5 metal4 metal3} { R $m [expr {$mx1 - 4.0}] [expr {$my1 + 0.9}] [expr {$mx1 - 0.2}] [expr {$my1 + 3.0}] }
     R via5 [expr {$mx1 - 3.55}] [expr {$my1 + 1.35}] [expr {$mx1 - 0.65}] [expr {$my1 + 2.55}]
     R via4 [expr {$mx1 - 3.95}] [expr {$my1 + 0.95}] [expr {$mx1 - 0.25}] [expr {$my1 + 2.95}]
@@ -549,14 +607,14 @@ proc floor::dcwires {Y} {
     # FB: Cfb's top plate escapes up (TopMetal1 strip, Metal5 pad), Metal4 at y 29 to Rfb's head B
     lassign [mim XCfb] mx0 my0 mx1 my1
     set p0 [expr {$mx1 - 3.9}]; set p1 [expr {$mx1 - 0.2}]
-    R metal6 $p0 [expr {$my1 - 1.0}] $p1 [expr {$my1 + 4.6}]
+    R metal6 $p0 [expr {[ok XCfb 0] ? $my1 - 1.0 : $my1 + 2.6}] $p1 [expr {$my1 + 4.6}]
     R metal5 $p0 [expr {$my1 + 3.1}] $p1 [expr {$my1 + 4.6}]
     R metal4 $p0 [expr {$my1 + 3.1}] $p1 [expr {$my1 + 4.6}]
     R via5 [expr {$p0 + 0.45}] [expr {$my1 + 3.45}] [expr {$p1 - 0.45}] [expr {$my1 + 4.25}]
     R via4 [expr {$p0 + 0.05}] [expr {$my1 + 3.15}] [expr {$p1 - 0.05}] [expr {$my1 + 4.55}]
     set fy [expr {$my1 + 3.85}]
     set b [at XRfb B]
-    wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [cy $b]]
+    wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [expr {[ok XRfb 1] ? [cy $b] : $fy - 0.5}]]
     label_net FB [cx $b] $fy metal4
     # ---- tie rings to GND: M1's group ring to the GND strap (Metal2, y r1y0+0.15), M2's ring to M1's (Metal2, y 2.5);
     # the resistors' rings bridged in Metal1 to the group ring beside them
@@ -580,25 +638,26 @@ proc floor::dcwires {Y} {
     stack $gr0 [expr {[cy $s] - 1.0}] [expr {$gr0 + 3.0}] [expr {[cy $s] + 1.0}] 2 7
     # Cvg1's bottom plate to the GND strap on Metal5
     lassign [at XCvg1 bbox] x0 y0 x1 y1
-    R metal5 $x1 $y0 [expr {$gx0 + 4.0}] $y1
+    R metal5 [expr {[ok XCvg1 1] ? $x1 : $x1 + 1.0}] $y0 [expr {$gx0 + 4.0}] $y1
     R via5 [expr {$gx0 + 0.45}] [expr {$y0 + 0.45}] [expr {$gx0 + 3.55}] [expr {$y1 - 0.45}]
     # ---- the bias string above Cbyp: heads out on Metal3 to Metal2 rows above and below it
     set ytop 0.0; set ybt 1e9
-    foreach r {XRb2 XRb3a XRb3b XRb3c XRb5 XRb4} { lassign [at $r bbox] - y0 - y1; set ytop [expr {max($ytop, $y1)}]; set ybt [expr {min($ybt, $y0)}] }
+    foreach r {XRb3b XRb3c XRb5 XRb4} { lassign [at $r bbox] - y0 - y1; set ytop [expr {max($ytop, $y1)}]; set ybt [expr {min($ybt, $y0)}] }
     # row -> y: above (RB3A, GND, VDD), below (G2, RB3B, B2)
     set row [dict create RB3A [expr {$ytop + 1.0}] GNDt [expr {$ytop + 1.8}] VDD [expr {$ytop + 2.6}] \
-        G2 [expr {$ybt - 1.0}] RB3B [expr {$ybt - 1.8}] B2 [expr {$ybt - 2.6}]]
+        RB3B [expr {$ybt - 1.8}] B2 [expr {$ybt - 2.6}]]
     set xs [dict create]
-    foreach {r h n} {XRb2 A VDD XRb2 B G2 XRb3a A G2 XRb3a B RB3A XRb3b A RB3A XRb3b B RB3B XRb3c A RB3B XRb3c B GNDt
+    foreach {r h n} {XRb3b A RB3A XRb3b B RB3B XRb3c A RB3B XRb3c B GNDt
                      XRb5 A B2 XRb5 B GNDt XRb4 A VDD XRb4 B B2} {
         set hr [at $r $h]
         set ry [dict get $row $n]
-        wire metal3 0.3 [list [cx $hr] [cy $hr] [cx $hr] $ry]
+        set y0 [expr {[ok $r [expr {$h eq "A" ? 0 : 1}]] ? [cy $hr] : [cy $hr] + ($ry > [cy $hr] ? 1.0 : -1.0)}]
+        wire metal3 0.3 [list [cx $hr] $y0 [cx $hr] $ry]
         v2 [cx $hr] $ry
         dict lappend xs $n [cx $hr]
     }
     # tie rings (SUB stacks) to the GND row on top / a GND row just below it
-    foreach r {XRb2 XRb3a XRb3b XRb3c XRb5 XRb4} {
+    foreach r {XRb3b XRb3c XRb5 XRb4} {
         set sr [at $r SUB]
         set ry [expr {[cy $sr] > ($ytop + $ybt)/2 ? [dict get $row GNDt] : $ybt - 3.4}]
         wire metal3 0.3 [list [cx $sr] [cy $sr] [cx $sr] $ry]
@@ -607,15 +666,16 @@ proc floor::dcwires {Y} {
     }
     dict set row GNDb [expr {$ybt - 3.4}]
     # rows, joined to their column (x) or to the GND strap on the right
-    dict lappend xs G2 $xg2; dict lappend xs B2 $xb2; dict lappend xs VDD $xvd
+    dict lappend xs RB3A $xg2; dict lappend xs B2 $xb2; dict lappend xs VDD $xvd
     dict lappend xs GNDt [expr {$gr0 + 1.5}]; dict lappend xs GNDb [expr {$gr0 + 1.5}]
     dict for {n ys} $row {
         set l [lsort -real [dict get $xs $n]]
         wire metal2 0.3 [list [lindex $l 0] $ys [lindex $l end] $ys]
     }
     # the columns beside Cbyp: G2 and B2 on Metal3, VDD on Metal3 above the strip
-    wire metal3 0.3 [list $xg2 36.5 $xg2 [dict get $row G2]]
-    v2 $xg2 [dict get $row G2]
+    set h [at XRb3a B]
+    wire metal3 0.3 [list $xg2 [cy $h] $xg2 [dict get $row RB3A]]
+    v2 $xg2 [dict get $row RB3A]
     wire metal3 0.3 [list $xb2 4.5 $xb2 [dict get $row B2]]
     v2 $xb2 [dict get $row B2]
     v2 $xvd 32.9
