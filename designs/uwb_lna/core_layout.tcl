@@ -360,14 +360,14 @@ proc floor::route {sub ports} {
     stack $bx0 0.5 $cx1 [expr {$cy0 - 1.7}] 5 7
     R metal7 $bx0 [expr {[ok XLg2 0] ? -6.0 : 0.5}] $cx1 [expr {$cy0 - 1.7}]
     label_net G2A [expr {$bx0+1}] 2.0 metal7
-    # ---------------- G2R: Lg2's lead (B) to XRg2's head A (left), stacked on the head field
+    # ---------------- G2R: Lg2's lead (B) stacked down to Metal4, a 1.5 um Metal4 line (about 2 ohm) into XRg2's head A.
+    # The line's ohms add to XRg2's damping: with the TopMetal2 strap (1 ohm) the extracted block had K min 0.94 at
+    # 17 GHz (ff/-40); wiring R x3 on G2R gave K 1.07 for 0.09 dB of S21 at tt/27 (measured on the extracted netlist)
     lassign [at XRg2 A] ax0 ay0 ax1 ay1
-    if {[ok XRg2 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
-    stack $ax0 $ay0 $ax1 $ay1 5 7
     lassign [at XLg2 padB] l0 - l1
     R metal7 $l0 [expr {[ok XLg2 1] ? -6.0 : 2.0}] [expr {$l1 + 2.0}] 5.0
-    R metal7 $l0 0.5 $ax1 5.0
-    R metal7 [expr {$ax1 - 2.0}] 0.5 $ax1 $ay1
+    stack $l0 1.0 [expr {$l1 + 2.0}] 5.0 4 7
+    R metal4 [expr {$l1 + 2.0}] [expr {$ay0 - 1.0}] [expr {[ok XRg2 0] ? $ax0 + 0.5 : $ax0 - 1.0}] [expr {$ay0 + 0.5}]
     label_net G2R [expr {$l0+1}] 2.0 metal7
     # ---------------- G2: XRg2's head B (right) on Metal4/Metal5 into M2's gate strip
     lassign [at XRg2 B] bx0 by0 bx1 by1
