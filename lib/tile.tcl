@@ -179,12 +179,16 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 # wide array: S and D lifted along a band of their straps (Via rows), broad Metal4 stubs up
                 set a0 [expr {$sx0 + 0.30*$span}]; set a1 [expr {$sx0 + 0.56*$span}]
                 set b0 [expr {$sx0 + 0.64*$span}]; set b1 [expr {$dx1 - 0.05}]
-                foreach m {metal2 metal3 metal4} { lappend paint [list $m $a0 $sy0 $a1 $sy1] }
-                foreach v {via1 via2 via3} { lappend paint [list $v $a0 [expr {$sy0+0.05}] $a1 [expr {$sy1-0.05}]] }
-                foreach m {metal3 metal4} { lappend paint [list $m $b0 $dy0 $b1 $dy1] }
-                foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
-                # S strap stacked Metal2-Metal4 over its whole length (via rows): the far fingers see no ohms of a
-                # single Metal1 strap (measured: several ohm in series with S1/S2). The D strap stays Metal2 (lifted
+                # group option `dbot 1`: the drain takes the bottom strap (the cell's S pin), away from the gate bar:
+                # the top strap's Metal2 fingers run up past the gate bar and its straps, Miller C on a drain but
+                # gate-source C on a source. S escapes on the middle band, D on the right one, from either strap
+                variable dbots
+                set dbot [expr {[info exists dbots] && $name in $dbots}]
+                lassign [expr {$dbot ? [list $sy $dy $a0 $a1] : [list $dy $sy $b0 $b1]}] ydn ysn t0 t1
+                foreach m {metal3 metal4} { lappend paint [list $m $t0 $dy0 $t1 $dy1] }
+                foreach v {via2 via3} { lappend paint [list $v $t0 [expr {$dy0+0.05}] $t1 [expr {$dy1-0.05}]] }
+                # bottom strap stacked Metal2-Metal4 over its whole length (via rows): the far fingers see no ohms of a
+                # single Metal1 strap (measured: several ohm in series with S1/S2). The top strap stays Metal2 (lifted
                 # on its band only): a Metal3 D strap beside the gate's Metal3 strap added 7 fF of G-D coupling
                 # (M2 array) and cost 0.23 dB of S21 with every unit at its own subnodes in the extraction
                 foreach m {metal2 metal3 metal4} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
@@ -208,8 +212,8 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 lappend paint [list metal4 [expr {$xs0-0.15}] $gb0 $gx1 $gb1]
                 lappend paint [list via3 [expr {$xs0-0.10}] [expr {$gb0+0.05}] [expr {$gx1-0.05}] [expr {$gb1-0.05}]]
                 set terms [list [list $nG [expr {($xs0-0.15+$gx1)/2}] [expr {($gb0+$gb1)/2}] up [expr {$gx1-$xs0+0.15}]]]
-                lappend terms [list $nS [expr {($a0+$a1)/2}] $sy up [expr {$a1-$a0}]]
-                lappend terms [list $nD [expr {($b0+$b1)/2}] $dy up [expr {$b1-$b0}]]
+                lappend terms [list $nS [expr {($a0+$a1)/2}] $ysn up [expr {$a1-$a0}]]
+                lappend terms [list $nD [expr {($b0+$b1)/2}] $ydn up [expr {$b1-$b0}]]
             } else {
                 lappend paint {*}[stack_paint $xo $dy 2 4]
                 lappend terms [list $nD $xo $dy up $stub]
@@ -453,6 +457,7 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
 proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
     variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
+    variable dbots {}             ;# instances whose drain takes the bottom strap (group option `dbot 1`)
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
@@ -518,6 +523,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set opt [dict create merge 0]
                 foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
                 if {[dict exists $opt bar]} { foreach n $names { dict set bars $n [dict get $opt bar] } }
+                if {[dict exists $opt dbot] && [dict get $opt dbot]} { lappend dbots {*}$names }
                 if {[dict get $opt merge] && [llength $names] > 1} {
                     set i0 [dict get $byname [lindex $names 0]]
                     foreach n $names {
