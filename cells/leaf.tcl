@@ -127,12 +127,14 @@ proc leaf::nmos_iso {name w l nf {tie_gap 0.40} {pw_gap 1.0} {nw_ring 2.0} {bar 
         set cx [expr {$sde + $k*$p - $cnt_gate - $cnt/2.0}]
         lappend xs $cx
         rect ndiffc [expr {$cx-$cnt/2}] $cnt_act [expr {$cx+$cnt/2}] [expr {$w-$cnt_act}]
+        # fingers as narrow as the rules allow (M1.c 0 beside a contact, V1.c 0.01 beside a Via1): the S-D and
+        # G-D couplings of an array are mostly these fingers side by side
         if {$k % 2 == 0} {
-            rect metal1 [expr {$cx-0.13}] $sbar0 [expr {$cx+0.13}] [expr {$w-$cnt_act+$m1_end}]
+            rect metal1 [expr {$cx-0.08}] $sbar0 [expr {$cx+0.08}] [expr {$w-$cnt_act+$m1_end}]
         } else {
-            rect metal1 [expr {$cx-0.13}] [expr {$cnt_act-$m1_end}] [expr {$cx+0.13}] [expr {$w-$cnt_act+$m1_end}]
+            rect metal1 [expr {$cx-0.105}] [expr {$cnt_act-$m1_end}] [expr {$cx+0.105}] [expr {$w-$cnt_act+$m1_end}]
             rect via1 [expr {$cx-0.10}] [expr {$cnt_act}] [expr {$cx+0.10}] [expr {$w-$cnt_act}]
-            rect metal2 [expr {$cx-0.13}] [expr {$cnt_act-$m1_end}] [expr {$cx+0.13}] $dbar1
+            rect metal2 [expr {$cx-0.105}] [expr {$cnt_act-$m1_end}] [expr {$cx+0.105}] $dbar1
         }
     }
     set sx0 [expr {[lindex $xs 0]-0.13}] ; set sx1 [expr {[lindex $xs end]-0.13+0.26}]
