@@ -13,6 +13,8 @@
 # TopMetal1 patch with TopVia1/2 fields; they stack apart from the Metal3 trunks and share the channel's height;
 # a top net's port spine outside the rows is TopMetal2 too. A stub that cannot get a patch is an error.
 # widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
+# VDD 1.0: its channel trunk feeds only NWell rings and bias resistors; 4 um of it under the RF trunks was
+# 10 fF on D1 and on D2 each (measured).
 # right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
 # bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
 # kelvin {netA inst netB inst}: a face-up rppd (the servo's sense resistor) whose two nets get their port pins
@@ -30,7 +32,7 @@ set place {
             }
             faces {up down}
             wide {VDD GND}
-            widths {GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 4.0 G2A 4.0 G1 4.0 G2 4.0 G2R 4.0}
+            widths {VDD 1.0 GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 4.0 G2A 4.0 G1 4.0 G2 4.0 G2R 4.0}
             right {OUT}
             thick {GND S1 S2 D1 D2 IN OUT G1A G2A ISNS}
             top {S1 S2 D1 D2 IN OUT G1A G2A ISNS}
