@@ -351,6 +351,9 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             lappend terms [list $nP [expr {($p0+$p1)/2}] [expr {$yp+0.75}] $face $a]
             lassign $built($cell) x0 y0 x1 y1
             set bb [expr {$face eq "up" ? [list $x0 $y0 $x1 $ye] : [list $x0 $ye $x1 $y1]}]
+            # place.tcl `flipx`: the cap mirrored left-right (PLUS escapes on the left), so each plate faces its net
+            variable flipx
+            if {[info exists flipx] && $name in $flipx} { lassign [mirrored $cell $bb $paint $terms] cell bb paint terms }
         }
         spiral_* {
             set s [string range $model 7 end]
@@ -398,6 +401,30 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
         save $cell
     }
     return [dict create cell $cell bbox $bb terms $terms paint {}]
+}
+
+# a leaf placed mirrored left-right in a wrapper cell <cell>_h (the escapes painted into the leaf first); returns
+# {cell bbox paint terms} of the wrapper. Not for spirals: the LVS deck numbers an inductor's terminals from left
+# to right (measured: a mirrored Ls1 or Ld1 mismatched)
+proc tile::mirrored {cell bb paint terms} {
+    variable built; variable escaped
+    if {![info exists escaped($cell)]} {
+        set escaped($cell) 1
+        load $cell
+        foreach p $paint { r {*}$p }
+        save $cell
+    }
+    lassign $bb x0 y0 x1 y1
+    set w ${cell}_h
+    if {![info exists built($w)]} {
+        leaf::start $w
+        box 0 0 0 0
+        getcell $cell h child 0 0 parent 0 0
+        leaf::finish $w
+        set built($w) [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+    }
+    set out [lmap t $terms { lassign $t n x y side wd; list $n [expr {-$x}] $y $side $wd }]
+    return [list $w $built($w) {} $out]
 }
 
 # rppd sense resistor with Kelvin pins (place.tcl `kelvin {netA inst netB inst}`), face up only.
@@ -458,6 +485,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
     variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
     variable dbots {}             ;# instances whose drain takes the bottom strap (group option `dbot 1`)
+    variable flipx [expr {[dict exists $place flipx] ? [dict get $place flipx] : {}}]   ;# caps mirrored left-right
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
@@ -877,7 +905,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 }
             }
             dict set trunk $c,$n $ty
-            if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f" $sub $c $n $xa $xb $wd] }
+            if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f y %.1f" $sub $c $n $xa $xb $wd [expr {$ty - [dict get $chy $c]}]] }
             # internal nets carry their schematic name (a plain label, not a port): the extracted
             # netlist keeps it (benches probe e.g. xbias.vp)
             if {$n ni $ports && ![info exists named($n)]} {

@@ -15,6 +15,8 @@
 # widths: trunk/spine width in um per net (default 1.0; `wide` nets 4.0).
 # VDD 1.0: its channel trunk feeds only NWell rings and bias resistors; 4 um of it under the RF trunks was
 # 10 fF on D1 and on D2 each (measured).
+# flipx: caps drawn mirrored left-right (PLUS escapes on the left), so each plate's escape faces the side its net
+# runs to (Cg2: D1 from M1 on the left, G2A to Lg2 on the right; Cout: D2 from M2, OUT to the right spine).
 # right: nets whose spine runs on the right edge (close to their devices). Port spines run down to the
 # bottom edge only (the parent connects there). The top puts the core at the bottom: IN and OUT stay short.
 # kelvin {netA inst netB inst}: a face-up rppd (the servo's sense resistor) whose two nets get their port pins
@@ -30,6 +32,7 @@ set place {
                 {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6} XRb1 XRfb XCvg1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6 dbot 1} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
+            flipx {XCg2 XCout}
             faces {up down}
             wide {VDD GND}
             widths {VDD 1.0 GND 12.0 S1 4.0 S2 4.0 D1 4.0 D2 4.0 ISNS 4.0 IN 4.0 OUT 4.0 G1A 4.0 G2A 4.0 G1 4.0 G2 4.0 G2R 4.0}
