@@ -178,7 +178,9 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             if {$face eq "up" && $span >= 6.0} {
                 # wide array: S and D lifted along a band of their straps (Via rows), broad Metal4 stubs up
                 set a0 [expr {$sx0 + 0.30*$span}]; set a1 [expr {$sx0 + 0.56*$span}]
-                set b0 [expr {$sx0 + 0.64*$span}]; set b1 [expr {$dx1 - 0.05}]
+                # the D band's stub at most 5 um wide: wider Metal4 over the array and up the channel was more C on the
+                # drain (M1/M2 D bands 7/11 um; 5 um: S21 min +0.15 dB, measured) for ohms the drain hardly feels
+                set b1 [expr {$dx1 - 0.05}]; set b0 [expr {max($sx0 + 0.64*$span, $b1 - 5.0)}]
                 # group option `dbot 1`: the drain takes the bottom strap (the cell's S pin), away from the gate bar:
                 # the top strap's Metal2 fingers run up past the gate bar and its straps, Miller C on a drain but
                 # gate-source C on a source. S escapes on the middle band, D on the right one, from either strap
