@@ -204,6 +204,14 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 set gcols {}
                 # (a source column beyond the gate bar's end, the last one of an even finger count, is left out)
                 for {set cx [expr {$sx0 + 0.13}]} {$cx < $sx1} {set cx [expr {$cx + $spitch}]} { if {$cx + 0.15 <= $gx1} { lappend gcols $cx } }
+                # group option `gstep k`: a gate via column at every k-th column only; each column's Metal2 pad sits between
+                # the top strap's fingers (M2, k=2: its gate-to-top-strap C 14.5 -> 11.1 fF in the cell alone); more gate ohms
+                variable gsteps
+                if {[info exists gsteps] && [dict exists $gsteps $name]} {
+                    set k [dict get $gsteps $name]
+                    set gcols [lmap cx $gcols {expr {[incr gi] % $k == 1 || $k == 1 ? $cx : [continue]}}]
+                    unset gi
+                }
                 foreach cx $gcols {
                     lappend paint [list metal2 [expr {$cx-0.13}] $gb0 [expr {$cx+0.13}] $gb1]
                     lappend paint [list via1 [expr {$cx-0.10}] [expr {$gy0+0.03}] [expr {$cx+0.10}] [expr {$gy1-0.03}]]
@@ -487,6 +495,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
     variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
     variable dbots {}             ;# instances whose drain takes the bottom strap (group option `dbot 1`)
+    variable gsteps [dict create] ;# instance -> gate via column step (group option `gstep`)
     variable flipx [expr {[dict exists $place flipx] ? [dict get $place flipx] : {}}]   ;# caps mirrored left-right
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
@@ -554,6 +563,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
                 if {[dict exists $opt bar]} { foreach n $names { dict set bars $n [dict get $opt bar] } }
                 if {[dict exists $opt dbot] && [dict get $opt dbot]} { lappend dbots {*}$names }
+                if {[dict exists $opt gstep]} { foreach n $names { dict set gsteps $n [dict get $opt gstep] } }
                 if {[dict get $opt merge] && [llength $names] > 1} {
                     set i0 [dict get $byname [lindex $names 0]]
                     foreach n $names {
