@@ -155,9 +155,12 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             # bar: S/D strap height of a group (place.tcl `bar um`), default 0.40
             variable bars
             set bar [expr {[info exists bars] && [dict exists $bars $name] ? [dict get $bars $name] : 0.40}]
-            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng[expr {$bar != 0.40 ? "_b[tag $bar]" : ""}]$sfx
+            # tie: gap from the device to its p+ tie ring (group option `tie um`, default 0.40)
+            variable ties
+            set tie [expr {[info exists ties] && [dict exists $ties $name] ? [dict get $ties $name] : 0.40}]
+            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng[expr {$bar != 0.40 ? "_b[tag $bar]" : ""}][expr {$tie != 0.40 ? "_t[tag $tie]" : ""}]$sfx
             if {![info exists built($cell)]} {
-                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng 0.40 1.0 2.0 $bar] : [leaf::pmos $cell $w $l $ng]}]
+                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng $tie 1.0 2.0 $bar] : [leaf::pmos $cell $w $l $ng]}]
             }
             lassign $nodes nD nG nS nB
             lassign [pinrect $cell S] - sx0 sy0 sx1 sy1
@@ -496,6 +499,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
     variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
     variable dbots {}             ;# instances whose drain takes the bottom strap (group option `dbot 1`)
     variable gsteps [dict create] ;# instance -> gate via column step (group option `gstep`)
+    variable ties [dict create]   ;# instance -> gap to its tie ring (group option `tie`)
     variable flipx [expr {[dict exists $place flipx] ? [dict get $place flipx] : {}}]   ;# caps mirrored left-right
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
@@ -564,6 +568,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 if {[dict exists $opt bar]} { foreach n $names { dict set bars $n [dict get $opt bar] } }
                 if {[dict exists $opt dbot] && [dict get $opt dbot]} { lappend dbots {*}$names }
                 if {[dict exists $opt gstep]} { foreach n $names { dict set gsteps $n [dict get $opt gstep] } }
+                if {[dict exists $opt tie]} { foreach n $names { dict set ties $n [dict get $opt tie] } }
                 if {[dict get $opt merge] && [llength $names] > 1} {
                     set i0 [dict get $byname [lindex $names 0]]
                     foreach n $names {

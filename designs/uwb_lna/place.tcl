@@ -1,11 +1,11 @@
 # place.tcl -- placement of uwb_lna for `agbench tile` (Tcl data, read by lib/tile.tcl).
 # cells: layout cells built in this order; rows bottom to top; an item is an instance name or glob
-# (instances in name order), or {group NAME {globs} ?ring p|none? ?rgap um? ?merge 0|1? ?bar um? ?dbot 0|1? ?gstep k?}:
+# (instances in name order), or {group NAME {globs} ?ring p|none? ?rgap um? ?merge 0|1? ?bar um? ?dbot 0|1? ?gstep k? ?tie um?}:
 # devices in one p+ guard ring (GND); merge 1 draws identical parallel instances as one finger array (one isolated well);
 # bar: S/D strap height; dbot 1: the drain on the strap away from the gate bar (M2: its G-D becomes G-S, S2 is
 # bypassed; on M1 the same swap puts the C on S1, which cost 0.5 dB of S11 for +0.1 dB of S21, measured);
 # gstep k: a gate via column at every k-th column only (M2, k=3: less gate-source C in the array; on M1, k=2
-# cost 0.2 dB of S11 for +0.05 dB of S21, measured).
+# cost 0.2 dB of S11 for +0.05 dB of S21, measured); tie: gap from the array to its p+ tie ring (body), default 0.4.
 # faces: per row, where the terminals escape (up: to the channel above; down: below; default down).
 # The core is two rows facing one channel: devices, caps and resistors below (face up), spirals above
 # (leads down), each device under the spirals it connects to, so RF nets are short runs in one channel and
@@ -31,7 +31,7 @@ set place {
     cells {
         uwb_lna_core {
             rows {
-                {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6} XRb1 XRfb XCvg1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6 dbot 1 gstep 3} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
+                {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6 tie 1.0} XRb1 XRfb XCvg1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6 dbot 1 gstep 3 tie 1.0} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             flipx {XCg2 XCout}
