@@ -155,9 +155,12 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             # bar: S/D strap height of a group (place.tcl `bar um`), default 0.40
             variable bars
             set bar [expr {[info exists bars] && [dict exists $bars $name] ? [dict get $bars $name] : 0.40}]
-            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng[expr {$bar != 0.40 ? "_b[tag $bar]" : ""}]$sfx
+            # tie: gap from the device to its p+ tie ring (group option `tie um`, default 0.40)
+            variable ties
+            set tie [expr {[info exists ties] && [dict exists $ties $name] ? [dict get $ties $name] : 0.40}]
+            set cell ${kind}_w[tag $w]_l[tag $l]_nf$ng[expr {$bar != 0.40 ? "_b[tag $bar]" : ""}][expr {$tie != 0.40 ? "_t[tag $tie]" : ""}]$sfx
             if {![info exists built($cell)]} {
-                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng 0.40 1.0 2.0 $bar] : [leaf::pmos $cell $w $l $ng]}]
+                set built($cell) [expr {$kind eq "nmos" ? [leaf::nmos_iso $cell $w $l $ng $tie 1.0 2.0 $bar] : [leaf::pmos $cell $w $l $ng]}]
             }
             lassign $nodes nD nG nS nB
             lassign [pinrect $cell S] - sx0 sy0 sx1 sy1
@@ -178,13 +181,19 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             if {$face eq "up" && $span >= 6.0} {
                 # wide array: S and D lifted along a band of their straps (Via rows), broad Metal4 stubs up
                 set a0 [expr {$sx0 + 0.30*$span}]; set a1 [expr {$sx0 + 0.56*$span}]
-                set b0 [expr {$sx0 + 0.64*$span}]; set b1 [expr {$dx1 - 0.05}]
-                foreach m {metal2 metal3 metal4} { lappend paint [list $m $a0 $sy0 $a1 $sy1] }
-                foreach v {via1 via2 via3} { lappend paint [list $v $a0 [expr {$sy0+0.05}] $a1 [expr {$sy1-0.05}]] }
-                foreach m {metal3 metal4} { lappend paint [list $m $b0 $dy0 $b1 $dy1] }
-                foreach v {via2 via3} { lappend paint [list $v $b0 [expr {$dy0+0.05}] $b1 [expr {$dy1-0.05}]] }
-                # S strap stacked Metal2-Metal4 over its whole length (via rows): the far fingers see no ohms of a
-                # single Metal1 strap (measured: several ohm in series with S1/S2). The D strap stays Metal2 (lifted
+                # the D band's stub at most 5 um wide: wider Metal4 over the array and up the channel was more C on the
+                # drain (M1/M2 D bands 7/11 um; 5 um: S21 min +0.15 dB, measured) for ohms the drain hardly feels
+                set b1 [expr {$dx1 - 0.05}]; set b0 [expr {max($sx0 + 0.64*$span, $b1 - 5.0)}]
+                # group option `dbot 1`: the drain takes the bottom strap (the cell's S pin), away from the gate bar:
+                # the top strap's Metal2 fingers run up past the gate bar and its straps, Miller C on a drain but
+                # gate-source C on a source. S escapes on the middle band, D on the right one, from either strap
+                variable dbots
+                set dbot [expr {[info exists dbots] && $name in $dbots}]
+                lassign [expr {$dbot ? [list $sy $dy $a0 $a1] : [list $dy $sy $b0 $b1]}] ydn ysn t0 t1
+                foreach m {metal3 metal4} { lappend paint [list $m $t0 $dy0 $t1 $dy1] }
+                foreach v {via2 via3} { lappend paint [list $v $t0 [expr {$dy0+0.05}] $t1 [expr {$dy1-0.05}]] }
+                # bottom strap stacked Metal2-Metal4 over its whole length (via rows): the far fingers see no ohms of a
+                # single Metal1 strap (measured: several ohm in series with S1/S2). The top strap stays Metal2 (lifted
                 # on its band only): a Metal3 D strap beside the gate's Metal3 strap added 7 fF of G-D coupling
                 # (M2 array) and cost 0.23 dB of S21 with every unit at its own subnodes in the extraction
                 foreach m {metal2 metal3 metal4} { lappend paint [list $m $sx0 $sy0 $sx1 $sy1] }
@@ -198,6 +207,14 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 set gcols {}
                 # (a source column beyond the gate bar's end, the last one of an even finger count, is left out)
                 for {set cx [expr {$sx0 + 0.13}]} {$cx < $sx1} {set cx [expr {$cx + $spitch}]} { if {$cx + 0.15 <= $gx1} { lappend gcols $cx } }
+                # group option `gstep k`: a gate via column at every k-th column only; each column's Metal2 pad sits between
+                # the top strap's fingers (M2, k=2: its gate-to-top-strap C 14.5 -> 11.1 fF in the cell alone); more gate ohms
+                variable gsteps
+                if {[info exists gsteps] && [dict exists $gsteps $name]} {
+                    set k [dict get $gsteps $name]
+                    set gcols [lmap cx $gcols {expr {[incr gi] % $k == 1 || $k == 1 ? $cx : [continue]}}]
+                    unset gi
+                }
                 foreach cx $gcols {
                     lappend paint [list metal2 [expr {$cx-0.13}] $gb0 [expr {$cx+0.13}] $gb1]
                     lappend paint [list via1 [expr {$cx-0.10}] [expr {$gy0+0.03}] [expr {$cx+0.10}] [expr {$gy1-0.03}]]
@@ -208,8 +225,8 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
                 lappend paint [list metal4 [expr {$xs0-0.15}] $gb0 $gx1 $gb1]
                 lappend paint [list via3 [expr {$xs0-0.10}] [expr {$gb0+0.05}] [expr {$gx1-0.05}] [expr {$gb1-0.05}]]
                 set terms [list [list $nG [expr {($xs0-0.15+$gx1)/2}] [expr {($gb0+$gb1)/2}] up [expr {$gx1-$xs0+0.15}]]]
-                lappend terms [list $nS [expr {($a0+$a1)/2}] $sy up [expr {$a1-$a0}]]
-                lappend terms [list $nD [expr {($b0+$b1)/2}] $dy up [expr {$b1-$b0}]]
+                lappend terms [list $nS [expr {($a0+$a1)/2}] $ysn up [expr {$a1-$a0}]]
+                lappend terms [list $nD [expr {($b0+$b1)/2}] $ydn up [expr {$b1-$b0}]]
             } else {
                 lappend paint {*}[stack_paint $xo $dy 2 4]
                 lappend terms [list $nD $xo $dy up $stub]
@@ -347,6 +364,9 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
             lappend terms [list $nP [expr {($p0+$p1)/2}] [expr {$yp+0.75}] $face $a]
             lassign $built($cell) x0 y0 x1 y1
             set bb [expr {$face eq "up" ? [list $x0 $y0 $x1 $ye] : [list $x0 $ye $x1 $y1]}]
+            # place.tcl `flipx`: the cap mirrored left-right (PLUS escapes on the left), so each plate faces its net
+            variable flipx
+            if {[info exists flipx] && $name in $flipx} { lassign [mirrored $cell $bb $paint $terms] cell bb paint terms }
         }
         spiral_* {
             set s [string range $model 7 end]
@@ -394,6 +414,30 @@ proc tile::leaf_for {inst spirals blocks {face down} {merge 1}} {
         save $cell
     }
     return [dict create cell $cell bbox $bb terms $terms paint {}]
+}
+
+# a leaf placed mirrored left-right in a wrapper cell <cell>_h (the escapes painted into the leaf first); returns
+# {cell bbox paint terms} of the wrapper. Not for spirals: the LVS deck numbers an inductor's terminals from left
+# to right (measured: a mirrored Ls1 or Ld1 mismatched)
+proc tile::mirrored {cell bb paint terms} {
+    variable built; variable escaped
+    if {![info exists escaped($cell)]} {
+        set escaped($cell) 1
+        load $cell
+        foreach p $paint { r {*}$p }
+        save $cell
+    }
+    lassign $bb x0 y0 x1 y1
+    set w ${cell}_h
+    if {![info exists built($w)]} {
+        leaf::start $w
+        box 0 0 0 0
+        getcell $cell h child 0 0 parent 0 0
+        leaf::finish $w
+        set built($w) [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+    }
+    set out [lmap t $terms { lassign $t n x y side wd; list $n [expr {-$x}] $y $side $wd }]
+    return [list $w $built($w) {} $out]
 }
 
 # rppd sense resistor with Kelvin pins (place.tcl `kelvin {netA inst netB inst}`), face up only.
@@ -453,6 +497,10 @@ proc tile::rppd_kelvin {name w l nA nB nSub} {
 proc tile::build_block {sub subckt place spirals blocks wide} {
     variable sp_track; variable sp_spine; variable w_narrow; variable w_wide
     variable bars [dict create]   ;# instance -> S/D strap height (group option `bar`)
+    variable dbots {}             ;# instances whose drain takes the bottom strap (group option `dbot 1`)
+    variable gsteps [dict create] ;# instance -> gate via column step (group option `gstep`)
+    variable ties [dict create]   ;# instance -> gap to its tie ring (group option `tie`)
+    variable flipx [expr {[dict exists $place flipx] ? [dict get $place flipx] : {}}]   ;# caps mirrored left-right
     # thick nets (place.tcl `thick`, RF currents): trunks doubled on Metal2, stubs across the channel stacked
     # Metal4+Metal5(+TopMetal1 where 1.64 um wide or more). Vias only in patches at the ends: Magic's extresist
     # gives a contact area the lower metal's ohms, so a full-length via field would hide the upper metal.
@@ -518,6 +566,9 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 set opt [dict create merge 0]
                 foreach {k v} [lrange $it 3 end] { dict set opt $k $v }
                 if {[dict exists $opt bar]} { foreach n $names { dict set bars $n [dict get $opt bar] } }
+                if {[dict exists $opt dbot] && [dict get $opt dbot]} { lappend dbots {*}$names }
+                if {[dict exists $opt gstep]} { foreach n $names { dict set gsteps $n [dict get $opt gstep] } }
+                if {[dict exists $opt tie]} { foreach n $names { dict set ties $n [dict get $opt tie] } }
                 if {[dict get $opt merge] && [llength $names] > 1} {
                     set i0 [dict get $byname [lindex $names 0]]
                     foreach n $names {
@@ -871,7 +922,7 @@ proc tile::build_block {sub subckt place spirals blocks wide} {
                 }
             }
             dict set trunk $c,$n $ty
-            if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f" $sub $c $n $xa $xb $wd] }
+            if {[info exists ::env(TILE_DEBUG)]} { puts [format "TILE-TRUNK %s ch%d %-6s %8.1f .. %8.1f w %.1f y %.1f" $sub $c $n $xa $xb $wd [expr {$ty - [dict get $chy $c]}]] }
             # internal nets carry their schematic name (a plain label, not a port): the extracted
             # netlist keeps it (benches probe e.g. xbias.vp)
             if {$n ni $ports && ![info exists named($n)]} {
