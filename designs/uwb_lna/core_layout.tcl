@@ -431,7 +431,7 @@ proc floor::route {sub ports} {
     if {[ok XRd 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
     R metal5 $ax0 $ay0 $ax1 [expr {$ry1 + 4.5}]
     stack $ax0 [expr {$ry1 + 0.5}] [expr {$ax1}] [expr {$ry1 + 4.5}] 2 7
-    set vx0 [expr {$rx1 + 3.0}]; set vx1 [expr {$vx0 + 8.0}]
+    set vx0 [expr {$rx1 + 3.0}]; set vx1 [expr {$vx0 + 14.0}]
     set Y [ybot]
     R metal7 $ax0 [expr {$ry1 + 0.5}] $vx1 [expr {$ry1 + 4.5}]
     R metal6 $ax0 [expr {$ry1 + 0.5}] $vx1 [expr {$ry1 + 4.5}]
@@ -446,7 +446,7 @@ proc floor::route {sub ports} {
     R via4 [expr {$vx0 + 0.05}] [expr {$Y + 0.05}] [expr {$vx1 - 0.05}] [expr {$Y + 1.95}]
     R via5 [expr {$vx0 + 0.45}] [expr {$Y + 0.45}] [expr {$vx1 - 0.45}] [expr {$Y + 3.55}]
     set pins [dict create]
-    dict set pins VDD [pin VDD [expr {($vx0 + $vx1)/2}] 8.0 $Y]
+    dict set pins VDD [pin VDD [expr {($vx0 + $vx1)/2}] [expr {$vx1 - $vx0}] $Y]
     # ISNS Kelvin tap: Metal3 from the right end of head B's field, current-free, down to its pin
     set tx [expr {$vx0 - 1.2}]
     R metal3 [expr {$okb ? $bx1 - 0.6 : $rx1 + 0.5}] $by0 $tx [expr {$by0 + 0.5}]

@@ -2,20 +2,25 @@
 
 Placement: designs/uwb_lna/place.tcl. Builder: lib/tile.tcl (leaves cells/leaf.tcl, cells/pmos.tcl, spirals cells/spiral.tcl).
 
-Core scheme (RF): two rows facing one channel. Top row: the five spirals, leads down, in the order
-Lg1 | Ls1 | Ld1 | Lg2 | Ld2, each spiral's netlist node order chosen so the lead a device needs faces it (Ls1 GND-first,
-Ld1 D1-first, Ld2 D2-first; their pi models are symmetric). Bottom row (face up, hung from the channel edge):
-Cin, Cfb, Rb1, then M1 under the Ls1 (S1) and Ld1 (D1) leads, Rfb, Cvg1, Rb3b/c, Cg2 midway to Lg2, the GND
-port spine in the gap (`spinex`), Cbyp under Ld1's S2 lead, M2 under the Lg2 (G2) and Ld2 (D2) leads with its
-bias resistors beside it, Cout, and the Kelvin-sensed Rd under Ld2's ISNS lead. M1 (m=39) and M2 (m=9) are each one
-finger array in one isolated well with 1.6 um S/D straps (`bar 1.6`), the S strap lifted to Metal4 over its length.
-RF nets with large currents (`thick`) have trunks doubled on Metal2 and stubs on Metal4+5+TopMetal1.
+Core (uwb_lna_core): a hand floorplan, designs/uwb_lna/core_layout.tcl (place.tcl `script core_layout.tcl`; lib/tile.tcl
+sources it and calls floor::build instead of the rows/channel scheme; lna_bias and the top cell stay on that scheme).
+Two tiers of spirals face a device strip 34 um tall: top tier Lg1 | Ld1 | Cbyp (leads down), bottom tier
+Cin | Ls1 | Lg2 | Cout | Ld2 (spirals flipped, leads up). M1 sits under Ld1's D1 lead and Lg1's G1 lead with Ls1's S1
+lead under its source strap; Cg2 beside M1's drain over Lg2's G2A lead; Lg2's G2R lead runs on a 1.5 um Metal4 line
+(about 2 ohm, it keeps K > 1) into XRg2 beside M2; M2 (flipped, drain down) sits over Cout with Ld2's D2 lead under
+its drain band; S2, bypassed by Cbyp, is the one long strap (TopMetal2, M2 to Ld1's S2 lead and Cbyp's plate).
+RF nets are TopMetal2 straps from spiral lead to device with via fields; no RF strap crosses another RF net. GND:
+Ls1's ground lead into a TopMetal2/TopMetal1 strap down to the GND pin, a strap along the bottom and up the right edge to
+Cbyp. Rd is Kelvin-connected (VDD strap into head A, current-free ISNS tap on head B). Bias resistors: Rb1 beside M1,
+Rb3a/Rb2 above XRg2 (their G2 heads at its head), Rb3b/c, Rb4, Rb5 upright above Cbyp. Ports at the bottom edge,
+where the top cell joins them. The script follows the netlist it is drawn from: a pin whose net differs from the
+floorplan's is left open (planted opens and shorts reach LVS), and sizes come from the netlist and spirals.tcl.
 
 | cell | bounding box (um) | area (mm2) |
 |---|---|---|
 | lna_bias | 379.88 x 202.08 | 0.0768 |
-| uwb_lna_core | 564.10 x 339.13 | 0.1913 |
-| uwb_lna (core + bias, no pads) | 590.90 x 575.01 | **0.3398** (brief row: <= 0.40) |
+| uwb_lna_core | 471.28 x 445.19 | 0.2098 |
+| uwb_lna (core + bias, no pads) | 494.29 x 679.07 | **0.3357** (brief row: <= 0.40) |
 
 - KLayout DRC, full deck, no density: 0 errors. KLayout LVS (flat copy, strict ports IN OUT VDD GND): match.
   Own guard-ring check: 0 errors.
