@@ -272,3 +272,47 @@ Why the block cannot meet S21 after extraction with this schematic (measured fig
 - Any layout loss therefore fails S21 after extraction; this one is 2.9-4.5 dB across the band (S21 min at ss/85
   after extraction: see signoff.md). Meeting both needs either ~1 dB of layout loss at most or a design with
   several dB more OIP3 at the same 6 mW (a different M2 stage or bias), which is a new design, not a re-tune.
+
+## Post-layout, session 5 (branch floor5): hand floorplan of uwb_lna_core (tt/27, sp bench unless said)
+The core is no longer channel-routed: designs/uwb_lna/core_layout.tcl places it by hand (two tiers of spirals facing a
+34 um device strip, RF nets as TopMetal2 straps from spiral lead to device; designs/uwb_lna/tile.md). Same schematic,
+same extraction. Quick loop as before (tile, full-deck DRC, LVS strict, guard check, Magic RC, post-layout sp, short):
+
+| Step | S21 min dB | S11 | S22 |
+|---|---|---|---|
+| channel-routed layout (session 4 end) | 7.71 | -6.5 | -7.4 |
+| hand floorplan, first DRC/LVS/guard-clean state | 9.93 | -7.69 | -9.36 |
+| Rb3a/Rb2 beside XRg2 (the long bias wire hangs on RB3A behind 100 kohm, not on G2) | 10.05 | -7.90 | -9.34 |
+| G2R on a 1.5 um Metal4 line (about 2 ohm, see K below) | 10.00 | -8.11 | -9.37 |
+| VDD strap 14 um | 10.02 | -8.12 | -9.37 |
+| pre-layout schematic | 11.62 | -12.09 | -11.00 |
+
+Effective wiring resistances in the extraction (lead or port to the device terminals shorted together; channel layout in
+brackets): Lg1 lead -> M1 gates 3.3 ohm (5.0), Ls1 lead -> M1 sources 0.67 (1.4), Ld1 lead -> M1 drains 1.37 (1.25),
+Ld2 lead -> M2 drains 0.93 (1.0), XRg2 -> M2 gates 3.1 (of it 2.65 one resistor along the gate strap to the lumped gate
+node), GND port -> Ls1's ground lead 0.49 (1.4; 0.22 of it between the port label's corner and the pin metal),
+VDD port -> Rd's terminal 1.79 before the 14 um strap (0.6 of it Rd's head contact as Magic extracts it).
+Loss budget on the 10.06 dB state (one net's wiring R to 1 mohm, or its C out): all wiring R +1.98 dB, all C +3.05
+(channel layout: +4.0 / +4.2); C: substrate C of all nets +1.22, G2 +0.97, D2 +0.86, D1 +0.77, G2R +0.38, IN +0.28;
+R: GND +0.33, VDD +0.29, ISNS +0.22, G1 +0.20, S1 +0.17. What is left is mostly inside the M1/M2 finger arrays (G-D and
+D-S coupling of the leaves) and the MIM bottom plates on IN and OUT (IN 69 fF to substrate: Cin's Metal5 plates).
+
+Stability: the first floorplan extracted K min 0.94 at 16-18 GHz (ff/-40; pre-layout 1.067 at 16 GHz, the channel layout
+passed): an under-damped inter-stage resonance. On the extracted netlist, removing the wiring C of D1, D2, G2, G2A or G2R
+alone gave K >= 1, removing all wiring R gave 0.27 (the channel layout's ohms had damped it). G2R's wiring R x3 gave
+K 1.07 for -0.09 dB of S21; drawn as a Metal4 line: K min 1.18 (ff/-40), 1.46 (tt/27), 1.79 (ss/85).
+
+Tried and dropped (measured): gate straps of M1/M2 doubled by Metal4/Metal5 over their whole length (S21 -0.13 dB,
+K 1.18 -> 1.11: the added gate-drain coupling outweighs the lower gate ohms).
+
+At the CI points (commit 6721c15, short forms, post-layout; pre-layout in brackets; channel layout at ss/85: S21 min 5.98,
+NF50 5.6):
+
+| Point | S21 min dB | ripple dB | S11 dB | S22 dB | NF50 max dB | K min | P_DC mW |
+|---|---|---|---|---|---|---|---|
+| tt/27 | 10.02 (11.62) | 2.76 | -8.12 (-12.09) | -9.37 (-11.00) | 4.19 (3.45) | 1.46 | 5.22 (5.46) |
+| ss/85 | 8.39 (10.02) | 3.09 | -6.98 (-10.80) | -9.10 (-10.53) | 5.12 (4.38) | 1.79 | 4.85 (5.07) |
+| ff/-40 | 11.45 (12.95) | 2.48 | -9.47 (-12.24) | -9.33 | 3.22 (2.53) | 1.18 | 5.61 (5.88) |
+
+Loss budget on this state (tt/27): all wiring R +2.13 dB, all C +2.99. The post-layout misses are the listed ones
+(S21 min, ripple, S11, S22, NF50 at ss/85); none added, none removed.
