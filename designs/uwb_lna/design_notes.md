@@ -272,3 +272,57 @@ Why the block cannot meet S21 after extraction with this schematic (measured fig
 - Any layout loss therefore fails S21 after extraction; this one is 2.9-4.5 dB across the band (S21 min at ss/85
   after extraction: see signoff.md). Meeting both needs either ~1 dB of layout loss at most or a design with
   several dB more OIP3 at the same 6 mW (a different M2 stage or bias), which is a new design, not a re-tune.
+
+## Session 5 (branch design5): headroom back from Rd, re-tuned for margin
+Measured levers (scratch runs, base = session-4 netlist; IIP3 at Pin -30 dBm, 200 ns Hann, as the short bench):
+- **Servo drop k*VDD.** Rd takes k*VDD of the 1.2 V stack. k 3/20 -> 1/18 (drop 180 -> 67 mV, Rd 40 -> 15.5 ohm at
+  the same current, rppd w=13.5u l=0.5u): S21 min ss/85 10.02 -> 10.89 dB, IIP3 ss/-40 -7.88 -> -7.70, ff/-40 -7.87 ->
+  -7.05 (M1 and M2 get the 113 mV), but S22 -10.41 -> -8.82 and K 1.02 -> 0.91 before re-tuning; k = 2/19 (28 ohm)
+  gave half of it. Rd at 0.5 um length is 35 % contact resistance (tc < 0, corner-independent), so the LNA current now
+  rises ~3 % from -40 to 85 C (was +1 %). lna_bias: one tap unit over 17 (XRk1), the matched attenuators 9 over 8
+  units (the OTA inputs at 0.53 V, as 0.54 V before). Monte Carlo spread 3.85 % (was 2.98 %; the OTA offset is now
+  1.1 % of a 67 mV drop).
+- **M2 size.** m 12 -> 16 / 20 / 24: IIP3 ss/-40 +1.0 / +2.0 / +2.9 dB against S21 min ss/85 -0.55 / -1.27 / -2.0 dB
+  (the larger device is further from its VDS knee); K falls (0.80 at m=16) and S11 moves, so it only pays with a
+  re-tune; the re-tunes settled at m = 13.
+- **Bias current and IIP3.** k*VDD scaled by 0.9 / 1.12 at fixed sizes: S21 min ss/85 -0.58 / +0.52 dB, IIP3 ss/-40
+  +0.05 / -0.09, ff/-40 +0.34 / -0.50: at ss/-40 OIP3 follows the current, so a PTAT or corner-independent current
+  buys S21 at ss/85 but little IIP3 at ss/-40 (the binding point).
+- **The 10 MHz beat at S2** (ideal 1 nF from S2 to GND, scratch only): IIP3 +1.4 dB ss/-40, +1.0 dB ff/-40. Not
+  realisable as a capacitor (~600 pF needed to beat M2's 1/gm at 10 MHz).
+- **rsil Rfb** (same value at 27 C, tc +3100 ppm/K: Rfb -21 % at -40 C): IIP3 +0.27 ss/-40, +0.5 ff/-40, NF -0.17 dB,
+  S21 min +0.03, but S11 at ss/85 -9.94 (fails) and ripple 3.34 dB before re-tuning. Not used: the tiler (lib/tile.tcl)
+  draws only rppd; a second resistor type in the block needs a leaf cell first.
+- Tried and dropped: XRb2 longer (lower VG2, 10 um: ff/-40 IIP3 +0.28, ss/-40 0); M2 body divider XRb5 140 um / 40 um
+  (IIP3 -0.1 / +0.1..0.2); an rppd across Ld2 (150/300/600 ohm: K +0.6/+0.3/+0.16, S22 -0.7..-0.4 dB better, S21 min
+  -1.4/-0.7/-0.37 dB); M1 m 30 / 48 (S21 min +0.05 / -0.56, IIP3 +0.08 / +0.2).
+Re-tune: random local search, then coordinate descent (scratch), 12 PVT points sp/noise/stab plus two-tone at ss/-40
+and ff/-40, Ld1 held at 210 um across. Changes: k 1/18 (above); XRd w 8.5u l 1.055u -> w 13.36u l 0.5u; M1 m 39 -> 42;
+M2 m 12 -> 13; Rfb l 3.23 -> 3.34u; Cfb 10.51 -> 11.32 um; Cin 2 x 54.44 -> 2 x 61.99 um; Cbyp 70.60 -> 74.43 um;
+Cg2 25.69 -> 22.72 um; Cout 50 -> 46.92 um; XRg2 w 29 -> 35.54u; XRb2 l 3.11 -> 2.76u; XRb3 units l 64.01 -> 83.71u;
+XRb5 l 71.66 -> 126.73u (M2 body 0.96 -> 1.02 V); Lg1 w 4 -> 5 din 30.9 -> 32.4 (R 5.6 -> 5.0 ohm); Ls1 din 26.5 -> 31.2;
+Ld1 w 4 -> 4.5 din 127.2 -> 123 (dout 207 -> 210 um, R 31 -> 27 ohm); Lg2 din 35.8 -> 36.6; Ld2 din 93.8 -> 74.8.
+Full-form `agbench corners uwb_lna` (15 points, build/corners/uwb_lna-1), RESULT PASS:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.361 | 12.54 | 1.54 | -12.19 | -10.90 | -25.38 | 2.53 | -7.31 | 1.111 | 1.074 | 0.19 |
+| tt/27C | 5.470 | 11.69 | 1.44 | -13.15 | -11.26 | -25.39 | 3.34 | -6.66 | 1.327 | 1.205 | 0.19 |
+| tt/85C | 5.561 | 10.56 | 1.36 | -12.58 | -11.45 | -25.30 | 4.12 | -5.81 | 1.591 | 1.342 | 0.19 |
+| ss/-40C | 5.037 | 12.51 | 1.82 | -12.12 | -10.62 | -25.43 | 2.56 | -7.83 | 1.062 | 1.039 | 0.19 |
+| ss/27C | 5.125 | 11.57 | 1.70 | -12.98 | -10.70 | -25.41 | 3.39 | -7.01 | 1.286 | 1.170 | 0.19 |
+| ss/85C | 5.198 | 10.38 | 1.61 | -12.03 | -10.68 | -25.31 | 4.20 | -5.97 | 1.553 | 1.302 | 0.19 |
+| ff/-40C | 5.734 | 12.70 | 1.33 | -12.14 | -10.70 | -25.46 | 2.48 | -7.04 | 1.174 | 1.120 | 0.19 |
+| ff/27C | 5.869 | 11.87 | 1.24 | -12.64 | -11.02 | -25.48 | 3.27 | -6.55 | 1.393 | 1.256 | 0.19 |
+| ff/85C | 5.983 | 10.73 | 1.18 | -12.24 | -11.25 | -25.40 | 4.05 | -5.92 | 1.666 | 1.406 | 0.19 |
+| sf/-40C | 5.368 | 12.69 | 1.48 | -12.43 | -10.88 | -25.49 | 2.54 | -7.43 | 1.091 | 1.060 | 0.19 |
+| sf/27C | 5.481 | 11.80 | 1.37 | -13.26 | -11.08 | -25.49 | 3.35 | -6.71 | 1.309 | 1.189 | 0.19 |
+| sf/85C | 5.589 | 10.65 | 1.28 | -12.38 | -11.11 | -25.40 | 4.14 | -5.77 | 1.571 | 1.323 | 0.19 |
+| fs/-40C | 5.357 | 12.48 | 1.63 | -11.89 | -10.94 | -25.31 | 2.52 | -7.34 | 1.128 | 1.086 | 0.19 |
+| fs/27C | 5.464 | 11.65 | 1.53 | -12.87 | -11.29 | -25.32 | 3.32 | -6.73 | 1.346 | 1.221 | 0.19 |
+| fs/85C | 5.551 | 10.51 | 1.47 | -12.85 | -11.55 | -25.24 | 4.10 | -5.94 | 1.614 | 1.364 | 0.19 |
+
+Worst per row (margin; session 4 in brackets): P_DC 5.983 ff/85 (0.017) [5.983]; S21 min 10.38 ss/85 (0.38) [10.02];
+ripple 1.82 ss/-40 [2.78]; S11 -11.89 fs/-40 (1.89) [-10.79]; S22 -10.62 ss/-40 (0.62) [-10.41]; S12 -25.24 fs/85 (0.24)
+[-25.50]; NF50 4.20 ss/85 (0.30) [4.38]; IIP3 -7.83 ss/-40 (0.17) [-7.89]; K 1.062 ss/-40 (0.06) [1.024].
+lna_bias (k = 1/18): 15 points PASS (PM >= 84.4 deg, start-up, VBS 0.4998 V, P_bias <= 0.116 mW); MC 3.85 % (40 runs, seed 11).
