@@ -19,7 +19,7 @@ test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout sp, 
     lassign [agb signoff uwb_lna -short 1 -benches sp,noise,stab,fbb] rc out
     set md [util::slurp $::root/designs/uwb_lna/signoff.md]
     set post [util::load_result uwb_lna post]
-    # the extracted M1 is the schematic's 39 contacted units, each at its own subnodes (the RF model's gate resistance is per instance)
+    # the extracted M1 is the schematic's 42 contacted units, each at its own subnodes (the RF model's gate resistance is per instance)
     set pex [lindex [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} \
         [glob $::root/build/signoff/uwb_lna-*/ex_uwb_lna_core/uwb_lna_core_pex.spice]] end]
     list [regexp {SIGNOFF uwb_lna: (PASS|FAIL)} $out] [string match "*KLayout LVS*| match |*" $md] [string match "*guard-ring check | 0 errors*" $md] [expr {[failing $post] eq [known uwb_lna post]}] \
@@ -27,5 +27,5 @@ test signoff-lna {signoff uwb_lna: DRC, LVS, guard, extraction; post-layout sp, 
          [llength [regexp -all -line -inline {^XM1_\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos w=2.5u l=0.13u ng=1 .* rfmode=1} [util::slurp $pex]]] \
          [regexp {\| all nets \| \+([0-9.]+) \| \+([0-9.]+) \|} $md -> bR bC] [expr {$bR > 0.5 && $bC > 0.5}] \
          [file exists $::root/designs/uwb_lna/signoff_sp.svg]
-} -result {1 1 1 1 0 1 39 1 1 1}
+} -result {1 1 1 1 0 1 42 1 1 1}
 cleanupTests
