@@ -67,11 +67,12 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
 
 ## State of the design (measured, 2026-12-16)
 - Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): **every row
-  passes**. Thin margins: P_DC 5.983 mW (ff/85), S21 min 10.02 dB (ss/85), IIP3 -7.89 dBm (ss/-40), K 1.024 (sf/-40),
-  NF50 4.38 dB (ss/85). IIP3 was met with a damping resistor in M2's gate (XRg2) and a re-centred design
-  (designs/uwb_lna/design_notes.md). No limit was moved. Full grid: about 3 min on 8 cores (docs/benchmark.md for 2).
+  passes**. Worst case (session 5): P_DC 5.983 mW (ff/85), S21 min 10.38 dB (ss/85), NF50 4.20 dB (ss/85), IIP3
+  -7.83 dBm (ss/-40), K 1.062 (ss/-40), S11 -11.89 dB, S22 -10.62 dB, S12 -25.24 dB. The servo drop across Rd is
+  k*VDD = VDD/18 (67 mV; 180 mV before), which gives M1/M2 113 mV more headroom, then a re-tune
+  (designs/uwb_lna/design_notes.md, session 5). No limit was moved. Full grid: about 6 min on 4 jobs.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
-  of the LNA current 1.88 % (3 sigma, 40 runs, seed 11).
+  of the LNA current 3.85 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
 - Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
   uwb_lna with lna_bias 0.36 mm2. **After extraction the LNA misses S21, S11, S22 and NF** (designs/uwb_lna/signoff.md):
   S21 min 6.0 dB at ss/85 (schematic 10.02), NF 5.6 dB. The layout costs 2.9-4.5 dB of S21 across the band, and the
