@@ -329,8 +329,9 @@ lna_bias (k = 1/18): 15 points PASS (PM >= 84.4 deg, start-up, VBS 0.4998 V, P_b
 Levers measured on this design that need a second resistor type (not in the netlist: lib/tile.tcl draws rppd only):
 - Corner-independent LNA current (scratch, ideal tap k*f per corner: ss f = 1.139, tt/sf/fs 1.07, ff 1.0, i.e. every
   corner at the ff current, P_DC 5.966 ff/85): S21 min worst 10.38 -> 10.73 dB (now ff/85; ss/85 11.06), NF50
-  4.20 -> 4.08 (ss/85), IIP3 ss/-40 -7.79, K 1.022 (ss/-40). A tap of rhigh + rsil over the rppd string
-  (~53 % / 44 % of Rtop by value) matches Rd's +/-6.5 % body share with a near-zero tc (kit rsh and tc1 values).
+  4.20 -> 4.08 (ss/85), IIP3 ss/-40 -7.79, K 1.022 (ss/-40). Calculated from the kit's rsh corners and tc1 (not
+  simulated): a tap top of ~39 % rhigh + ~33 % rsil + rppd by value over the rppd string follows Rd's +/-6.5 %
+  (its body share) with a near-zero tc.
 - Rfb in rsil (w 0.5u l 33.4u, same value at 27 C): NF50 4.20 -> 4.01, IIP3 ss/-40 -7.83 -> -7.63, S21 min 10.38
   unchanged, S11 -11.89 -> -11.12 (ss/85), ripple 2.36; half rppd / half rsil: NF 4.11, IIP3 -7.75, S11 -11.53.
 - A MOS triode shunt at G2 (2 pF + sg13_lv_nmos w 0.5-2u, gate at VDD, for a loss that falls with temperature):
