@@ -11,18 +11,18 @@ XRb1 VG1 G1 GND rppd w=0.5u l=18.96u b=0 m=1
 * M1: m parallel units of w/ng (one unit per gate contact: the per-unit rgo stays, scaled by m)
 XM1 D1 G1 S1 VBS sg13_lv_nmos w=2.5u l=0.13u ng=1 m=42 rfmode=1
 XLs1 GND S1 GND spiral_Ls1
-XRfb D1 FB GND rppd w=2u l=3.34u b=0 m=1
-XCfb FB G1A cap_cmim w=11.32u l=11.32u
+XRfb D1 FB GND rppd w=2u l=3.51u b=0 m=1
+XCfb FB G1A cap_cmim w=10.79u l=10.79u
 XLd1 D1 S2 GND spiral_Ld1
 XCbyp S2 GND cap_cmim w=74.43u l=74.43u
-XCg2 D1 G2A cap_cmim w=22.72u l=22.72u
+XCg2 D1 G2A cap_cmim w=22.75u l=22.75u
 XLg2 G2A G2R GND spiral_Lg2
-XRg2 G2R G2 GND rppd w=35.54u l=0.5u b=0 m=1
-XRb2 VDD G2 GND rppd w=0.5u l=2.76u b=0 m=1
+XRg2 G2R G2 GND rppd w=35.02u l=0.5u b=0 m=1
+XRb2 VDD G2 GND rppd w=0.5u l=4.59u b=0 m=1
 * Rb3 as three series units: one 192 um body would set the height of the whole device row
-XRb3a G2 RB3A GND rppd w=0.5u l=83.71u b=0 m=1
-XRb3b RB3A RB3B GND rppd w=0.5u l=83.71u b=0 m=1
-XRb3c RB3B GND GND rppd w=0.5u l=83.71u b=0 m=1
+XRb3a G2 RB3A GND rppd w=0.5u l=78.08u b=0 m=1
+XRb3b RB3A RB3B GND rppd w=0.5u l=78.08u b=0 m=1
+XRb3c RB3B GND GND rppd w=0.5u l=78.08u b=0 m=1
 XM2 D2 G2 S2 B2 sg13_lv_nmos w=10u l=0.13u ng=5 m=13 rfmode=1
 XRb4 VDD B2 GND rppd w=0.5u l=17.71u b=0 m=1
 XRb5 B2 GND GND rppd w=0.5u l=126.73u b=0 m=1

@@ -67,8 +67,8 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
 
 ## State of the design (measured, 2026-12-16)
 - Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): **every row
-  passes**. Worst case (session 5): P_DC 5.983 mW (ff/85), S21 min 10.38 dB (ss/85), NF50 4.20 dB (ss/85), IIP3
-  -7.83 dBm (ss/-40), K 1.062 (ss/-40), S11 -11.89 dB, S22 -10.62 dB, S12 -25.24 dB. The servo drop across Rd is
+  passes**. Worst case (session 5): P_DC 5.984 mW (ff/85), S21 min 10.50 dB (ss/85), NF50 4.02 dB (ss/85), IIP3
+  -7.93 dBm (ss/-40), K 1.081 (ss/-40), S11 -11.83 dB, S22 -10.66 dB, S12 -25.22 dB. The servo drop across Rd is
   k*VDD = VDD/18 (67 mV; 180 mV before), which gives M1/M2 113 mV more headroom, then a re-tune
   (designs/uwb_lna/design_notes.md, session 5). No limit was moved. Full grid: about 6 min on 4 jobs.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread

@@ -336,3 +336,36 @@ Levers measured on this design that need a second resistor type (not in the netl
   unchanged, S11 -11.89 -> -11.12 (ss/85), ripple 2.36; half rppd / half rsil: NF 4.11, IIP3 -7.75, S11 -11.53.
 - A MOS triode shunt at G2 (2 pF + sg13_lv_nmos w 0.5-2u, gate at VDD, for a loss that falls with temperature):
   gain fell equally hot and cold (-0.27 dB at 6.9 GHz, w 1u), IIP3 +0.23 for S21 min -0.25: no gain.
+
+### Session 5, second step: IIP3 margin traded for S21 min and NF (committed design)
+A random local search from the design above spent most of IIP3's margin on gain and noise: Rfb l 3.34 -> 3.51u
+(~490 ohm), Cfb 11.32 -> 10.79 um, XRb2 l 2.76 -> 4.59u, XRb3 units l 83.71 -> 78.08u, XRg2 w 35.54 -> 35.02u, Cg2 22.72
+-> 22.75 um, Lg1 w 5 -> 7 din 32.4 -> 31.4 (dout 84 -> 99 um, R 5.0 -> ~3.9 ohm), Ls1 din 31.2 -> 34.2, Ld1 w 4.5 -> 5
+din 123 -> 120.5 (dout 210 -> 214.5 um; at 210 um, din 116: IIP3 -7.97 and S11 -11.39 in the search, not taken).
+Full-form `agbench corners uwb_lna` (15 points, build/corners/uwb_lna-2), RESULT PASS:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.361 | 12.58 | 1.89 | -12.12 | -10.95 | -25.40 | 2.42 | -7.41 | 1.131 | 1.087 | 0.19 |
+| tt/27C | 5.471 | 11.78 | 1.76 | -12.94 | -11.30 | -25.39 | 3.19 | -6.76 | 1.321 | 1.202 | 0.19 |
+| tt/85C | 5.562 | 10.69 | 1.67 | -12.24 | -11.46 | -25.29 | 3.94 | -5.89 | 1.557 | 1.327 | 0.19 |
+| ss/-40C | 5.038 | 12.56 | 2.18 | -12.05 | -10.66 | -25.45 | 2.45 | -7.93 | 1.081 | 1.051 | 0.18 |
+| ss/27C | 5.126 | 11.65 | 2.03 | -12.78 | -10.73 | -25.41 | 3.25 | -7.12 | 1.279 | 1.167 | 0.18 |
+| ss/85C | 5.199 | 10.50 | 1.93 | -12.00 | -10.70 | -25.30 | 4.02 | -6.07 | 1.520 | 1.288 | 0.18 |
+| ff/-40C | 5.735 | 12.75 | 1.68 | -12.08 | -10.73 | -25.48 | 2.36 | -7.13 | 1.194 | 1.134 | 0.19 |
+| ff/27C | 5.870 | 11.96 | 1.56 | -12.18 | -11.06 | -25.48 | 3.12 | -6.63 | 1.386 | 1.254 | 0.19 |
+| ff/85C | 5.984 | 10.86 | 1.49 | -11.84 | -11.28 | -25.38 | 3.86 | -5.97 | 1.631 | 1.390 | 0.19 |
+| sf/-40C | 5.369 | 12.73 | 1.82 | -12.36 | -10.93 | -25.51 | 2.42 | -7.53 | 1.111 | 1.072 | 0.19 |
+| sf/27C | 5.482 | 11.88 | 1.69 | -12.84 | -11.11 | -25.49 | 3.20 | -6.81 | 1.303 | 1.187 | 0.19 |
+| sf/85C | 5.589 | 10.77 | 1.58 | -12.07 | -11.14 | -25.39 | 3.96 | -5.86 | 1.538 | 1.309 | 0.19 |
+| fs/-40C | 5.358 | 12.53 | 1.99 | -11.83 | -10.99 | -25.33 | 2.41 | -7.43 | 1.147 | 1.099 | 0.19 |
+| fs/27C | 5.464 | 11.73 | 1.86 | -12.68 | -11.34 | -25.32 | 3.17 | -6.82 | 1.339 | 1.218 | 0.19 |
+| fs/85C | 5.552 | 10.64 | 1.78 | -12.49 | -11.59 | -25.22 | 3.92 | -6.02 | 1.579 | 1.348 | 0.19 |
+
+Worst per row (margin; session 4 in brackets): P_DC 5.984 ff/85 (0.016) [5.983]; S21 min 10.50 ss/85 (0.50) [10.02];
+ripple 2.18 ss/-40 [2.78]; S11 -11.83 fs/-40 (1.83) [-10.79]; S22 -10.66 ss/-40 (0.66) [-10.41]; S12 -25.22 fs/85 (0.22)
+[-25.50]; NF50 4.02 ss/85 (0.48) [4.38]; IIP3 -7.93 ss/-40 (0.07) [-7.89]; K 1.081 ss/-40 (0.08) [1.024]; ibody85 0.19 uA.
+lna_bias with this core: 15 points PASS (PM >= 84.4 deg), MC 3.85 %.
+What binds now: IIP3 at ss/-40 (the highest mid-band gain, 13.5 dB at 6.9 GHz, against OIP3 ~ +5.6 dBm) against
+S21 min at ss/85 at 10.6 GHz (the gain falls ~1.7 dB from 4 to 10.6 GHz) and NF at ss/85; P_DC at ff/85 fixes the
+current (ss runs 13 % lower: Rd follows res_wcs). The next steps measured above need rsil/rhigh in the tiler.
