@@ -316,3 +316,100 @@ NF50 5.6):
 
 Loss budget on this state (tt/27): all wiring R +2.13 dB, all C +2.99. The post-layout misses are the listed ones
 (S21 min, ripple, S11, S22, NF50 at ss/85); none added, none removed.
+
+## Session 5 (branch design5): headroom back from Rd, re-tuned for margin
+Measured levers (scratch runs, base = session-4 netlist; IIP3 at Pin -30 dBm, 200 ns Hann, as the short bench):
+- **Servo drop k*VDD.** Rd takes k*VDD of the 1.2 V stack. k 3/20 -> 1/18 (drop 180 -> 67 mV, Rd 40 -> 15.5 ohm at
+  the same current, rppd w=13.5u l=0.5u): S21 min ss/85 10.02 -> 10.89 dB, IIP3 ss/-40 -7.88 -> -7.70, ff/-40 -7.87 ->
+  -7.05 (M1 and M2 get the 113 mV), but S22 -10.41 -> -8.82 and K 1.02 -> 0.91 before re-tuning; k = 2/19 (28 ohm)
+  gave half of it. Rd at 0.5 um length is 35 % contact resistance (tc < 0, corner-independent), so the LNA current now
+  rises ~3 % from -40 to 85 C (was +1 %). lna_bias: one tap unit over 17 (XRk1), the matched attenuators 9 over 8
+  units (the OTA inputs at 0.53 V, as 0.54 V before). Monte Carlo spread 3.85 % (was 2.98 %; the OTA offset is now
+  1.1 % of a 67 mV drop).
+- **M2 size.** m 12 -> 16 / 20 / 24: IIP3 ss/-40 +1.0 / +2.0 / +2.9 dB against S21 min ss/85 -0.55 / -1.27 / -2.0 dB
+  (the larger device is further from its VDS knee); K falls (0.80 at m=16) and S11 moves, so it only pays with a
+  re-tune; the re-tunes settled at m = 13.
+- **Bias current and IIP3.** k*VDD scaled by 0.9 / 1.12 at fixed sizes: S21 min ss/85 -0.58 / +0.52 dB, IIP3 ss/-40
+  +0.05 / -0.09, ff/-40 +0.34 / -0.50: at ss/-40 OIP3 follows the current, so a PTAT or corner-independent current
+  buys S21 at ss/85 but little IIP3 at ss/-40 (the binding point).
+- **The 10 MHz beat at S2** (ideal 1 nF from S2 to GND, scratch only): IIP3 +1.4 dB ss/-40, +1.0 dB ff/-40. Not
+  realisable as a capacitor (~600 pF needed to beat M2's 1/gm at 10 MHz).
+- **rsil Rfb** (same value at 27 C, tc +3100 ppm/K: Rfb -21 % at -40 C): IIP3 +0.27 ss/-40, +0.5 ff/-40, NF -0.17 dB,
+  S21 min +0.03, but S11 at ss/85 -9.94 (fails) and ripple 3.34 dB before re-tuning. Not used: the tiler (lib/tile.tcl)
+  draws only rppd; a second resistor type in the block needs a leaf cell first.
+- Tried and dropped: XRb2 longer (lower VG2, 10 um: ff/-40 IIP3 +0.28, ss/-40 0); M2 body divider XRb5 140 um / 40 um
+  (IIP3 -0.1 / +0.1..0.2); an rppd across Ld2 (150/300/600 ohm: K +0.6/+0.3/+0.16, S22 -0.7..-0.4 dB better, S21 min
+  -1.4/-0.7/-0.37 dB); M1 m 30 / 48 (S21 min +0.05 / -0.56, IIP3 +0.08 / +0.2).
+Re-tune: random local search, then coordinate descent (scratch), 12 PVT points sp/noise/stab plus two-tone at ss/-40
+and ff/-40, Ld1 held at 210 um across. Changes: k 1/18 (above); XRd w 8.5u l 1.055u -> w 13.36u l 0.5u; M1 m 39 -> 42;
+M2 m 12 -> 13; Rfb l 3.23 -> 3.34u; Cfb 10.51 -> 11.32 um; Cin 2 x 54.44 -> 2 x 61.99 um; Cbyp 70.60 -> 74.43 um;
+Cg2 25.69 -> 22.72 um; Cout 50 -> 46.92 um; XRg2 w 29 -> 35.54u; XRb2 l 3.11 -> 2.76u; XRb3 units l 64.01 -> 83.71u;
+XRb5 l 71.66 -> 126.73u (M2 body 0.96 -> 1.02 V); Lg1 w 4 -> 5 din 30.9 -> 32.4 (R 5.6 -> 5.0 ohm); Ls1 din 26.5 -> 31.2;
+Ld1 w 4 -> 4.5 din 127.2 -> 123 (dout 207 -> 210 um, R 31 -> 27 ohm); Lg2 din 35.8 -> 36.6; Ld2 din 93.8 -> 74.8.
+Full-form `agbench corners uwb_lna` (15 points, build/corners/uwb_lna-1), RESULT PASS:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.361 | 12.54 | 1.54 | -12.19 | -10.90 | -25.38 | 2.53 | -7.31 | 1.111 | 1.074 | 0.19 |
+| tt/27C | 5.470 | 11.69 | 1.44 | -13.15 | -11.26 | -25.39 | 3.34 | -6.66 | 1.327 | 1.205 | 0.19 |
+| tt/85C | 5.561 | 10.56 | 1.36 | -12.58 | -11.45 | -25.30 | 4.12 | -5.81 | 1.591 | 1.342 | 0.19 |
+| ss/-40C | 5.037 | 12.51 | 1.82 | -12.12 | -10.62 | -25.43 | 2.56 | -7.83 | 1.062 | 1.039 | 0.19 |
+| ss/27C | 5.125 | 11.57 | 1.70 | -12.98 | -10.70 | -25.41 | 3.39 | -7.01 | 1.286 | 1.170 | 0.19 |
+| ss/85C | 5.198 | 10.38 | 1.61 | -12.03 | -10.68 | -25.31 | 4.20 | -5.97 | 1.553 | 1.302 | 0.19 |
+| ff/-40C | 5.734 | 12.70 | 1.33 | -12.14 | -10.70 | -25.46 | 2.48 | -7.04 | 1.174 | 1.120 | 0.19 |
+| ff/27C | 5.869 | 11.87 | 1.24 | -12.64 | -11.02 | -25.48 | 3.27 | -6.55 | 1.393 | 1.256 | 0.19 |
+| ff/85C | 5.983 | 10.73 | 1.18 | -12.24 | -11.25 | -25.40 | 4.05 | -5.92 | 1.666 | 1.406 | 0.19 |
+| sf/-40C | 5.368 | 12.69 | 1.48 | -12.43 | -10.88 | -25.49 | 2.54 | -7.43 | 1.091 | 1.060 | 0.19 |
+| sf/27C | 5.481 | 11.80 | 1.37 | -13.26 | -11.08 | -25.49 | 3.35 | -6.71 | 1.309 | 1.189 | 0.19 |
+| sf/85C | 5.589 | 10.65 | 1.28 | -12.38 | -11.11 | -25.40 | 4.14 | -5.77 | 1.571 | 1.323 | 0.19 |
+| fs/-40C | 5.357 | 12.48 | 1.63 | -11.89 | -10.94 | -25.31 | 2.52 | -7.34 | 1.128 | 1.086 | 0.19 |
+| fs/27C | 5.464 | 11.65 | 1.53 | -12.87 | -11.29 | -25.32 | 3.32 | -6.73 | 1.346 | 1.221 | 0.19 |
+| fs/85C | 5.551 | 10.51 | 1.47 | -12.85 | -11.55 | -25.24 | 4.10 | -5.94 | 1.614 | 1.364 | 0.19 |
+
+Worst per row (margin; session 4 in brackets): P_DC 5.983 ff/85 (0.017) [5.983]; S21 min 10.38 ss/85 (0.38) [10.02];
+ripple 1.82 ss/-40 [2.78]; S11 -11.89 fs/-40 (1.89) [-10.79]; S22 -10.62 ss/-40 (0.62) [-10.41]; S12 -25.24 fs/85 (0.24)
+[-25.50]; NF50 4.20 ss/85 (0.30) [4.38]; IIP3 -7.83 ss/-40 (0.17) [-7.89]; K 1.062 ss/-40 (0.06) [1.024].
+lna_bias (k = 1/18): 15 points PASS (PM >= 84.4 deg, start-up, VBS 0.4998 V, P_bias <= 0.116 mW); MC 3.85 % (40 runs, seed 11).
+Levers measured on this design that need a second resistor type (not in the netlist: lib/tile.tcl draws rppd only):
+- Corner-independent LNA current (scratch, ideal tap k*f per corner: ss f = 1.139, tt/sf/fs 1.07, ff 1.0, i.e. every
+  corner at the ff current, P_DC 5.966 ff/85): S21 min worst 10.38 -> 10.73 dB (now ff/85; ss/85 11.06), NF50
+  4.20 -> 4.08 (ss/85), IIP3 ss/-40 -7.79, K 1.022 (ss/-40). Calculated from the kit's rsh corners and tc1 (not
+  simulated): a tap top of ~39 % rhigh + ~33 % rsil + rppd by value over the rppd string follows Rd's +/-6.5 %
+  (its body share) with a near-zero tc.
+- Rfb in rsil (w 0.5u l 33.4u, same value at 27 C): NF50 4.20 -> 4.01, IIP3 ss/-40 -7.83 -> -7.63, S21 min 10.38
+  unchanged, S11 -11.89 -> -11.12 (ss/85), ripple 2.36; half rppd / half rsil: NF 4.11, IIP3 -7.75, S11 -11.53.
+- A MOS triode shunt at G2 (2 pF + sg13_lv_nmos w 0.5-2u, gate at VDD, for a loss that falls with temperature):
+  gain fell equally hot and cold (-0.27 dB at 6.9 GHz, w 1u), IIP3 +0.23 for S21 min -0.25: no gain.
+
+### Session 5, second step: IIP3 margin traded for S21 min and NF (committed design)
+A random local search from the design above spent most of IIP3's margin on gain and noise: Rfb l 3.34 -> 3.51u
+(~490 ohm), Cfb 11.32 -> 10.79 um, XRb2 l 2.76 -> 4.59u, XRb3 units l 83.71 -> 78.08u, XRg2 w 35.54 -> 35.02u, Cg2 22.72
+-> 22.75 um, Lg1 w 5 -> 7 din 32.4 -> 31.4 (dout 84 -> 99 um, R 5.0 -> ~3.9 ohm), Ls1 din 31.2 -> 34.2, Ld1 w 4.5 -> 5
+din 123 -> 120.5 (dout 210 -> 214.5 um; at 210 um, din 116: IIP3 -7.97 and S11 -11.39 in the search, not taken).
+Full-form `agbench corners uwb_lna` (15 points, build/corners/uwb_lna-2), RESULT PASS:
+
+| point | pdc_mw | s21_min_db | s21_ripple_db | s11_max_db | s22_max_db | s12_max_db | nf50_max_db | iip3_dbm | k_min | mu_min | ibody85_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt/-40C | 5.361 | 12.58 | 1.89 | -12.12 | -10.95 | -25.40 | 2.42 | -7.41 | 1.131 | 1.087 | 0.19 |
+| tt/27C | 5.471 | 11.78 | 1.76 | -12.94 | -11.30 | -25.39 | 3.19 | -6.76 | 1.321 | 1.202 | 0.19 |
+| tt/85C | 5.562 | 10.69 | 1.67 | -12.24 | -11.46 | -25.29 | 3.94 | -5.89 | 1.557 | 1.327 | 0.19 |
+| ss/-40C | 5.038 | 12.56 | 2.18 | -12.05 | -10.66 | -25.45 | 2.45 | -7.93 | 1.081 | 1.051 | 0.18 |
+| ss/27C | 5.126 | 11.65 | 2.03 | -12.78 | -10.73 | -25.41 | 3.25 | -7.12 | 1.279 | 1.167 | 0.18 |
+| ss/85C | 5.199 | 10.50 | 1.93 | -12.00 | -10.70 | -25.30 | 4.02 | -6.07 | 1.520 | 1.288 | 0.18 |
+| ff/-40C | 5.735 | 12.75 | 1.68 | -12.08 | -10.73 | -25.48 | 2.36 | -7.13 | 1.194 | 1.134 | 0.19 |
+| ff/27C | 5.870 | 11.96 | 1.56 | -12.18 | -11.06 | -25.48 | 3.12 | -6.63 | 1.386 | 1.254 | 0.19 |
+| ff/85C | 5.984 | 10.86 | 1.49 | -11.84 | -11.28 | -25.38 | 3.86 | -5.97 | 1.631 | 1.390 | 0.19 |
+| sf/-40C | 5.369 | 12.73 | 1.82 | -12.36 | -10.93 | -25.51 | 2.42 | -7.53 | 1.111 | 1.072 | 0.19 |
+| sf/27C | 5.482 | 11.88 | 1.69 | -12.84 | -11.11 | -25.49 | 3.20 | -6.81 | 1.303 | 1.187 | 0.19 |
+| sf/85C | 5.589 | 10.77 | 1.58 | -12.07 | -11.14 | -25.39 | 3.96 | -5.86 | 1.538 | 1.309 | 0.19 |
+| fs/-40C | 5.358 | 12.53 | 1.99 | -11.83 | -10.99 | -25.33 | 2.41 | -7.43 | 1.147 | 1.099 | 0.19 |
+| fs/27C | 5.464 | 11.73 | 1.86 | -12.68 | -11.34 | -25.32 | 3.17 | -6.82 | 1.339 | 1.218 | 0.19 |
+| fs/85C | 5.552 | 10.64 | 1.78 | -12.49 | -11.59 | -25.22 | 3.92 | -6.02 | 1.579 | 1.348 | 0.19 |
+
+Worst per row (margin; session 4 in brackets): P_DC 5.984 ff/85 (0.016) [5.983]; S21 min 10.50 ss/85 (0.50) [10.02];
+ripple 2.18 ss/-40 [2.78]; S11 -11.83 fs/-40 (1.83) [-10.79]; S22 -10.66 ss/-40 (0.66) [-10.41]; S12 -25.22 fs/85 (0.22)
+[-25.50]; NF50 4.02 ss/85 (0.48) [4.38]; IIP3 -7.93 ss/-40 (0.07) [-7.89]; K 1.081 ss/-40 (0.08) [1.024]; ibody85 0.19 uA.
+lna_bias with this core: 15 points PASS (PM >= 84.4 deg), MC 3.85 %.
+What binds now: IIP3 at ss/-40 (the highest mid-band gain, 13.5 dB at 6.9 GHz, against OIP3 ~ +5.6 dBm) against
+S21 min at ss/85 at 10.6 GHz (the gain falls ~1.7 dB from 4 to 10.6 GHz) and NF at ss/85; P_DC at ff/85 fixes the
+current (ss runs 13 % lower: Rd follows res_wcs). The next steps measured above need rsil/rhigh in the tiler.
