@@ -260,8 +260,9 @@ proc floor::draw {sub Ilist ports} {
     set r $I(XRd)
     lassign [dict get $r bbox] x0 y0 x1 y1
     set bRd [put XRd $r n [expr {[cx [at XLd2 padB]] - ($x1 - $x0)/2.0}] 5.0]
-    # ---- Cvg1 below Cin
-    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {[lindex $bCin2 0] + 3.0}] [expr {[lindex $bCin2 1] - 4.0 - ([lindex [dict get $I(XCvg1) bbox] 3] - [lindex [dict get $I(XCvg1) bbox] 1])}]]
+    # ---- Cvg1 below Cin, right-aligned 3 um inside it: its GND bridge to the strap stays short whatever Cin's size
+    lassign [dict get $I(XCvg1) bbox] x0 y0 x1 y1
+    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 3.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
     # ---- strip, left part: Cfb, Rb1 and Rfb
     set bCfb [put XCfb $I(XCfb) n 14.0 14.0]
     set bRfb [put XRfb $I(XRfb) 90 [expr {[lindex [at XM1 D] 0] - 8.0}] [expr {[lindex $rM1 3] + 1.0}]]
@@ -637,7 +638,9 @@ proc floor::dcwires {Y} {
     wire metal2 0.3 [list [cx $s] [cy $s] [expr {$gr0 + 2.0}] [cy $s]]
     stack $gr0 [expr {[cy $s] - 1.0}] [expr {$gr0 + 3.0}] [expr {[cy $s] + 1.0}] 2 7
     # Cvg1's bottom plate to the GND strap on Metal5
+    # (a band at most 24 um tall: Metal5 wider than 30 um both ways must be slotted, Slt.c)
     lassign [at XCvg1 bbox] x0 y0 x1 y1
+    set yc [expr {($y0 + $y1)/2}]; set y0 [expr {max($y0, $yc - 12.0)}]; set y1 [expr {min($y1, $yc + 12.0)}]
     R metal5 [expr {[ok XCvg1 1] ? $x1 : $x1 + 1.0}] $y0 [expr {$gx0 + 4.0}] $y1
     R via5 [expr {$gx0 + 0.45}] [expr {$y0 + 0.45}] [expr {$gx0 + 3.55}] [expr {$y1 - 0.45}]
     # ---- the bias string above Cbyp: heads out on Metal3 to Metal2 rows above and below it
