@@ -155,6 +155,7 @@ proc floor::mos {lf} {
     set nxc [expr {$ox0 + 1.0}]; set nyc [expr {$oy1 - 1.0}]
     dict create cell $cell bbox [list $ox0 $oy0 $ox1 $oy1] S [list $sx0 $sy0 $sx1 $sy1] D [list $b0 $dy0 $b1 $dy1] \
         G [list [expr {$xs0-0.15}] [expr {$gy0-0.30}] [expr {$a0-0.45}] [expr {$gy1+0.05}]] \
+        Gx [list [expr {$a0-0.45}] [expr {$gy0-0.30}] [expr {$b0-0.5}] [expr {$gy1+0.05}]] \
         B [list [expr {$bxc-0.15}] [expr {$byc-0.25}] [expr {$bxc+0.15}] [expr {$byc+0.25}]] \
         NW [list [expr {$nxc-0.15}] [expr {$nyc-0.25}] [expr {$nxc+0.15}] [expr {$nyc+0.25}]] \
         ring [list [expr {$ox0-0.8}] [expr {$oy0-0.8}] [expr {$ox1+0.8}] [expr {$oy1+0.8}]]
@@ -332,6 +333,11 @@ proc floor::route {sub ports} {
     lassign [at XLg1 padB] l0 - l1
     R metal7 $sx0 [expr {$gc - 3.0}] [expr {max($sx1, $l1)}] [lead XLg1 1 $HS 1]
     if {[ok XM1 1]} { R metal4 $sx1 $gy0 [expr {$gx0 + 0.5}] $gy1 }
+    # M1's gate strap lifted to Metal4 on to the drain band (the leaf lifts its left 30 %): the Metal3 run from the
+    # feed to the far unit gates (where the extraction lumps them) roughly halves
+    lassign [at XM1 Gx] ex0 ey0 ex1 ey1
+    R metal4 $ex0 $ey0 $ex1 $ey1
+    R via3 [expr {$ex0 + 0.5}] [expr {$ey0 + 0.05}] [expr {$ex1 - 0.05}] [expr {$ey1 - 0.05}]
     set ox0 [expr {$r1x0 + 0.8}]
     R metal4 $sx1 [expr {$gc - 3.0}] [expr {$ox0 + 2.7}] [expr {$gc + 1.5}]
     label_net G1 [expr {$sx0+1}] $gc metal7
