@@ -263,7 +263,7 @@ proc floor::draw {sub Ilist ports} {
     set bRd [put XRd $r n [expr {[cx [at XLd2 padB]] - ($x1 - $x0)/2.0}] 5.0]
     # ---- Cvg1 below Cin, right-aligned 3 um inside it: its GND bridge to the strap stays short whatever Cin's size
     lassign [dict get $I(XCvg1) bbox] x0 y0 x1 y1
-    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 3.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
+    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 6.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
     # ---- strip, left part: Cfb, Rb1 and Rfb
     set bCfb [put XCfb $I(XCfb) n 14.0 14.0]
     set bRfb [put XRfb $I(XRfb) 90 [expr {[lindex [at XM1 D] 0] - 8.0}] [expr {[lindex $rM1 3] + 1.0}]]
@@ -483,20 +483,16 @@ proc floor::route {sub ports} {
     R via5 [expr {$gx0 + 0.45}] [expr {$Y + 0.45}] [expr {$gx1 - 0.45}] [expr {$Y + 3.55}]
     dict set pins GND [pin GND [expr {($gx0 + $gx1)/2}] [expr {$gx1 - $gx0}] $Y]
     set ::floor::gnd [list $gx0 $gx1 $gr0 $gr1]
-    # ---------------- IN: the Cin bottom plates joined by a Metal5 column on their left, down to the pin
-    lassign [at XCin_1 bbox] cx0 - - cy1
-    set ix0 [expr {$cx0 - 6.0}]
-    R metal5 $ix0 $Y [expr {$cx0 - 1.0}] $cy1
-    foreach c {XCin_1 XCin_2} { lassign [at $c bbox] - y0 - y1; if {[ok $c 1]} { R metal5 $ix0 $y0 [expr {$cx0 + 0.6}] $y1 } }
-    R metal4 $ix0 $Y [expr {$ix0 + 4.0}] [expr {$Y + 2.0}]
-    R via4 [expr {$ix0 + 0.05}] [expr {$Y + 0.05}] [expr {$ix0 + 3.95}] [expr {$Y + 1.95}]
-    dict set pins IN [pin IN [expr {$ix0 + 2.0}] 4.0 $Y]
-    # ---------------- OUT: Cout's bottom plate down on Metal5 (beside Lg2), Metal4 at the pin
+    # ---------------- IN and OUT: from the bottom edge of the Cin_2 / Cout bottom plate (Metal5) down on a 3 um TopMetal2
+    # column to the pin (IN: Cin_1's plate joined to Cin_2's across their gap), not the Metal5 columns beside the plates
+    # (IN's ran the full height of both, 6.6 um wide): IN's C to substrate 68.6 -> 66.6 fF, measured
+    lassign [at XCin_1 bbox] cx0 c1y0
+    lassign [at XCin_2 bbox] - c2y0 - c2y1
+    if {[ok XCin_1 1] && [ok XCin_2 1]} { R metal5 $cx0 [expr {$c2y1 - 0.6}] [expr {$cx0 + 3.0}] [expr {$c1y0 + 0.6}] }
+    dict set pins IN [portcol IN $cx0 $c2y0 [ok XCin_2 1] $Y 0]
+    # OUT passes under the GND strap along the bottom edge (TopMetal2, Y+4 .. Y+18) on Metal5
     lassign [at XCout bbox] cx0 cy0 cx1 cy1
-    R metal5 $cx0 $Y [expr {$cx0 + 6.0}] [expr {[ok XCout 1] ? $cy0 + 0.6 : $cy0 - 1.0}]
-    R metal4 $cx0 $Y [expr {$cx0 + 6.0}] [expr {$Y + 2.0}]
-    R via4 [expr {$cx0 + 0.05}] [expr {$Y + 0.05}] [expr {$cx0 + 5.95}] [expr {$Y + 1.95}]
-    dict set pins OUT [pin OUT [expr {$cx0 + 3.0}] 6.0 $Y]
+    dict set pins OUT [portcol OUT $cx0 $cy0 [ok XCout 1] $Y 1]
     # ---------------- DC nets (thin wires)
     set pins [dict merge $pins [dcwires $Y]]
     lassign [bbox_all] x0 y0 x1 y1
@@ -531,6 +527,26 @@ proc floor::pin {n x wd y} {
     label $n FreeSans 0.3 0 0 0 c metal4
     port make
     return [list $x $wd]
+}
+
+# a port column 3 um wide at x0: Metal5 out of a MIM bottom plate whose bbox bottom is yb (joined when ok), a stack to
+# TopMetal2 below it (its TopMetal1 1.2 um below the plate's edge), TopMetal2 down to the pin stack (under5: the last
+# 30 um on Metal5, under the GND strap along the bottom edge); stacks 10 um tall (TopVia2 cuts are 1.1 ohm each in the
+# extraction: 3 x 3 um stacks put 4 ohm in series with each port, S21 -0.4 dB, measured); returns the pin's {x width}
+proc floor::portcol {n x0 yb ok Y under5} {
+    set x1 [expr {$x0 + 3.0}]
+    R metal5 $x0 [expr {$yb - 11.2}] $x1 [expr {$ok ? $yb + 0.6 : $yb - 1.0}]
+    stack $x0 [expr {$yb - 11.2}] $x1 [expr {$yb - 1.2}] 5 7
+    if {$under5} {
+        R metal7 $x0 [expr {$Y + 20.0}] $x1 [expr {$yb - 1.2}]
+        stack $x0 [expr {$Y + 20.0}] $x1 [expr {$Y + 30.0}] 5 7
+        R metal5 $x0 $Y $x1 [expr {$Y + 30.0}]
+        stack $x0 $Y $x1 [expr {$Y + 4.0}] 4 5
+    } else {
+        R metal7 $x0 $Y $x1 [expr {$yb - 1.2}]
+        stack $x0 $Y $x1 [expr {$Y + 10.0}] 4 7
+    }
+    pin $n [expr {$x0 + 1.5}] 3.0 $Y
 }
 
 # Manhattan wire through points on one layer, width wd
