@@ -583,7 +583,11 @@ proc floor::dcwires {Y} {
     # VDD: M1's NWell ring up and right on Metal2 (y 32.9) to a column beside Cbyp, down to the sense resistor's stack
     set xb2 [expr {[lindex [at XLd1 bbox] 2] + 2.2}]; set xg2 [expr {$xb2 - 1.3}]; set xvd [expr {$xb2 + 1.7}]
     set nw [at XM1 NW]
-    wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xvd 32.9 $xvd 6.0]
+    # XRg2's head fields carry Metal1-4 up to its top: the row steps up left of it into the gap below Rb3a (yv)
+    lassign [at XRg2 bbox] qx0 - - qy1
+    lassign [at XRb3a bbox] - qy2
+    set yv [expr {max(32.9, ($qy1 + $qy2)/2.0)}]; set xj [expr {$qx0 - 1.0}]
+    wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xj 32.9 $xj $yv $xvd $yv $xvd 6.0]
     lassign [at XRd A] ax0
     lassign [at XRd bbox] - - - ry1
     wire metal2 0.3 [list $xvd [expr {$ry1 + 2.5}] [expr {$ax0 + 1.0}] [expr {$ry1 + 2.5}]]
@@ -703,8 +707,8 @@ proc floor::dcwires {Y} {
     v2 $xg2 [dict get $row RB3A]
     wire metal3 0.3 [list $xb2 4.5 $xb2 [dict get $row B2]]
     v2 $xb2 [dict get $row B2]
-    v2 $xvd 32.9
-    wire metal3 0.3 [list $xvd 32.9 $xvd [dict get $row VDD]]
+    v2 $xvd $yv
+    wire metal3 0.3 [list $xvd $yv $xvd [dict get $row VDD]]
     v2 $xvd [dict get $row VDD]
     foreach n {GNDt GNDb} {
         stack $gr0 [expr {[dict get $row $n] - 1.0}] [expr {$gr0 + 3.0}] [expr {[dict get $row $n] + 1.0}] 2 7
