@@ -155,6 +155,7 @@ proc floor::mos {lf} {
     set nxc [expr {$ox0 + 1.0}]; set nyc [expr {$oy1 - 1.0}]
     dict create cell $cell bbox [list $ox0 $oy0 $ox1 $oy1] S [list $sx0 $sy0 $sx1 $sy1] D [list $b0 $dy0 $b1 $dy1] \
         G [list [expr {$xs0-0.15}] [expr {$gy0-0.30}] [expr {$a0-0.45}] [expr {$gy1+0.05}]] \
+        Gx [list [expr {$a0-0.45}] [expr {$gy0-0.30}] [expr {$b0-0.5}] [expr {$gy1+0.05}]] \
         B [list [expr {$bxc-0.15}] [expr {$byc-0.25}] [expr {$bxc+0.15}] [expr {$byc+0.25}]] \
         NW [list [expr {$nxc-0.15}] [expr {$nyc-0.25}] [expr {$nxc+0.15}] [expr {$nyc+0.25}]] \
         ring [list [expr {$ox0-0.8}] [expr {$oy0-0.8}] [expr {$ox1+0.8}] [expr {$oy1+0.8}]]
@@ -260,8 +261,9 @@ proc floor::draw {sub Ilist ports} {
     set r $I(XRd)
     lassign [dict get $r bbox] x0 y0 x1 y1
     set bRd [put XRd $r n [expr {[cx [at XLd2 padB]] - ($x1 - $x0)/2.0}] 5.0]
-    # ---- Cvg1 below Cin
-    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {[lindex $bCin2 0] + 3.0}] [expr {[lindex $bCin2 1] - 4.0 - ([lindex [dict get $I(XCvg1) bbox] 3] - [lindex [dict get $I(XCvg1) bbox] 1])}]]
+    # ---- Cvg1 below Cin, right-aligned 3 um inside it: its GND bridge to the strap stays short whatever Cin's size
+    lassign [dict get $I(XCvg1) bbox] x0 y0 x1 y1
+    set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 6.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
     # ---- strip, left part: Cfb, Rb1 and Rfb
     set bCfb [put XCfb $I(XCfb) n 14.0 14.0]
     set bRfb [put XRfb $I(XRfb) 90 [expr {[lindex [at XM1 D] 0] - 8.0}] [expr {[lindex $rM1 3] + 1.0}]]
@@ -331,6 +333,11 @@ proc floor::route {sub ports} {
     lassign [at XLg1 padB] l0 - l1
     R metal7 $sx0 [expr {$gc - 3.0}] [expr {max($sx1, $l1)}] [lead XLg1 1 $HS 1]
     if {[ok XM1 1]} { R metal4 $sx1 $gy0 [expr {$gx0 + 0.5}] $gy1 }
+    # M1's gate strap lifted to Metal4 on to the drain band (the leaf lifts its left 30 %): the Metal3 run from the
+    # feed to the far unit gates (where the extraction lumps them) roughly halves
+    lassign [at XM1 Gx] ex0 ey0 ex1 ey1
+    R metal4 $ex0 $ey0 $ex1 $ey1
+    R via3 [expr {$ex0 + 0.5}] [expr {$ey0 + 0.05}] [expr {$ex1 - 0.05}] [expr {$ey1 - 0.05}]
     set ox0 [expr {$r1x0 + 0.8}]
     R metal4 $sx1 [expr {$gc - 3.0}] [expr {$ox0 + 2.7}] [expr {$gc + 1.5}]
     label_net G1 [expr {$sx0+1}] $gc metal7
@@ -476,20 +483,16 @@ proc floor::route {sub ports} {
     R via5 [expr {$gx0 + 0.45}] [expr {$Y + 0.45}] [expr {$gx1 - 0.45}] [expr {$Y + 3.55}]
     dict set pins GND [pin GND [expr {($gx0 + $gx1)/2}] [expr {$gx1 - $gx0}] $Y]
     set ::floor::gnd [list $gx0 $gx1 $gr0 $gr1]
-    # ---------------- IN: the Cin bottom plates joined by a Metal5 column on their left, down to the pin
-    lassign [at XCin_1 bbox] cx0 - - cy1
-    set ix0 [expr {$cx0 - 6.0}]
-    R metal5 $ix0 $Y [expr {$cx0 - 1.0}] $cy1
-    foreach c {XCin_1 XCin_2} { lassign [at $c bbox] - y0 - y1; if {[ok $c 1]} { R metal5 $ix0 $y0 [expr {$cx0 + 0.6}] $y1 } }
-    R metal4 $ix0 $Y [expr {$ix0 + 4.0}] [expr {$Y + 2.0}]
-    R via4 [expr {$ix0 + 0.05}] [expr {$Y + 0.05}] [expr {$ix0 + 3.95}] [expr {$Y + 1.95}]
-    dict set pins IN [pin IN [expr {$ix0 + 2.0}] 4.0 $Y]
-    # ---------------- OUT: Cout's bottom plate down on Metal5 (beside Lg2), Metal4 at the pin
+    # ---------------- IN and OUT: from the bottom edge of the Cin_2 / Cout bottom plate (Metal5) down on a 3 um TopMetal2
+    # column to the pin (IN: Cin_1's plate joined to Cin_2's across their gap), not the Metal5 columns beside the plates
+    # (IN's ran the full height of both, 6.6 um wide): IN's C to substrate 68.6 -> 66.6 fF, measured
+    lassign [at XCin_1 bbox] cx0 c1y0
+    lassign [at XCin_2 bbox] - c2y0 - c2y1
+    if {[ok XCin_1 1] && [ok XCin_2 1]} { R metal5 $cx0 [expr {$c2y1 - 0.6}] [expr {$cx0 + 3.0}] [expr {$c1y0 + 0.6}] }
+    dict set pins IN [portcol IN $cx0 $c2y0 [ok XCin_2 1] $Y 0]
+    # OUT passes under the GND strap along the bottom edge (TopMetal2, Y+4 .. Y+18) on Metal5
     lassign [at XCout bbox] cx0 cy0 cx1 cy1
-    R metal5 $cx0 $Y [expr {$cx0 + 6.0}] [expr {[ok XCout 1] ? $cy0 + 0.6 : $cy0 - 1.0}]
-    R metal4 $cx0 $Y [expr {$cx0 + 6.0}] [expr {$Y + 2.0}]
-    R via4 [expr {$cx0 + 0.05}] [expr {$Y + 0.05}] [expr {$cx0 + 5.95}] [expr {$Y + 1.95}]
-    dict set pins OUT [pin OUT [expr {$cx0 + 3.0}] 6.0 $Y]
+    dict set pins OUT [portcol OUT $cx0 $cy0 [ok XCout 1] $Y 1]
     # ---------------- DC nets (thin wires)
     set pins [dict merge $pins [dcwires $Y]]
     lassign [bbox_all] x0 y0 x1 y1
@@ -526,6 +529,26 @@ proc floor::pin {n x wd y} {
     return [list $x $wd]
 }
 
+# a port column 3 um wide at x0: Metal5 out of a MIM bottom plate whose bbox bottom is yb (joined when ok), a stack to
+# TopMetal2 below it (its TopMetal1 1.2 um below the plate's edge), TopMetal2 down to the pin stack (under5: the last
+# 30 um on Metal5, under the GND strap along the bottom edge); stacks 10 um tall (TopVia2 cuts are 1.1 ohm each in the
+# extraction: 3 x 3 um stacks put 4 ohm in series with each port, S21 -0.4 dB, measured); returns the pin's {x width}
+proc floor::portcol {n x0 yb ok Y under5} {
+    set x1 [expr {$x0 + 3.0}]
+    R metal5 $x0 [expr {$yb - 11.2}] $x1 [expr {$ok ? $yb + 0.6 : $yb - 1.0}]
+    stack $x0 [expr {$yb - 11.2}] $x1 [expr {$yb - 1.2}] 5 7
+    if {$under5} {
+        R metal7 $x0 [expr {$Y + 20.0}] $x1 [expr {$yb - 1.2}]
+        stack $x0 [expr {$Y + 20.0}] $x1 [expr {$Y + 30.0}] 5 7
+        R metal5 $x0 $Y $x1 [expr {$Y + 30.0}]
+        stack $x0 $Y $x1 [expr {$Y + 4.0}] 4 5
+    } else {
+        R metal7 $x0 $Y $x1 [expr {$yb - 1.2}]
+        stack $x0 $Y $x1 [expr {$Y + 10.0}] 4 7
+    }
+    pin $n [expr {$x0 + 1.5}] 3.0 $Y
+}
+
 # Manhattan wire through points on one layer, width wd
 proc floor::wire {layer wd pts} {
     set h [expr {$wd / 2.0}]
@@ -560,7 +583,11 @@ proc floor::dcwires {Y} {
     # VDD: M1's NWell ring up and right on Metal2 (y 32.9) to a column beside Cbyp, down to the sense resistor's stack
     set xb2 [expr {[lindex [at XLd1 bbox] 2] + 2.2}]; set xg2 [expr {$xb2 - 1.3}]; set xvd [expr {$xb2 + 1.7}]
     set nw [at XM1 NW]
-    wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xvd 32.9 $xvd 6.0]
+    # XRg2's head fields carry Metal1-4 up to its top: the row steps up left of it into the gap below Rb3a (yv)
+    lassign [at XRg2 bbox] qx0 - - qy1
+    lassign [at XRb3a bbox] - qy2
+    set yv [expr {max(32.9, ($qy1 + $qy2)/2.0)}]; set xj [expr {$qx0 - 1.0}]
+    wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xj 32.9 $xj $yv $xvd $yv $xvd 6.0]
     lassign [at XRd A] ax0
     lassign [at XRd bbox] - - - ry1
     wire metal2 0.3 [list $xvd [expr {$ry1 + 2.5}] [expr {$ax0 + 1.0}] [expr {$ry1 + 2.5}]]
@@ -637,7 +664,9 @@ proc floor::dcwires {Y} {
     wire metal2 0.3 [list [cx $s] [cy $s] [expr {$gr0 + 2.0}] [cy $s]]
     stack $gr0 [expr {[cy $s] - 1.0}] [expr {$gr0 + 3.0}] [expr {[cy $s] + 1.0}] 2 7
     # Cvg1's bottom plate to the GND strap on Metal5
+    # (a band at most 24 um tall: Metal5 wider than 30 um both ways must be slotted, Slt.c)
     lassign [at XCvg1 bbox] x0 y0 x1 y1
+    set yc [expr {($y0 + $y1)/2}]; set y0 [expr {max($y0, $yc - 12.0)}]; set y1 [expr {min($y1, $yc + 12.0)}]
     R metal5 [expr {[ok XCvg1 1] ? $x1 : $x1 + 1.0}] $y0 [expr {$gx0 + 4.0}] $y1
     R via5 [expr {$gx0 + 0.45}] [expr {$y0 + 0.45}] [expr {$gx0 + 3.55}] [expr {$y1 - 0.45}]
     # ---- the bias string above Cbyp: heads out on Metal3 to Metal2 rows above and below it
@@ -678,8 +707,8 @@ proc floor::dcwires {Y} {
     v2 $xg2 [dict get $row RB3A]
     wire metal3 0.3 [list $xb2 4.5 $xb2 [dict get $row B2]]
     v2 $xb2 [dict get $row B2]
-    v2 $xvd 32.9
-    wire metal3 0.3 [list $xvd 32.9 $xvd [dict get $row VDD]]
+    v2 $xvd $yv
+    wire metal3 0.3 [list $xvd $yv $xvd [dict get $row VDD]]
     v2 $xvd [dict get $row VDD]
     foreach n {GNDt GNDb} {
         stack $gr0 [expr {[dict get $row $n] - 1.0}] [expr {$gr0 + 3.0}] [expr {[dict get $row $n] + 1.0}] 2 7
