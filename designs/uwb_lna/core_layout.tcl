@@ -184,6 +184,11 @@ proc floor::build {sub subckt place spirals blocks} {
     foreach i [dict get $subckt insts] { dict set nodes [lindex $i 0] [lindex $i 1] }
     # ---- leaves (each leaf proc switches the edit cell, so all are built before the block is opened)
     set tile::bars [dict create XM1 1.6 XM2 1.6]
+    # the group options place.tcl gives the arrays (the rows tiler sets them from its groups; lna_bias, built before,
+    # has reset them): tie rings 1.0 um away (less G/D C to the body), M2's gate vias at every third column
+    set tile::ties [dict create XM1 1.0 XM2 1.0]
+    set tile::gsteps [dict create XM2 3]
+    set tile::dbots {}
     foreach m {XM1 XM2} { set I($m) [mos [tile::leaf_for [dict get $byname $m] $spirals $blocks up 1]] }
     foreach s {Lg1 Ls1 Ld1 Lg2 Ld2} { set I(XL$s) [spiral $spirals $s] }
     foreach c {XCin_1 XCin_2 XCfb XCg2 XCbyp XCout XCvg1} {
