@@ -316,3 +316,33 @@ NF50 5.6):
 
 Loss budget on this state (tt/27): all wiring R +2.13 dB, all C +2.99. The post-layout misses are the listed ones
 (S21 min, ripple, S11, S22, NF50 at ss/85); none added, none removed.
+
+## Post-layout, session 6 (branch floor6): the hand floorplan refined (short forms, post-layout)
+Sizes: core_layout.tcl builds the re-sized candidate (M1 m=42 or 38, M2 m=13, Cin 70u, Cout 65u, Cbyp 75u, Cg2 22.7u,
+Cfb 11.3u, Rg2 w=26.5u, Rb2 l=7.8u, Rb3a/b/c l=53.7u, Rb5 l=150u in one unit, Rd w=13.3u, the new spirals; netlist not
+committed): DRC 0, LVS match, guard 0, 0.377 mm2. The one break was Cvg1's GND bridge (36 x 38 um of Metal5, Slt.c.M5).
+
+| Step (commit) | tt/27 S21 min / S11 / S22 / NF50 | ss/85 S21 min / S11 / S22 / NF50 |
+|---|---|---|
+| session 5 end | 10.14 / -8.15 / -9.65 / 4.19 | 8.53 / -7.02 / -9.34 / 5.11 |
+| Cvg1 right-aligned, bridge <= 24 um tall (0c08bf8) | 10.16 / -8.16 / -9.65 / - | - |
+| M1 gate strap on Metal4 to the drain band (355556a) | 10.18 / -8.18 / -9.65 / 4.16 | 8.55 / -7.03 / -9.34 / 5.09 |
+| IN/OUT on 3 um TopMetal2 columns, 10 um stacks (d4b1a5e) | 10.21 / -8.20 / -9.65 / - | - |
+| group options tie 1.0 (M1, M2), gstep 3 (M2) (92ae3fd) | 10.40 / -8.47 / -9.57 / 4.15 | 8.77 / -7.25 / -9.23 / 5.08 |
+
+K min at ff/-40 on the last state: 1.288 (pre-layout 1.067). Area 0.3361 mm2 (core 0.2101).
+
+Measured facts: Magic's extraction counts 9 ohm per Via1-4 cut, 2.2 per TopVia1, 1.1 per TopVia2 (ihp-sg13g2-extract.tech):
+3 x 3 um port stacks put about 4 ohm in series with IN and OUT (S21 -0.4 dB flat across the band). In the hand
+floorplan the rows tiler's group options (tie, gstep, dbot) were not applied until floor::build set them (lna_bias,
+built first, resets them).
+
+Tried, not kept (measured at tt/27 unless said):
+- Cin plates swapped (`XCin_k IN G1A`, IN on the top plates, G1A on the Metal5 bottom plates; layout handles both):
+  S21 10.16 -> 10.14, S11 -8.16 -> -8.09. The bottom plates' C on G1A costs more than on IN. Netlist left as is.
+- IN/OUT columns 6 um wide (less port R): S21 10.21 -> 10.34 but S11 -8.20 -> -8.15, S22 -9.65 -> -9.53.
+- M2 dbot (drain on the bottom strap, M2 face up): tt/27 10.43 / -8.69 / -9.32 / 4.16, ss/85 8.80 / -7.41 / -8.96 /
+  5.09 against 10.40 / -8.47 / -9.57 / 4.15 and 8.77 / -7.25 / -9.23 / 5.08: S11 +0.2 dB for S22 -0.25 dB; limiting
+  D2's Metal5 to the right 40 % of the strap changed nothing (S22 -8.95 at ss/85).
+Where G1's 2.9 ohm sits (Lg1 lead to the lumped gate node): mostly the single Via1+Via2 cut per gate column (18 ohm each,
+about 20 columns in parallel) and the Via3 field, not the Metal3 strap.
