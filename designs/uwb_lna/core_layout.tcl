@@ -642,7 +642,13 @@ proc floor::dcwires {Y} {
     R via4 [expr {$p0 + 0.05}] [expr {$my1 + 3.15}] [expr {$p1 - 0.05}] [expr {$my1 + 4.55}]
     set fy [expr {$my1 + 3.85}]
     set b [at XRfb B]
-    wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [expr {[ok XRfb 1] ? [cy $b] : $fy - 0.5}]]
+    # (an opened pin: the run stops 1 um left of Rfb's box; with M1's tie ring 1.0 um away Rfb sits 0.6 um higher and
+    # its head B reaches the run's height, so stopping short above the head no longer left it open)
+    if {[ok XRfb 1]} {
+        wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [cy $b]]
+    } else {
+        wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [expr {[lindex [at XRfb bbox] 0] - 1.0}] $fy]
+    }
     label_net FB [cx $b] $fy metal4
     # ---- tie rings to GND: M1's group ring to the GND strap (Metal2, y r1y0+0.15), M2's ring to M1's (Metal2, y 2.5);
     # the resistors' rings bridged in Metal1 to the group ring beside them
