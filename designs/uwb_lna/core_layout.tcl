@@ -184,6 +184,11 @@ proc floor::build {sub subckt place spirals blocks} {
     foreach i [dict get $subckt insts] { dict set nodes [lindex $i 0] [lindex $i 1] }
     # ---- leaves (each leaf proc switches the edit cell, so all are built before the block is opened)
     set tile::bars [dict create XM1 1.6 XM2 1.6]
+    # the group options place.tcl gives the arrays (the rows tiler sets them from its groups; lna_bias, built before,
+    # has reset them): tie rings 1.0 um away (less G/D C to the body), M2's gate vias at every third column
+    set tile::ties [dict create XM1 1.0 XM2 1.0]
+    set tile::gsteps [dict create XM2 3]
+    set tile::dbots {}
     foreach m {XM1 XM2} { set I($m) [mos [tile::leaf_for [dict get $byname $m] $spirals $blocks up 1]] }
     foreach s {Lg1 Ls1 Ld1 Lg2 Ld2} { set I(XL$s) [spiral $spirals $s] }
     foreach c {XCin_1 XCin_2 XCfb XCg2 XCbyp XCout XCvg1} {
@@ -641,7 +646,13 @@ proc floor::dcwires {Y} {
     R via4 [expr {$p0 + 0.05}] [expr {$my1 + 3.15}] [expr {$p1 - 0.05}] [expr {$my1 + 4.55}]
     set fy [expr {$my1 + 3.85}]
     set b [at XRfb B]
-    wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [expr {[ok XRfb 1] ? [cy $b] : $fy - 0.5}]]
+    # (an opened pin: the run stops 1 um left of Rfb's box; with M1's tie ring 1.0 um away Rfb sits 0.6 um higher and
+    # its head B reaches the run's height, so stopping short above the head no longer left it open)
+    if {[ok XRfb 1]} {
+        wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [cy $b]]
+    } else {
+        wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [expr {[lindex [at XRfb bbox] 0] - 1.0}] $fy]
+    }
     label_net FB [cx $b] $fy metal4
     # ---- tie rings to GND: M1's group ring to the GND strap (Metal2, y r1y0+0.15), M2's ring to M1's (Metal2, y 2.5);
     # the resistors' rings bridged in Metal1 to the group ring beside them
