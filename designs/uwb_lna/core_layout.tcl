@@ -650,6 +650,9 @@ proc floor::dcwires {Y} {
     # its head B reaches the run's height, so stopping short above the head no longer left it open)
     if {[ok XRfb 1]} {
         wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [cx $b] $fy [cx $b] [cy $b]]
+        # the drop as wide as the head: a head ending just below the run left a 0.17 um Metal4 notch (M4.b)
+        lassign $b hx0 - hx1 -
+        R metal4 $hx0 [expr {min([cy $b], $fy - 0.2)}] $hx1 [expr {max([cy $b], $fy + 0.2)}]
     } else {
         wire metal4 0.4 [list [expr {($p0+$p1)/2}] $fy [expr {[lindex [at XRfb bbox] 0] - 1.0}] $fy]
     }
