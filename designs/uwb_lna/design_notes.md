@@ -346,3 +346,16 @@ Tried, not kept (measured at tt/27 unless said):
   D2's Metal5 to the right 40 % of the strap changed nothing (S22 -8.95 at ss/85).
 Where G1's 2.9 ohm sits (Lg1 lead to the lumped gate node): mostly the single Via1+Via2 cut per gate column (18 ohm each,
 about 20 columns in parallel) and the Via3 field, not the Metal3 strap.
+
+At the CI points (commit 886bcbf, short forms, post-layout; the layout test's signoff run):
+
+| Point | S21 min dB | ripple dB | S11 dB | S22 dB | NF50 max dB | K min | P_DC mW |
+|---|---|---|---|---|---|---|---|
+| tt/27 | 10.40 | 2.61 | -8.47 | -9.57 | 4.15 | 1.57 | 5.22 |
+| ss/85 | 8.77 | 2.93 | -7.25 | -9.23 | 5.08 | 1.92 | 4.85 |
+| ff/-40 | 11.83 | 2.33 | -9.93 | -9.59 | 3.18 | 1.29 | 5.61 |
+
+Loss budget (tt/27): all wiring R +2.18 dB, all C +2.56. The post-layout S21 ripple now passes at every CI point (2.93 dB
+at ss/85, 0.07 dB margin), so known_failing.tcl's `uwb_lna post s21_ripple_db` entry no longer fails and the layout
+test signoff-lna reports the list change (the list is left to the lead). Fault rfb_open needed a fix in the FB route
+(886bcbf: with M1's tie ring 1.0 um away Rfb's head met the opened run's stub); fault.test 9 of 9 pass.
