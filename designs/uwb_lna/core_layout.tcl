@@ -68,7 +68,7 @@ proc floor::spiral {spirals name} {
     set geo [spiral::geometry [dict get $g shape] [dict get $g turns] [dict get $g width] [dict get $g spacing] [dict get $g din]]
     spiral::draw spiral_$name $geo
     set u {}
-    foreach k {bbox padA padB} { dict set u $k [lmap v [dict get $geo $k] {expr {$v / 1000.0}}] }
+    foreach k {bbox padA padB marker} { dict set u $k [lmap v [dict get $geo $k] {expr {$v / 1000.0}}] }
     dict set u cell spiral_$name
     set sp($name) $u
     return $u
@@ -276,14 +276,18 @@ proc floor::draw {sub Ilist ports} {
         set b [put $r $I($r) $o $x $y0]
         set x [expr {[lindex $b 2] + 3.0}]
     }
-    # Rb3a and Rb2 turned, their G2 heads (Rb3a A, Rb2 B) just above the top end of XRg2's head B
+    # Rb3a turned, its G2 head (A) just above the top end of XRg2's head B, 2.5 um up (the VDD row runs in the gap),
+    # down to 1.5 um to keep its tie ring 0.3 um below Ld1's IND marker (at 0.1 um the LVS deck dropped it, DRC silent)
     set gx [cx [at XRg2 B]]
     set hb [tr 270 0 0 [dict get $I(XRb3a) A]]
     lassign [tr 270 0 0 [dict get $I(XRb3a) bbox]] x0 y0 x1 y1
-    put XRb3a $I(XRb3a) 270 [expr {$gx - [cx $hb] + $x0}] [expr {[lindex $bRg2 3] + 2.5}]
-    set hb [tr 90 0 0 [dict get $I(XRb2) B]]
-    lassign [tr 90 0 0 [dict get $I(XRb2) bbox]] x0 y0 x1 y1
-    put XRb2 $I(XRb2) 90 [expr {$gx - [cx $hb] + $x0}] [expr {[lindex [at XRb3a bbox] 3] + 1.0}]
+    set ym [lindex [at XLd1 marker] 1]
+    set yr [expr {max([lindex $bRg2 3] + 1.5, min([lindex $bRg2 3] + 2.5, $ym - 0.3 - ($y1 - $y0)))}]
+    set bRb3a [put XRb3a $I(XRb3a) 270 [expr {$gx - [cx $hb] + $x0}] $yr]
+    if {[lindex $bRb3a 3] > $ym - 0.3} { puts "FLOOR warning: XRb3a within 0.3 um of Ld1's IND marker (XRg2 too tall): LVS may drop it" }
+    # Rb2 turned in the same row left of Rb3a, G2 head (B) facing it: stacked on Rb3a it reached Ld1's IND marker
+    lassign [tr 270 0 0 [dict get $I(XRb2) bbox]] x0 y0 x1 y1
+    put XRb2 $I(XRb2) 270 [expr {[lindex $bRb3a 0] - 1.0 - ($x1 - $x0)}] [lindex $bRb3a 1]
     foreach n [lsort [array names P]] { puts [format "FLOOR %-7s %s" $n [lmap v [at $n bbox] {format %.2f $v}]] }
     return [route $sub $ports]
 }
@@ -580,14 +584,17 @@ proc floor::dcwires {Y} {
     v2 $bx 33.55
     wire metal2 0.3 [list $bx 33.55 $xvbs 33.55 $xvbs [expr {$Y + 0.5}]]
     dict set pins VBS [pinstack VBS $xvbs $Y 2]
-    # VDD: M1's NWell ring up and right on Metal2 (y 32.9) to a column beside Cbyp, down to the sense resistor's stack
+    # VDD: M1's NWell ring up and right on Metal2 (y 32.9, yv past XRg2) to a column beside Cbyp, down to the sense resistor's stack
     set xb2 [expr {[lindex [at XLd1 bbox] 2] + 2.2}]; set xg2 [expr {$xb2 - 1.3}]; set xvd [expr {$xb2 + 1.7}]
     set nw [at XM1 NW]
-    # XRg2's head fields carry Metal1-4 up to its top: the row steps up left of it into the gap below Rb3a (yv)
+    # XRg2's head fields carry Metal1-4 up to its top: the row steps up left of it into the gap below Rb3a (yv),
+    # under Rb2's VDD head (A), which drops onto it
     lassign [at XRg2 bbox] qx0 - - qy1
     lassign [at XRb3a bbox] - qy2
-    set yv [expr {max(32.9, ($qy1 + $qy2)/2.0)}]; set xj [expr {$qx0 - 1.0}]
+    set h [at XRb2 A]
+    set yv [expr {max(32.9, ($qy1 + $qy2)/2.0)}]; set xj [expr {min($qx0 - 1.0, [cx $h])}]
     wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xj 32.9 $xj $yv $xvd $yv $xvd 6.0]
+    wire metal2 0.3 [list [cx $h] [expr {[ok XRb2 0] ? [cy $h] : [cy $h] - 1.0}] [cx $h] $yv]
     lassign [at XRd A] ax0
     lassign [at XRd bbox] - - - ry1
     wire metal2 0.3 [list $xvd [expr {$ry1 + 2.5}] [expr {$ax0 + 1.0}] [expr {$ry1 + 2.5}]]
@@ -604,22 +611,20 @@ proc floor::dcwires {Y} {
     lassign [at XRg2 B] gx0 gy0 gx1 gy1
     set gxc [expr {($gx0+$gx1)/2}]
     set h2 [at XRb2 B]
-    # (0.2 um: it passes 0.25 um from Rb3a's tie-ring stack, M3.b)
-    if {[ok XRg2 1] && [ok XRb3a 0] && [ok XRb2 1]} { wire metal3 0.2 [list $gxc [expr {$gy1 - 0.5}] $gxc [cy $h2]] }
-    # RB3A: Rb3a's far head (B) across on Metal2 to the column beside Cbyp; Rb2's VDD head (A) to the VDD column
+    # (0.2 um: it passes 0.25 um from Rb3a's tie-ring stack, M3.b); then left to Rb2's G2 head
+    if {[ok XRg2 1] && [ok XRb3a 0]} { wire metal3 0.2 [list $gxc [expr {$gy1 - 0.5}] $gxc [cy [at XRb3a A]]] }
+    if {[ok XRg2 1] && [ok XRb2 1]} { wire metal3 0.2 [list $gxc [expr {$gy1 - 0.5}] $gxc [cy $h2] [cx $h2] [cy $h2]] }
+    # RB3A: Rb3a's far head (B) across on Metal2 to the column beside Cbyp (Rb2's VDD head drops onto the VDD row)
     set h [at XRb3a B]
     wire metal2 0.3 [list [expr {[ok XRb3a 1] ? [cx $h] : [cx $h] + 1.0}] [cy $h] $xg2 [cy $h]]
     v2 $xg2 [cy $h]
-    set h [at XRb2 A]
-    wire metal2 0.3 [list [expr {[ok XRb2 0] ? [cx $h] : [cx $h] + 1.0}] [cy $h] $xvd [cy $h]]
-    v2 $xvd [cy $h]
-    # their tie rings: Metal1 bridges, Rb3a's down onto XRg2's ring, Rb2's onto Rb3a's at its right end (clear of the G2 heads)
+    # their tie rings: Metal1 bridges, Rb3a's down onto XRg2's ring, Rb2's across onto Rb3a's along the bottom edge
     lassign [at XRb3a bbox] x0 y0 x1 y1
     lassign [at XRg2 bbox] - - - gy1t
     R metal1 [expr {$x0 + 0.5}] [expr {$gy1t - 0.3}] [expr {$x0 + 1.0}] [expr {$y0 + 0.3}]
-    set ya1 $y1
+    set xa0 $x0
     lassign [at XRb2 bbox] x0 y0 x1 y1
-    R metal1 [expr {$x1 - 1.0}] [expr {$ya1 - 0.3}] [expr {$x1 - 0.5}] [expr {$y0 + 0.3}]
+    R metal1 [expr {$x1 - 0.3}] $y0 [expr {$xa0 + 0.3}] [expr {$y0 + 0.26}]
     # VG1: Rb1's head A up on Metal3 (y 31), left to the VG1 column and down; Cvg1's top plate joins it
     set a [at XRb1 A]
     wire metal3 0.3 [list [cx $a] [expr {[ok XRb1 0] ? [cy $a] : [cy $a] + 1.5}] [cx $a] 31.0 $xvg1 31.0 $xvg1 [expr {$Y + 0.5}]]
