@@ -4,8 +4,9 @@ namespace eval fault {
     # name -> what, the mutation of the design copy (netlist and/or the layout drawn from it), the benches
     # whose rows must fail, and the layout checks that must fail (lvs: layout drawn from the mutated copy
     # against the true schematic; drc; guard). gds: a post-step planted into the drawn GDS.
-    # spiral_turn_removed works on Ld1 (the inter-stage series spiral): a turn less fails S11 at all 15 points and
-    # S21 at ss/-40 and ss/27, each where the good block passes (measured; Ld2 and Lg2 fail S21 only)
+    # spiral_turn_removed works on Lg1 (the input series spiral): a turn less fails S11 at all 15 points and S21 at
+    # the five 85 C points, each where the good block passes (measured on the session-5 design; Ld1 now fails S11 only,
+    # Ld2 and Lg2 S21 only)
     variable faults {
         m1_w_half {
             what "M1 width halved (every XM1 instance, netlist and layout)"
@@ -23,8 +24,8 @@ namespace eval fault {
             benches {sp} rows {s11} layout {lvs}
         }
         spiral_turn_removed {
-            what "one turn removed from spiral Ld1 (layout, and its pi model)"
-            mutate {fault::spiral_turns Ld1 -1}
+            what "one turn removed from spiral Lg1 (layout, and its pi model)"
+            mutate {fault::spiral_turns Lg1 -1}
             benches {sp} rows {s11 s21} layout {lvs}
         }
         tm2_spacing_cut {

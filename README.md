@@ -44,7 +44,8 @@ Exit codes: 0 pass, 1 a spec row or check failed, 2 bad input (with the usage), 
     bin/agbench           command line front (tclsh)
     lib/                  one file per stage: hand, bench, run, spec, corners, mc, plot, spiral, init, ...
     pdk/ihp-sg13g2.tcl    the PDK adapter: every kit path, corner section, layer and constant
-    designs/<block>/      a design is data: netlist, benches (hand-written ngspice decks), spec.tcl, hand.tcl
+    designs/<block>/      a design is data: netlist, benches (hand-written ngspice decks), spec.tcl, hand.tcl, place.tcl
+                          (uwb_lna also core_layout.tcl: the hand floorplan of its core in Magic Tcl)
     cells/                hand-drawn leaf cells (own Magic Tcl) and spirals
     flow/                 thin scripts around the kit's DRC/LVS runners and GDS post-steps
     templates/            what `agbench init` copies
@@ -74,11 +75,14 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
   (designs/uwb_lna/design_notes.md, session 5). No limit was moved. Full grid: about 6 min on 4 jobs.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
   of the LNA current 3.85 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
-- Layout: DRC 0 errors on the kit's full deck (no density), LVS match (strict ports), guard-ring check clean,
-  uwb_lna with lna_bias 0.36 mm2. **After extraction the LNA misses S21, S11, S22 and NF** (designs/uwb_lna/signoff.md):
-  S21 min 6.0 dB at ss/85 (schematic 10.02), NF 5.6 dB. The layout costs 2.9-4.5 dB of S21 across the band, and the
-  schematic cannot carry more gain without failing IIP3 (design_notes.md, "Post-layout, session 4": loss budget by
-  parasitic class, and why this is a design limit, not a re-tune). RF trunks run on TopMetal2 (place.tcl `top`).
+- Layout: the LNA core is a hand floorplan (designs/uwb_lna/core_layout.tcl, Magic Tcl, drawn by `agbench tile` through
+  place.tcl `script`; spirals in two tiers facing a device strip, RF nets as short TopMetal2 straps); lna_bias and the
+  top cell use the rows/channel tiler. DRC 0 errors on the kit's full deck (no density), LVS match (strict ports),
+  guard-ring check clean, uwb_lna with lna_bias 0.345 mm2. **After extraction the LNA still misses S21 min, S11, S22
+  and NF50 at ss/85** (designs/uwb_lna/signoff.md): S21 min 9.34 dB (schematic 10.50), S11 -7.4 dB, S22 -9.3 dB,
+  NF50 4.76 dB; ripple, S12, K, IIP3, P_DC and body current pass. The layout costs about 1.2 dB of S21 (4 dB with the
+  channel-routed core of session 4); what is left sits in the M1/M2 finger arrays, the MIM bottom plates and the
+  wiring inside the bias servo's sense loop (the current comes out 9 % low; design_notes.md, session 5).
   The extraction writes an m=k MOS instance back as its k units, as drawn, each at its own subnodes: the kit's RF
   model puts its gate resistance once per instance (one 39-finger M1 had carried 40 ohm in its gate). Earlier: Magic's extresist counted every
   coupling capacitor twice (Magic issue #550; lib/extract.tcl keeps each net's substrate C once). signoff.md lists

@@ -456,3 +456,34 @@ Loss budget (tt/27): all wiring R +2.18 dB, all C +2.56. The post-layout S21 rip
 at ss/85, 0.07 dB margin), so known_failing.tcl's `uwb_lna post s21_ripple_db` entry no longer fails and the layout
 test signoff-lna reports the list change (the list is left to the lead). Fault rfb_open needed a fix in the FB route
 (886bcbf: with M1's tie ring 1.0 um away Rfb's head met the opened run's stub); fault.test 9 of 9 pass.
+
+## Session 5, merged (main): resized schematic on the hand floorplan
+The branches above merged: the design5 schematic (servo drop VDD/18, Rd 15.5 ohm, M1 m=42, M2 m=13, re-tuned passives
+and spirals) drawn by the floor5/floor6 hand floorplan with the layout5 leaf changes. Two fixes were needed for the new
+sizes (XRg2 35 um wide put its head fields onto the VDD row: VDD shorted to G2, LVS mismatch, Magic "ports shorted";
+Rfb 3.51 um long left a 0.17 um Metal4 notch between its head and the FB run: M4.b). Pre-layout, full forms, all 15
+PVT points: every row passes (worst: S21 min 10.50 dB ss/85, NF50 4.02 ss/85, IIP3 -7.93 dBm ss/-40, K 1.081 ss/-40,
+S11 -11.83, S22 -10.66, S12 -25.22, P_DC 5.984 mW ff/85). DRC 0 (full deck), LVS match, guard 0, 0.3449 mm2.
+After extraction at the CI points (short forms, `agbench signoff uwb_lna`; pre-layout in brackets):
+
+| Point | S21 min dB | ripple dB | S11 dB | S22 dB | NF50 max dB | K min | P_DC mW |
+|---|---|---|---|---|---|---|---|
+| tt/27 | 10.64 (11.78) | 1.72 | -8.54 (-12.94) | -9.79 (-11.30) | 3.93 (3.19) | 1.55 | 4.98 (5.47) |
+| ss/85 | 9.34 (10.50) | 1.93 | -7.39 (-12.00) | -9.31 (-10.70) | 4.76 (4.02) | 1.79 | 4.74 (5.20) |
+| ff/-40 | 11.74 (12.75) | 1.56 | -9.92 (-12.08) | -10.01 (-10.73) | 3.05 (2.36) | 1.37 | 5.21 (5.73) |
+
+Against the start of the session (channel layout, ss/85): S21 min 5.98 -> 9.34 dB, S11 -5.69 -> -7.39, S22 -7.30 ->
+-9.31, NF50 5.64 -> 4.76; ripple now passes. Still missing after extraction: S21 min (0.66 dB), S11 (2.6 dB), S22
+(0.7 dB), NF50 (0.26 dB), all at ss/85.
+
+New with Rd at 15.5 ohm: the wiring inside the servo's sense loop weighs 2.6x more. The LNA current comes out 9 % low
+after extraction (P_DC 4.98 against 5.47 mW at tt/27, the same 66.6 mV across Rd): VDD port to Rd's head A is
+1.26 ohm (0.39 of it Rd's head contact as Magic extracts it, 0.27 the 200 um strap down to the bottom-edge pin, the
+rest via fields); per-net budget at tt/27: VDD wiring R +0.55 dB, ISNS +0.38 dB. A VDD pin at Rd's head (or a sense
+pin) would take most of it back; the top cell joins pins at the core's bottom edge, so it needs the composition to change.
+
+Re-centring the passives on this extraction (scratch random local search: caps, Rfb, XRb2, XRg2, spiral diameters;
+pre-layout at 8 PVT points with the gain at 6.87 GHz held for IIP3, post-layout at the 3 CI points; 18 candidates)
+brought post-layout S22 at ss/85 from -9.31 to -9.99 dB and S11 by 0.13 dB, only by spending the schematic's S11 and
+S22 margins (1.83 -> 0.07, 0.66 -> 0.05 dB); S21 min and NF50 moved by less than 0.05 dB. Not applied: it closes no
+row and leaves the schematic without margin. What is left is loss, not tuning.

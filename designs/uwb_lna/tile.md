@@ -18,9 +18,9 @@ floorplan's is left open (planted opens and shorts reach LVS), and sizes come fr
 
 | cell | bounding box (um) | area (mm2) |
 |---|---|---|
-| lna_bias | 379.88 x 202.08 | 0.0768 |
-| uwb_lna_core | 471.28 x 445.19 | 0.2098 |
-| uwb_lna (core + bias, no pads) | 494.29 x 679.07 | **0.3357** (brief row: <= 0.40) |
+| lna_bias | 364.78 x 202.08 | 0.0737 |
+| uwb_lna_core | 467.33 x 469.59 | 0.2195 |
+| uwb_lna (core + bias, no pads) | 490.32 x 703.47 | **0.3449** (brief row: <= 0.40) |
 
 - KLayout DRC, full deck, no density: 0 errors. KLayout LVS (flat copy, strict ports IN OUT VDD GND): match.
   Own guard-ring check: 0 errors.
