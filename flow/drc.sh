@@ -30,9 +30,14 @@ import sys, xml.etree.ElementTree as ET
 from collections import Counter
 r = ET.parse(sys.argv[1]).getroot()
 rules = [c.findtext('name') for c in r.find('categories').findall('category')]
-c = Counter(i.findtext('category').strip("'") for i in r.find('items').findall('item'))
+items = r.find('items').findall('item')
+c = Counter(i.findtext('category').strip("'") for i in items)
 print(f"DRC {sys.argv[2]}: {len(rules)} rules checked, {sum(c.values())} errors")
+# each rule with its first error: the cell it sits in and the shape (um, in that cell's coordinates)
+first = {}
+for i in items:
+    first.setdefault(i.findtext('category').strip("'"), (i.findtext('cell'), (i.findtext('values/value') or '')[:90]))
 for k, v in sorted(c.items()):
-    print(f"  {k}: {v}")
+    print(f"  {k}: {v} (first in {first[k][0]}: {first[k][1]})")
 sys.exit(1 if c else 0)
 PY

@@ -16,6 +16,21 @@ rc=$?
 if grep -q "Comparison mode: PASS" "$log"; then
     echo "LVS $top: match"; exit 0
 elif grep -q "Comparison mode: FAIL" "$log"; then
-    echo "LVS $top: mismatch (see $log)"; exit 1
+    echo "LVS $top: mismatch (see $log)"
+    # the first mismatching devices and nets, layout beside schematic, read from the kit run's database
+    db=$(ls "$run"/*.lvsdb 2>/dev/null | head -1)
+    [ -n "$db" ] && "$PYTHON_EXE" - "$db" <<'PY'
+import sys, klayout.db as db
+l = db.LayoutVsSchematic(); l.read(sys.argv[1]); x = l.xref()
+nm = lambda o: o.expanded_name() if o else "(none)"
+for cp in x.each_circuit_pair():
+    bad = [("device", d) for d in x.each_device_pair(cp) if d.status() != db.NetlistCrossReference.Match]
+    bad += [("net", n) for n in x.each_net_pair(cp) if n.status() != db.NetlistCrossReference.Match]
+    for kind, p in bad[:8]:
+        print(f"  {kind} layout {nm(p.first())} <-> schematic {nm(p.second())}")
+    if len(bad) > 8:
+        print(f"  ... {len(bad) - 8} more in {nm(cp.first())}")
+PY
+    exit 1
 fi
 echo "LVS $top: tool failure rc=$rc (see $log)"; exit 2

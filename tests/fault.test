@@ -2,18 +2,19 @@ source [file join [file dirname [info script]] common.tcl]
 # CI plants the brief's six faults and the generic ones; each must be caught by the named checks
 proc srcsum {} { exec md5sum {*}[glob $::root/designs/*/*.spice $::root/designs/*/spirals.tcl] }
 set before [srcsum]
-foreach {name by} {
-    m1_w_half           {row s21, row s11, lvs}
-    vbs_short_vdd       {row ibody, lvs}
-    rfb_open            {row s11, lvs}
-    spiral_turn_removed {row s11, row s21, lvs}
-    tm2_spacing_cut     {drc}
-    guard_ring_missing  {guard}
+# names: what the failing check must say in plain text (the mismatching device, the rule with its first location)
+foreach {name by names} {
+    m1_w_half           {row s21, row s11, lvs} *
+    vbs_short_vdd       {row ibody, lvs}        *
+    rfb_open            {row s11, lvs}          *
+    spiral_turn_removed {row s11, row s21, lvs} {*device layout * <-> schematic CORE.LG1*}
+    tm2_spacing_cut     {drc}                   {*TM2.b: * (first in *)*}
+    guard_ring_missing  {guard}                 *
 } {
     test fault-$name "planted fault $name is caught by: $by" -body {
         lassign [agb fault uwb_lna $name] rc out
-        list $rc [string match "*CAUGHT by: $by*" $out]
-    } -result {0 1}
+        list $rc [string match "*CAUGHT by: $by*" $out] [string match $names $out]
+    } -result {0 1 1}
 }
 test fault-mutants {seeded random layout mutants: the catch rate is reported, survivors listed} -body {
     lassign [agb fault uwb_lna -mutants -n 4 -seed 11] rc out
