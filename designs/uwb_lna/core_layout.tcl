@@ -262,10 +262,6 @@ proc floor::draw {sub Ilist ports} {
     set bRg2 [put XRg2 $r 270 [expr {[lindex $rM2 0] - 1.0 - ($x1 - $x0)}] 1.0]
     # ---- Cbyp right of Ld1 in the top tier
     set bCbyp [put XCbyp $I(XCbyp) n [expr {[lindex $bLd1 2] + $gap}] [expr {$HS + 2.0}]]
-    # ---- Rd over Ld2's ISNS lead (B)
-    set r $I(XRd)
-    lassign [dict get $r bbox] x0 y0 x1 y1
-    set bRd [put XRd $r n [expr {[cx [at XLd2 padB]] - ($x1 - $x0)/2.0}] 5.0]
     # ---- Cvg1 below Cin, right-aligned 3 um inside it: its GND bridge to the strap stays short whatever Cin's size
     lassign [dict get $I(XCvg1) bbox] x0 y0 x1 y1
     set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 6.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
@@ -293,9 +289,20 @@ proc floor::draw {sub Ilist ports} {
     # Rb2 turned in the same row left of Rb3a, G2 head (B) facing it: stacked on Rb3a it reached Ld1's IND marker
     lassign [tr 270 0 0 [dict get $I(XRb2) bbox]] x0 y0 x1 y1
     put XRb2 $I(XRb2) 270 [expr {[lindex $bRb3a 0] - 1.0 - ($x1 - $x0)}] [lindex $bRb3a 1]
+    # ---- Rd at the bottom edge, flipped (VDD head A down onto the VDD pin, ISNS head B up), centred under the ISNS column
+    # right of Ld2, its bottom level with the lowest cell (the bottom edge stays where it was). The LNA current runs up the
+    # column to Ld2's lead outside the loop lna_bias regulates; with Rd up at Ld2's lead the 200 um supply strap down to
+    # the pin was 0.87 ohm inside it (LNA current 9 % low after extraction, measured)
+    set r $I(XRd)
+    lassign [tr v 0 0 [dict get $r bbox]] x0 y0 x1 y1
+    set ymin [expr {[ybot] + 22.0}]
+    put XRd $r v [expr {[col] + 7.0 - ($x1 - $x0)/2.0}] $ymin
     foreach n [lsort [array names P]] { puts [format "FLOOR %-7s %s" $n [lmap v [at $n bbox] {format %.2f $v}]] }
     return [route $sub $ports]
 }
+
+# left edge of the 14 um ISNS column right of Ld2 (5.68 um clear of its box, as the supply strap sat before)
+proc floor::col {} { expr {[lindex [at XLd2 bbox] 2] + 5.68} }
 
 # MIM plate of a placed cap (parent coordinates)
 proc floor::mim {name} {
@@ -429,47 +436,52 @@ proc floor::route {sub ports} {
     R metal7 [expr {$cx0 + 0.3}] -12.0 $d2x0 -2.5
     if {[ok XCout 0]} { R via6 [expr {$cx0 + 0.3}] -12.0 [expr {$cx1 - 0.3}] [expr {$cy1 - 0.3}] }
     label_net D2 [expr {$dx0+1}] 2.0 metal7
-    # ---------------- ISNS: Ld2's lead (B) to Rd's head B (bottom): Metal4/Metal5 over the tie ring to a stack below Rd
+    # ---------------- ISNS: Rd's head B (top) up a TopMetal2/TopMetal1 column right of Ld2 to Ld2's lead (B)
     lassign [at XRd B] bx0 by0 bx1 by1
     lassign [at XRd bbox] rx0 ry0 rx1 ry1
-    set okb [ok XRd 1]
-    if {$okb} {
+    set vx0 [col]; set vx1 [expr {$vx0 + 14.0}]
+    if {[ok XRd 1]} {
         R via4 [expr {$bx0+0.05}] [expr {$by0+0.05}] [expr {$bx1-0.05}] [expr {$by1-0.05}]
-        R metal5 $bx0 0.5 $bx1 $by1
-        R metal4 $bx0 0.5 $bx1 $by1
+        R metal5 $bx0 $by0 $bx1 [expr {$ry1 + 4.5}]
     }
-    stack $bx0 0.5 $bx1 [expr {$ry0 - 0.4}] 4 7
+    stack $bx0 [expr {$ry1 + 0.5}] $bx1 [expr {$ry1 + 4.5}] 5 7
+    set ct 4.6
+    foreach m {metal6 metal7} {
+        R $m [expr {min($bx0, $vx0)}] [expr {$ry1 + 0.5}] [expr {max($bx1, $vx1)}] [expr {$ry1 + 4.5}]
+        R $m $vx0 [expr {$ry1 + 0.5}] $vx1 $ct
+    }
+    R via6 $vx0 [expr {$ct - 4.0}] $vx1 $ct
     lassign [at XLd2 padB] l0 - l1
-    R metal7 [expr {min($bx0, $l0)}] [expr {[ok XLd2 1] ? -6.0 : 2.0}] [expr {max($bx1, $l1)}] [expr {$ry0 - 0.4}]
-    label_net ISNS [expr {$bx0+1}] 1.5 metal7
-    # ---------------- VDD: Rd's head A (top) up over the tie ring to a stack, TopMetal2 strap down the right edge
+    R metal7 $l0 [expr {[ok XLd2 1] ? -6.0 : 2.0}] $vx1 $ct
+    # (no second ISNS label up here: Magic's resistance extraction put the port node at it, at Ld2's end of the column,
+    # and the servo then sensed the column's ohms too, measured)
+    # ---------------- VDD: Rd's head A (bottom) straight down to the pin on Metal4, Metal5 and TopMetal1 (under the GND strap)
     lassign [at XRd A] ax0 ay0 ax1 ay1
-    if {[ok XRd 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
-    R metal5 $ax0 $ay0 $ax1 [expr {$ry1 + 4.5}]
-    stack $ax0 [expr {$ry1 + 0.5}] [expr {$ax1}] [expr {$ry1 + 4.5}] 2 7
-    set vx0 [expr {$rx1 + 3.0}]; set vx1 [expr {$vx0 + 14.0}]
     set Y [ybot]
-    R metal7 $ax0 [expr {$ry1 + 0.5}] $vx1 [expr {$ry1 + 4.5}]
-    R metal6 $ax0 [expr {$ry1 + 0.5}] $vx1 [expr {$ry1 + 4.5}]
-    R metal7 $vx0 [expr {$Y + 20.0}] $vx1 [expr {$ry1 + 4.5}]
-    R metal6 $vx0 [expr {$Y + 20.0}] $vx1 [expr {$ry1 + 4.5}]
-    R via6 $vx0 [expr {$Y + 20.0}] $vx1 [expr {$Y + 24.0}]
-    R via6 $vx0 [expr {$ry1 + 0.5}] $vx1 [expr {$ry1 + 4.5}]
-    # under the GND strap on TopMetal1 + Metal5, down to the pin on Metal4
-    R metal6 $vx0 $Y $vx1 [expr {$Y + 24.0}]
-    R metal5 $vx0 $Y $vx1 [expr {$Y + 24.0}]
-    R via5 [expr {$vx0 + 0.45}] [expr {$Y + 20.45}] [expr {$vx1 - 0.45}] [expr {$Y + 23.55}]
-    R via4 [expr {$vx0 + 0.05}] [expr {$Y + 0.05}] [expr {$vx1 - 0.05}] [expr {$Y + 1.95}]
-    R via5 [expr {$vx0 + 0.45}] [expr {$Y + 0.45}] [expr {$vx1 - 0.45}] [expr {$Y + 3.55}]
+    # (Metal4/Metal5 9 um wide: 10 um would make them wide metal, 0.6 um from head B's field, which is 0.56 away: M4.f)
+    set sx0 [expr {($ax0 + $ax1)/2 - 4.5}]; set sx1 [expr {$sx0 + 9.0}]
+    R metal4 $sx0 $Y $sx1 $ay1
+    if {[ok XRd 0]} { R via4 [expr {$ax0+0.05}] [expr {$ay0+0.05}] [expr {$ax1-0.05}] [expr {$ay1-0.05}] }
+    R metal5 $sx0 [expr {$Y + 1.0}] $sx1 $ay1
+    R via4 [expr {$sx0+0.05}] [expr {$Y + 1.05}] [expr {$sx1-0.05}] [expr {$Y + 2.95}]
+    # Metal2/Metal3 too: the current enters head A's field sideways on every level, not through its via stack alone
+    foreach m {metal2 metal3} { R $m $sx0 [expr {$Y + 1.0}] $sx1 $ay1 }
+    foreach v {via2 via3} { R $v [expr {$sx0+0.05}] [expr {$Y + 1.05}] [expr {$sx1-0.05}] [expr {$ry0 - 0.55}] }
+    R metal6 $sx0 [expr {$Y + 1.0}] $sx1 [expr {$ry0 - 0.5}]
+    R via5 [expr {$sx0 + 0.45}] [expr {$Y + 1.45}] [expr {$sx1 - 0.45}] [expr {$ry0 - 0.95}]
     set pins [dict create]
-    dict set pins VDD [pin VDD [expr {($vx0 + $vx1)/2}] [expr {$vx1 - $vx0}] $Y]
-    # ISNS Kelvin tap: Metal3 from the right end of head B's field, current-free, down to its pin
-    set tx [expr {$vx0 - 1.2}]
-    R metal3 [expr {$okb ? $bx1 - 0.6 : $rx1 + 0.5}] $by0 $tx [expr {$by0 + 0.5}]
-    R metal3 [expr {$tx - 0.3}] $Y $tx [expr {$by0 + 0.5}]
-    R metal4 [expr {$tx - 0.3}] $Y $tx [expr {$Y + 1.0}]
-    R via3 [expr {$tx - 0.3}] [expr {$Y + 0.05}] $tx [expr {$Y + 0.95}]
-    dict set pins ISNS [pin ISNS [expr {$tx - 0.15}] 0.3 $Y]
+    dict set pins VDD [pin VDD [expr {($sx0 + $sx1)/2}] 9.0 $Y]
+    # ISNS Kelvin tap, current-free: off head B's Metal1 (just past the contacts: the via fields above carry the LNA
+    # current; a Metal3 tap saw 0.56 ohm of them, measured), up to Metal3 inside the tie ring, down right of Rd to its pin
+    set tx [expr {$rx1 + 1.0}]
+    set yt [expr {($by0 + $by1)/2}]
+    R metal1 [expr {[ok XRd 1] ? $bx1 - 0.3 : $bx1 + 0.4}] [expr {$yt - 0.15}] [expr {$bx1 + 1.0}] [expr {$yt + 0.15}]
+    stack [expr {$bx1 + 0.7}] [expr {$yt - 0.3}] [expr {$bx1 + 1.3}] [expr {$yt + 0.3}] 1 3
+    R metal3 [expr {$bx1 + 0.7}] [expr {$yt - 0.15}] [expr {$tx + 0.15}] [expr {$yt + 0.15}]
+    R metal3 [expr {$tx - 0.15}] $Y [expr {$tx + 0.15}] [expr {$yt + 0.15}]
+    R metal4 [expr {$tx - 0.15}] $Y [expr {$tx + 0.15}] [expr {$Y + 1.0}]
+    R via3 [expr {$tx - 0.15}] [expr {$Y + 0.05}] [expr {$tx + 0.15}] [expr {$Y + 0.95}]
+    dict set pins ISNS [pin ISNS $tx 0.3 $Y]
     # ---------------- GND: Ls1's ground lead (A) into a TopMetal2/TopMetal1 strap between Cin and Ls1, down to the pin,
     # along the bottom edge and up the right edge to Cbyp's bottom plate
     lassign [at XLs1 padA] l0 - l1
@@ -530,9 +542,12 @@ proc floor::label_net {n x y layer} {
     label $n FreeSans 0.3 0 0 0 c $layer
 }
 # port pin at the bottom edge: Metal4 pad 1 um tall, label; returns {x width} (the parent's stub meets it)
+# (the label a small box at the pin's centre: Magic's resistance extraction puts the port node at the label's corner, and
+# from the corner of a 16 um GND pin it counted 0.22 ohm of spreading into the via stack, measured)
 proc floor::pin {n x wd y} {
     R metal4 [expr {$x - $wd/2}] $y [expr {$x + $wd/2}] [expr {$y + 1.0}]
-    box [tile::g [expr {$x - $wd/2}]]um [tile::g $y]um [tile::g [expr {$x + $wd/2}]]um [tile::g [expr {$y + 0.5}]]um
+    set h [expr {min(0.15, $wd/2)}]
+    box [tile::g [expr {$x - $h}]]um [tile::g $y]um [tile::g [expr {$x + $h}]]um [tile::g [expr {$y + 0.5}]]um
     label $n FreeSans 0.3 0 0 0 c metal4
     port make
     return [list $x $wd]
@@ -542,18 +557,23 @@ proc floor::pin {n x wd y} {
 # TopMetal2 below it (its TopMetal1 1.2 um below the plate's edge), TopMetal2 down to the pin stack (under5: the last
 # 30 um on Metal5, under the GND strap along the bottom edge); stacks 10 um tall (TopVia2 cuts are 1.1 ohm each in the
 # extraction: 3 x 3 um stacks put 4 ohm in series with each port, S21 -0.4 dB, measured); returns the pin's {x width}
+# TopVia2 fields 30 um long at both ends (TopMetal1 under the TopMetal2 column; with 10 um ones the IN column was 1.25 ohm
+# from pin to plate), and OUT under the GND strap on Metal5 and TopMetal1 together (on Metal5 alone 0.9 ohm of its 2.2)
 proc floor::portcol {n x0 yb ok Y under5} {
     set x1 [expr {$x0 + 3.0}]
     R metal5 $x0 [expr {$yb - 11.2}] $x1 [expr {$ok ? $yb + 0.6 : $yb - 1.0}]
     stack $x0 [expr {$yb - 11.2}] $x1 [expr {$yb - 1.2}] 5 7
+    set t0 [expr {max($Y + 30.0, $yb - 31.2)}]
+    stack $x0 $t0 $x1 [expr {$yb - 1.2}] 6 7
     if {$under5} {
         R metal7 $x0 [expr {$Y + 20.0}] $x1 [expr {$yb - 1.2}]
         stack $x0 [expr {$Y + 20.0}] $x1 [expr {$Y + 30.0}] 5 7
-        R metal5 $x0 $Y $x1 [expr {$Y + 30.0}]
+        stack $x0 $Y $x1 [expr {$Y + 30.0}] 5 6
         stack $x0 $Y $x1 [expr {$Y + 4.0}] 4 5
     } else {
         R metal7 $x0 $Y $x1 [expr {$yb - 1.2}]
         stack $x0 $Y $x1 [expr {$Y + 10.0}] 4 7
+        stack $x0 $Y $x1 [expr {$Y + 30.0}] 6 7
     }
     pin $n [expr {$x0 + 1.5}] 3.0 $Y
 }
@@ -600,12 +620,18 @@ proc floor::dcwires {Y} {
     set yv [expr {max(32.9, ($qy1 + $qy2)/2.0)}]; set xj [expr {min($qx0 - 1.0, [cx $h])}]
     wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 32.9 $xj 32.9 $xj $yv $xvd $yv $xvd 6.0]
     wire metal2 0.3 [list [cx $h] [expr {[ok XRb2 0] ? [cy $h] : [cy $h] - 1.0}] [cx $h] $yv]
-    lassign [at XRd A] ax0
-    lassign [at XRd bbox] - - - ry1
-    wire metal2 0.3 [list $xvd [expr {$ry1 + 2.5}] [expr {$ax0 + 1.0}] [expr {$ry1 + 2.5}]]
     # M2's NWell ring (bottom left, M2 is flipped) down to y 6 and across to the same column
     set nw [at XM2 NW]
     wire metal2 0.3 [list [cx $nw] [cy $nw] [cx $nw] 6.0 $xvd 6.0]
+    # the column on to Rd's VDD head at the bottom edge: Metal2 on at y 6, Metal3 down the gap between Ld2 and Rd,
+    # under Rd onto the supply strap (this wire feeds bias dividers and NWell rings only: microamps)
+    set sx0 [expr {[cx [at XRd A]] - 4.5}]
+    lassign [at XRd bbox] rx0 ry0
+    set xl [expr {$rx0 - 1.7}]; set yb [expr {$ry0 - 1.5}]
+    wire metal2 0.3 [list $xvd 6.0 $xl 6.0]
+    v2 $xl 6.0
+    wire metal3 0.3 [list $xl 6.0 $xl $yb [expr {$sx0 + 1.0}] $yb]
+    stack [expr {$sx0 + 0.5}] [expr {$yb - 0.5}] [expr {$sx0 + 1.5}] [expr {$yb + 0.5}] 3 4
     # B2: M2's body stack down on Metal3, across on Metal2 (y 4.5), up the column on Metal3 to the bias string
     set b [at XM2 B]
     wire metal3 0.3 [list [cx $b] [expr {[ok XM2 3] ? [cy $b] : [cy $b] - 1.5}] [cx $b] 4.5]
