@@ -203,10 +203,14 @@ proc leaf::ptie_ring {x0 y0 x1 y1 {pinname ""} {bars 0}} {
 #   tie 1: p+ substrate tie ring around it, pin SUB (the resistor's third terminal).
 # Pins: A (top head), B (bottom head), SUB. Run flow/fix_polyres.py on the written GDS.
 # ---------------------------------------------------------------------------
-proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} {
+proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} { polyres $name ppolyres $w $l $tie $tie_gap }
+# rsil unit: the same drawing with a salicided n+ poly body (Magic nres: PolyRes and RES, no pSD and no SalBlock);
+# the kit's rsil rules (Rsil.b RES to Cont 0.12, Rsil.d pSD to GatPoly 0.18) hold with the rppd head and tie gap
+proc leaf::rsil {name w l {tie 1} {tie_gap 0.50}} { polyres $name npolyres $w $l $tie $tie_gap }
+proc leaf::polyres {name body w l tie tie_gap} {
     start $name
     set hd 0.43
-    rect ppolyres 0 0 $w $l
+    rect $body 0 0 $w $l
     rect poly 0 -$hd $w 0
     rect poly 0 $l $w [expr {$l+$hd}]
     set bars {}

@@ -15,7 +15,7 @@
 #   - MOS fingers are regrouped into the schematic's instances (same split, w, ng; an m=k instance as k units X<name>_1..k,
 #     each at its own subnodes), rfmode=1 where the schematic has it
 #     (the RF devices), pre_layout=0 (the kit's switch for extracted netlists), ad/as/pd/ps from layout;
-#   - rppd/cap_cmim keep Magic's sizes, checked against the schematic; rppd gets postsim=1 (the kit's switch:
+#   - rppd/rsil/cap_cmim keep Magic's sizes, checked against the schematic; rppd and rsil get postsim=1 (the kit's switch:
 #     the head-contact part rqrc/w leaves the model, Magic extracts that contact itself);
 #   - C lines whose node touches nothing else are dropped (counted).
 # A size or count mismatch against the schematic is an error (the netlist is still written, as .bad).
@@ -23,6 +23,8 @@
 namespace eval extract {
     variable home [file dirname [file dirname [file normalize [info script]]]]
     variable last {}
+    # edge of a probe's TopMetal2 pad (flow/strip_spirals.py PROBE[TM2]), um, plus 0.1 for the node positions on its edge
+    variable probe_pad 5.7
 }
 if {[info commands ::spiral::subckt] eq ""} { source [file join $extract::home lib spiral.tcl] }
 
@@ -82,6 +84,52 @@ proc extract::magic_script {gds top dir} {
         "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" \
         "ext2spice -o [list [file join $dir ${top}_raw.spice]]" \
         "puts \"EXTRACT-DONE\"" "quit -noprompt"] \n]\n
+}
+
+# probe_pads: the netlist lines with the nodes inside each probe's TopMetal2 pad (a probe_pad um square around the
+# probe's lead-side terminal, positions from the .res.ext) merged into that terminal, and the R lines between them
+# dropped; the count of dropped R goes to countvar
+proc extract::probe_pads {lines probes resext countvar} {
+    upvar $countvar n
+    set n 0
+    if {![file exists $resext]} { return $lines }
+    set tips {}
+    foreach l $lines {
+        if {[regexp {^[Xx]} $l]} {
+            set d [xline $l]
+            if {[dict get $d model] eq "cap_cmim" && [dict exists $probes [lindex [dict get $d nodes] 1]]} { lappend tips [lindex [dict get $d nodes] 0] }
+        }
+    }
+    set scale 1.0
+    set pos [dict create]
+    foreach l [split [slurp $resext] \n] {
+        # (scale: mohm, aF, then the length unit in centimicrons)
+        if {[regexp {^scale \S+ \S+ (\S+)} $l -> c]} { set scale [expr {$c / 100.0}] }
+        if {[regexp {^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)} $l -> nd x y]} { dict set pos $nd [list [expr {$x*$scale}] [expr {$y*$scale}]] }
+    }
+    set h [expr {$::extract::probe_pad / 2.0}]
+    # pad of a node: the terminal whose square holds it, "" if none
+    set padof [dict create]
+    foreach t $tips {
+        if {![dict exists $pos $t]} continue
+        lassign [dict get $pos $t] cx cy
+        dict for {nd p} $pos {
+            lassign $p x y
+            if {[base $nd] eq [base $t] && abs($x - $cx) <= $h && abs($y - $cy) <= $h} { dict set padof $nd $t }
+        }
+    }
+    set out {}
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {[regexp {^[Rr]} $l] && [dict exists $padof [lindex $w 1]] && [dict exists $padof [lindex $w 2]] \
+                && [dict get $padof [lindex $w 1]] eq [dict get $padof [lindex $w 2]]} { incr n; continue }
+        if {[regexp {^[RrCcXx]} $l]} {
+            set w [lmap x $w { expr {[dict exists $padof $x] ? [dict get $padof $x] : $x} }]
+            set l [join $w " "]
+        }
+        lappend out $l
+    }
+    return $out
 }
 
 # decouple: C lines (word lists) with the extresist copies replaced (see extract::run); fixedvar gets a summary
@@ -230,6 +278,10 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     }
     if {$sub eq ""} { set sub GND }
 
+    # the probes' pads: the TopMetal2 pad, TopVia2 field and TopMetal1 between the lead and the probe's terminal sit
+    # inside the emptied IND marker, where the real layout has the spiral (its R is in the pi model); extresist counted
+    # 0.1-0.5 ohm through them per lead (the 3 x 3 TopVia2 cuts as a ring of pairs), now merged into the terminal
+    set rawlines [probe_pads $rawlines $probes [file join $outdir ${top}.res.ext] probe_pad_r]
     set mos {}; set other {}; set rs {}; set cs {}; set tips {}
     foreach l $rawlines {
         switch -regexp -- $l {
@@ -429,9 +481,10 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
         if {$bi >= 0} { set name [dict get [lindex $free $bi] name]; set free [lreplace $free $bi $bi] }
         dict set d name $name
         foreach n [dict get $d nodes] { dict set conn $n 1 }
-        # rppd postsim=1: the kit's post-layout switch; it takes the head-contact part (rqrc/w) out of the model's
-        # contact resistance, because Magic extracts that contact (measured 1.36 ohm on a 4 um head = 4.5/w)
-        set extra [expr {[dict get $d model] eq "rppd" ? " b=0 m=1 postsim=1" : ([dict get $d model] in {rsil rhigh} ? " b=0 m=1" : " m=1")}]
+        # postsim=1 on the poly resistors: the kit's post-layout switch; it takes the head-contact part (rqrc/w) out of
+        # the model's contact resistance, because Magic extracts that contact (measured 1.36 ohm on a 4 um rppd head =
+        # 4.5/w; on rsil rqrc is the whole of rz, so without it the heads counted twice)
+        set extra [expr {[dict get $d model] in {rppd rsil rhigh} ? " b=0 m=1 postsim=1" : " m=1"}]
         append body "X[dict get $d name] [join [dict get $d nodes]] [dict get $d model] w=[dict get $p w] l=[dict get $p l]$extra\n"
     }
     foreach s $out_sp {
@@ -471,7 +524,7 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     append head "* Magic RC (flat, extresist tol 10, cthresh 0): $nrr R, $nc C (sum [format %.1f [expr {$ctot*1e15}]] fF),\n"
     append head "* [llength $out_mos] MOS instances, [llength $other] R/C devices, [llength $out_sp] spirals as spiral_<name> pi subckts\n"
     append head "* extresist coupling copies (Magic issue #550): $fixed\n"
-    append head "* dropped: $probe_r R + $probe_c C of the spiral lead probes, $dropped C on dangling nodes,\n"
+    append head "* dropped: $probe_r R + $probe_c C of the spiral lead probes, $dropped C on dangling nodes; $probe_pad_r R inside the probe pads merged,\n"
     append head "*          $nalias R between fingers of one MOS unit (their subnodes joined)\n"
     append head ".subckt $subname [join $pins]\n"
     set text "$head$body.ends $subname\n"

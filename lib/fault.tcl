@@ -235,7 +235,7 @@ proc fault::spiral_turns {name delta} {
 proc fault::mutants {block n seed} {
     expr {srand($seed)}
     set net [file join [util::design_dir $block] $block.spice]
-    set insts [lmap i [hand::instances $net] { if {[lindex $i 1] in {sg13_lv_nmos rppd cap_cmim}} { set i } else continue }]
+    set insts [lmap i [hand::instances $net] { if {[lindex $i 1] in {sg13_lv_nmos rppd rsil cap_cmim}} { set i } else continue }]
     set caught 0; set survivors {}
     for {set k 1} {$k <= $n} {incr k} {
         lassign [lindex $insts [expr {int(rand()*[llength $insts])}]] name model params nodes

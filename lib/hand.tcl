@@ -52,6 +52,7 @@ proc hand::taylor {im2 im1 i0 ip1 ip2 h} {
 }
 # rppd resistance from geometry: R = rsh l/w + 2 rz/w (two heads)
 proc hand::rppd {w l} { expr {$::pdk::rsh_rppd*$l/$w + 2*$::pdk::rz_rppd/$w} }
+proc hand::rsil {w l} { expr {$::pdk::rsh_rsil*$l/$w + 2*$::pdk::rz_rsil/$w} }
 # cap_cmim: C = Ca w l + Cp 2(w+l)
 proc hand::cmim {w l} { expr {$::pdk::c_cmim_area*$w*$l + $::pdk::c_cmim_perim*2*($w+$l)} }
 
@@ -104,6 +105,7 @@ proc hand::passive {insts name spirals} {
         if {[string equal -nocase $iname $name]} {
             switch -glob -- $model {
                 rppd     { return [rppd [si [dict get $p w]] [si [dict get $p l]]] }
+                rsil     { return [rsil [si [dict get $p w]] [si [dict get $p l]]] }
                 cap_cmim { return [expr {[cmim [si [dict get $p w]] [si [dict get $p l]]] * ([dict exists $p m] ? [dict get $p m] : 1)}] }
                 spiral_* {
                     set s [string range $model 7 end]
@@ -111,7 +113,7 @@ proc hand::passive {insts name spirals} {
                     return [dict get [spiral::model [dict get $spirals $s]] L_H]
                 }
             }
-            util::fail "instance $name is a $model; hand analysis reads rppd, cap_cmim and spiral_* here"
+            util::fail "instance $name is a $model; hand analysis reads rppd, rsil, cap_cmim and spiral_* here"
         }
     }
     return ""

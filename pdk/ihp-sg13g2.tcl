@@ -19,6 +19,8 @@ namespace eval pdk {
     # sheet and area figures used by hand analysis (from models/resistors_mod.lib, capacitors_mod.lib)
     variable rsh_rppd 260.0        ;# ohm/sq, res_typ
     variable rz_rppd 35e-6         ;# ohm*m per head, divided by w
+    variable rsh_rsil 7.0          ;# ohm/sq, res_typ (salicided n+ poly)
+    variable rz_rsil 4.5e-6        ;# ohm*m per head, divided by w
     variable c_cmim_area 1.5e-3    ;# F/m2 (1.5 fF/um2)
     variable c_cmim_perim 40e-12   ;# F/m (40 aF/um)
     variable rsh_tm2 0.011         ;# ohm/sq TopMetal2, 3.0 um (parasitics/itf/sg13g2_typ.itf)

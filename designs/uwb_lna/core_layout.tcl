@@ -77,11 +77,11 @@ proc floor::spiral {spirals name} {
 # rppd leaf with its head fields painted in the leaf (paint over a leaf's contacts in the parent makes Magic redraw them):
 # dict cell bbox A B SUB (Metal4 rectangles, cell coordinates). tg: tie-ring gap; a wide gap lets the head fields
 # reach 1.2 um beyond the head (more cuts, less head-strip ohms)
-proc floor::rppd {w l {tg 0.5}} {
+proc floor::rppd {w l {tg 0.5} {model rppd}} {
     variable rp
-    set cell fp_rppd_w[tile::tag $w]_l[tile::tag $l]_g[tile::tag $tg]
+    set cell fp_${model}_w[tile::tag $w]_l[tile::tag $l]_g[tile::tag $tg]
     if {[info exists rp($cell)]} { return $rp($cell) }
-    set bb [leaf::rppd $cell $w $l 1 $tg]
+    set bb [leaf::$model $cell $w $l 1 $tg]
     lassign [tile::pinrect $cell A] - ax0 ay0 ax1 ay1
     lassign [tile::pinrect $cell B] - bx0 by0 bx1 by1
     load $cell
@@ -122,7 +122,7 @@ proc floor::cmim {w l} {
 # follows the netlist it was drawn from and LVS against the true schematic sees the difference.
 namespace eval floor {
     variable want {
-        XCin_1 {G1A IN} XCin_2 {G1A IN} XLg1 {G1A G1} XCvg1 {VG1 GND} XRb1 {VG1 G1} XM1 {D1 G1 S1 VBS} XLs1 {GND S1}
+        XCin_1 {G1A IN} XCin_2 {G1A IN} XLg1 {G1A G1} XCvg1 {VG1 GND} XCvbs1 {VBS GND} XRb1 {VG1 G1} XM1 {D1 G1 S1 VBS} XLs1 {GND S1}
         XRfb {D1 FB} XCfb {FB G1A} XLd1 {D1 S2} XCbyp {S2 GND} XCg2 {D1 G2A} XLg2 {G2A G2R} XRg2 {G2R G2} XRb2 {VDD G2}
         XRb3a {G2 RB3A} XRb3b {RB3A RB3B} XRb3c {RB3B GND} XM2 {D2 G2 S2 B2} XRb4 {VDD B2} XRb5 {B2 GND} XRd {VDD ISNS}
         XLd2 {D2 ISNS} XCout {D2 OUT}
@@ -191,7 +191,7 @@ proc floor::build {sub subckt place spirals blocks} {
     set tile::dbots {}
     foreach m {XM1 XM2} { set I($m) [mos [tile::leaf_for [dict get $byname $m] $spirals $blocks up 1]] }
     foreach s {Lg1 Ls1 Ld1 Lg2 Ld2} { set I(XL$s) [spiral $spirals $s] }
-    foreach c {XCin_1 XCin_2 XCfb XCg2 XCbyp XCout XCvg1} {
+    foreach c {XCin_1 XCin_2 XCfb XCg2 XCbyp XCout XCvg1 XCvbs1} {
         set p [lindex [dict get $byname $c] 3]
         set I($c) [cmim [tile::um [dict get $p w]] [tile::um [dict get $p l]]]
     }
@@ -199,7 +199,9 @@ proc floor::build {sub subckt place spirals blocks} {
         set p [lindex [dict get $byname $r] 3]
         # wide low-ohmic resistors (XRg2 in the gate, XRd the sense resistor) get wide head fields
         set tg [expr {$r in {XRg2 XRd} ? 2.2 : 0.5}]
-        set I($r) [rppd [tile::um [dict get $p w]] [tile::um [dict get $p l]] $tg]
+        # (rsil: its ExtBlock, 0.2 um beyond the poly, stays 0.31 um from the tie ring's pSD, EXTB.c)
+        if {[lindex [dict get $byname $r] 2] eq "rsil"} { set tg [expr {max($tg, 0.6)}] }
+        set I($r) [rppd [tile::um [dict get $p w]] [tile::um [dict get $p l]] $tg [lindex [dict get $byname $r] 2]]
     }
     leaf::start $sub
     set out [draw $sub [array get I] [dict get $subckt pins]]
@@ -265,9 +267,14 @@ proc floor::draw {sub Ilist ports} {
     # ---- Cvg1 below Cin, right-aligned 3 um inside it: its GND bridge to the strap stays short whatever Cin's size
     lassign [dict get $I(XCvg1) bbox] x0 y0 x1 y1
     set bCvg1 [put XCvg1 $I(XCvg1) n [expr {max([lindex $bCin2 0] + 6.0, [lindex $bCin2 2] - 3.0 - ($x1 - $x0))}] [expr {[lindex $bCin2 1] - 4.0 - ($y1 - $y0)}]]
+    # ---- Cvbs1 in the strip between Cfb and Rb1, its bottom plate over the GND strap's top end (y 10), 2.5 um above it,
+    # its top 2 um below the FB run (y 29): no plate under FB or G1A
+    set bCvbs1 [put XCvbs1 $I(XCvbs1) n 31.4 11.9]
     # ---- strip, left part: Cfb, Rb1 and Rfb
     set bCfb [put XCfb $I(XCfb) n 14.0 14.0]
-    set bRfb [put XRfb $I(XRfb) 90 [expr {[lindex [at XM1 D] 0] - 8.0}] [expr {[lindex $rM1 3] + 1.0}]]
+    # (Rfb turned along the top of M1's ring, its D1 head A 1 um short of M1's drain band, its FB head B to the left)
+    lassign [tr 90 0 0 [dict get $I(XRfb) bbox]] x0 y0 x1 y1
+    set bRfb [put XRfb $I(XRfb) 90 [expr {[lindex [at XM1 D] 0] - 1.0 - ($x1 - $x0)}] [expr {[lindex $rM1 3] + 1.0}]]
     set bRb1 [put XRb1 $I(XRb1) n [expr {[lindex $rM1 0] - 14.0}] 3.0]
     # ---- bias resistors (DC only) upright in the free corner above Cbyp
     set x [expr {[lindex $bCbyp 0] + 2.0}]
@@ -492,7 +499,8 @@ proc floor::route {sub ports} {
     R metal7 $gx0 $Y $gx1 10.0
     R metal6 $gx0 $Y $gx1 10.0
     R via6 $gx0 $Y $gx1 10.0
-    set gr0 [expr {$vx1 + 4.0}]; set gr1 [expr {$gr0 + 14.0}]
+    # (right of the ISNS column and of Cbyp's bottom plate, whichever reaches further: a smaller Ld2 pulls the column in)
+    set gr0 [expr {max($vx1, [lindex [at XCbyp bbox] 2]) + 4.0}]; set gr1 [expr {$gr0 + 14.0}]
     R metal7 $gx0 [expr {$Y + 4.0}] $gr1 [expr {$Y + 18.0}]
     lassign [at XCbyp bbox] bx0 by0 bx1 by1
     R metal7 $gr0 [expr {$Y + 4.0}] $gr1 $by1
@@ -509,7 +517,7 @@ proc floor::route {sub ports} {
     # (IN's ran the full height of both, 6.6 um wide): IN's C to substrate 68.6 -> 66.6 fF, measured
     lassign [at XCin_1 bbox] cx0 c1y0
     lassign [at XCin_2 bbox] - c2y0 - c2y1
-    if {[ok XCin_1 1] && [ok XCin_2 1]} { R metal5 $cx0 [expr {$c2y1 - 0.6}] [expr {$cx0 + 3.0}] [expr {$c1y0 + 0.6}] }
+    if {[ok XCin_1 1] && [ok XCin_2 1]} { R metal5 $cx0 [expr {$c2y1 - 0.6}] [expr {$cx0 + 5.0}] [expr {$c1y0 + 0.6}] }
     dict set pins IN [portcol IN $cx0 $c2y0 [ok XCin_2 1] $Y 0]
     # OUT passes under the GND strap along the bottom edge (TopMetal2, Y+4 .. Y+18) on Metal5
     lassign [at XCout bbox] cx0 cy0 cx1 cy1
@@ -553,14 +561,15 @@ proc floor::pin {n x wd y} {
     return [list $x $wd]
 }
 
-# a port column 3 um wide at x0: Metal5 out of a MIM bottom plate whose bbox bottom is yb (joined when ok), a stack to
+# a port column wd um wide at x0: Metal5 out of a MIM bottom plate whose bbox bottom is yb (joined when ok), a stack to
 # TopMetal2 below it (its TopMetal1 1.2 um below the plate's edge), TopMetal2 down to the pin stack (under5: the last
 # 30 um on Metal5, under the GND strap along the bottom edge); stacks 10 um tall (TopVia2 cuts are 1.1 ohm each in the
 # extraction: 3 x 3 um stacks put 4 ohm in series with each port, S21 -0.4 dB, measured); returns the pin's {x width}
 # TopVia2 fields 30 um long at both ends (TopMetal1 under the TopMetal2 column; with 10 um ones the IN column was 1.25 ohm
-# from pin to plate), and OUT under the GND strap on Metal5 and TopMetal1 together (on Metal5 alone 0.9 ohm of its 2.2)
-proc floor::portcol {n x0 yb ok Y under5} {
-    set x1 [expr {$x0 + 3.0}]
+# from pin to plate), and OUT under the GND strap on Metal5 and TopMetal1 together (on Metal5 alone 0.9 ohm of its 2.2);
+# 5 um wide (3 um: IN 0.93, OUT 1.7 ohm; once S11 is spent, their ohms cost more S21 and NF than their C, measured)
+proc floor::portcol {n x0 yb ok Y under5 {wd 5.0}} {
+    set x1 [expr {$x0 + $wd}]
     R metal5 $x0 [expr {$yb - 11.2}] $x1 [expr {$ok ? $yb + 0.6 : $yb - 1.0}]
     stack $x0 [expr {$yb - 11.2}] $x1 [expr {$yb - 1.2}] 5 7
     set t0 [expr {max($Y + 30.0, $yb - 31.2)}]
@@ -575,7 +584,7 @@ proc floor::portcol {n x0 yb ok Y under5} {
         stack $x0 $Y $x1 [expr {$Y + 10.0}] 4 7
         stack $x0 $Y $x1 [expr {$Y + 30.0}] 6 7
     }
-    pin $n [expr {$x0 + 1.5}] 3.0 $Y
+    pin $n [expr {$x0 + $wd/2}] $wd $Y
 }
 
 # Manhattan wire through points on one layer, width wd
@@ -667,6 +676,18 @@ proc floor::dcwires {Y} {
     R via4 [expr {$mx1 - 3.95}] [expr {$my1 + 0.95}] [expr {$mx1 - 0.25}] [expr {$my1 + 2.95}]
     R via3 [expr {$mx1 - 3.95}] [expr {$my1 + 0.95}] [expr {$mx1 - 0.25}] [expr {$my1 + 2.95}]
     wire metal3 0.4 [list [expr {$mx1 - 2.0}] [expr {$my1 + 2.0}] $xvg1 [expr {$my1 + 2.0}]]
+    # VBS: Cvbs1's top plate (TopMetal1 patch at its right end) on TopMetal1 at y 30.5 over Rb1 and the G1 strap to a
+    # stack onto M1's body column (Metal3): the cap sits on the body's own node (on the VBS row at the cap's left end it
+    # was 65 um of 0.3 um Metal2 away: NF -0.09 dB against -0.17 for the ideal local cap, measured)
+    lassign [mim XCvbs1] mx0 my0 mx1 my1
+    set bx [cx [at XM1 B]]
+    R metal6 [expr {$mx1 - 4.0}] [expr {[ok XCvbs1 0] ? $my1 - 1.0 : $my1 + 0.9}] [expr {$mx1 - 2.0}] 32.5
+    R metal6 [expr {$mx1 - 4.0}] 30.5 [expr {$bx + 1.0}] 32.5
+    stack [expr {$bx - 1.0}] 30.5 [expr {$bx + 1.0}] 32.5 3 6
+    lassign $::floor::gnd gx0 gx1
+    lassign [at XCvbs1 bbox] - by0
+    R metal5 [expr {$gx0 + 1.0}] 8.0 [expr {$gx1 - 1.0}] [expr {[ok XCvbs1 1] ? $by0 + 0.5 : $by0 - 1.0}]
+    R via5 [expr {$gx0 + 1.45}] 8.45 [expr {$gx1 - 1.45}] 9.55
     # FB: Cfb's top plate escapes up (TopMetal1 strip, Metal5 pad), Metal4 at y 29 to Rfb's head B
     lassign [mim XCfb] mx0 my0 mx1 my1
     set p0 [expr {$mx1 - 3.9}]; set p1 [expr {$mx1 - 0.2}]

@@ -32,7 +32,7 @@ set place {
         uwb_lna_core {
             script core_layout.tcl
             rows {
-                {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6 tie 1.0} XRb1 XRfb XCvg1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6 dbot 1 gstep 3 tie 1.0} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
+                {XCin_1 XCin_2 XCfb {group m1 {XM1*} merge 1 bar 1.6 tie 1.0} XRb1 XRfb XCvg1 XCvbs1 XRb3b XRb3c {skip 20} XCg2 {skip 36} XCbyp {skip 1.5} XRg2 {skip 1.5} {group m2 {XM2*} merge 1 bar 1.6 dbot 1 gstep 3 tie 1.0} XRb3a XRb2 XRb4 XRb5 XCout {skip 1} XRd}
                 {XLg1 XLs1 XLd1 XLg2 XLd2}
             }
             flipx {XCg2 XCout}

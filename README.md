@@ -67,27 +67,29 @@ ff = mos_ff/res_bcs/cap_bcs, sf = mos_sf/res_typ/cap_typ, fs = mos_fs/res_typ/ca
 Everything the brief names is installed on the machine (ngspice 45, KLayout 0.30, Magic 8.3, Netgen, xschem,
 OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6.
 
-## State of the design (measured, 2026-12-16)
+## State of the design (measured, 2026-12-16, session 6)
 - Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): **every row
-  passes**. Worst case (session 5): P_DC 5.984 mW (ff/85), S21 min 10.50 dB (ss/85), NF50 4.02 dB (ss/85), IIP3
-  -7.93 dBm (ss/-40), K 1.081 (ss/-40), S11 -11.83 dB, S22 -10.66 dB, S12 -25.22 dB. The servo drop across Rd is
-  k*VDD = VDD/18 (67 mV; 180 mV before), which gives M1/M2 113 mV more headroom, then a re-tune
-  (designs/uwb_lna/design_notes.md, session 5). No limit was moved. Full grid: about 6 min on 4 jobs.
+  passes**. Worst case (session 6): P_DC 5.987 mW (ff/85), S21 min 10.37 dB (ss/85), NF50 4.12 dB (sf/85), IIP3
+  -7.905 dBm (ss/-40), K 1.114 (ss/-40), S11 -11.22 dB (fs/-40), S22 -10.26 dB (ff/-40), S12 -25.02 dB (fs/-40). The
+  servo drop across Rd is k*VDD = VDD/18 (67 mV); Rfb is salicided poly (rsil) since session 6 and the passives were
+  re-tuned with the extracted netlist in the loop (designs/uwb_lna/design_notes.md, session 6). No limit was moved.
+  Full grid: about 2.5 min on 8 jobs.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
   of the LNA current 3.85 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
 - Layout: the LNA core is a hand floorplan (designs/uwb_lna/core_layout.tcl, Magic Tcl, drawn by `agbench tile` through
-  place.tcl `script`; spirals in two tiers facing a device strip, RF nets as short TopMetal2 straps); lna_bias and the
-  top cell use the rows/channel tiler. DRC 0 errors on the kit's full deck (no density), LVS match (strict ports),
-  guard-ring check clean, uwb_lna with lna_bias 0.345 mm2. **After extraction the LNA still misses S21 min, S11, S22
-  and NF50 at ss/85** (designs/uwb_lna/signoff.md): S21 min 9.34 dB (schematic 10.50), S11 -7.4 dB, S22 -9.3 dB,
-  NF50 4.76 dB; ripple, S12, K, IIP3, P_DC and body current pass. The layout costs about 1.2 dB of S21 (4 dB with the
-  channel-routed core of session 4); what is left sits in the M1/M2 finger arrays, the MIM bottom plates and the
-  wiring inside the bias servo's sense loop (the current comes out 9 % low; design_notes.md, session 5).
+  place.tcl `script`; spirals in two tiers facing a device strip, RF nets as short TopMetal2 straps, the servo's sense
+  resistor Rd at the VDD pin with a Kelvin tap); lna_bias and the top cell use the rows/channel tiler. DRC 0 errors on
+  the kit's full deck (no density), LVS match (strict ports), guard-ring check clean, uwb_lna with lna_bias 0.332 mm2.
+  **After extraction every row passes at tt/27, ss/85 and ff/-40 except S11** (designs/uwb_lna/signoff.md): S11
+  -7.6 dB at ss/85 (schematic -11.9); S21 min 10.06 dB, S22 -10.05 dB, NF50 4.44 dB there, with margins under 0.1 dB.
+  The layout adds ~110 fF of substrate C at the input (Cin's bottom plates) and lowers stage-1 loop gain; the re-tune
+  spent the schematic's S11 margin on the other rows (design_notes.md, session 6, "What is left").
   The extraction writes an m=k MOS instance back as its k units, as drawn, each at its own subnodes: the kit's RF
-  model puts its gate resistance once per instance (one 39-finger M1 had carried 40 ohm in its gate). Earlier: Magic's extresist counted every
-  coupling capacitor twice (Magic issue #550; lib/extract.tcl keeps each net's substrate C once). signoff.md lists
-  the parasitics per net of each extracted cell; the top cell's own short wiring between the two extracted cells
-  is not extracted (said in signoff.md).
+  model puts its gate resistance once per instance (one 39-finger M1 had carried 40 ohm in its gate). Magic's extresist
+  counted every coupling capacitor twice (Magic issue #550; lib/extract.tcl keeps each net's substrate C once), and
+  counted the spiral probes' own pads and via fields (merged into the spiral terminal since session 6). signoff.md
+  lists the parasitics per net of each extracted cell; the top cell's own short wiring between the two extracted
+  cells is not extracted (said in signoff.md).
 - Planted faults (`agbench fault`): a spec row counts as catching a fault only at a PVT point (of all 15, short
   form) where the good block passes that row; a row the good block already misses there cannot count.
 - The measured misses are listed in tests/cases/known_failing.tcl; CI holds every other check to PASS and fails on any

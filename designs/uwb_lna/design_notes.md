@@ -487,3 +487,69 @@ pre-layout at 8 PVT points with the gain at 6.87 GHz held for IIP3, post-layout 
 brought post-layout S22 at ss/85 from -9.31 to -9.99 dB and S11 by 0.13 dB, only by spending the schematic's S11 and
 S22 margins (1.83 -> 0.07, 0.66 -> 0.05 dB); S21 min and NF50 moved by less than 0.05 dB. Not applied: it closes no
 row and leaves the schematic without margin. What is left is loss, not tuning.
+
+## Session 6 (main): sense loop, body decoupling, rsil Rfb, probe pads, re-tune with the extraction in the loop
+Start: the merged design of session 5 (post-layout at ss/85, short forms: S21 min 9.35 dB, S11 -7.39, S22 -9.31, NF50
+4.76; the LNA current 9 % low after extraction). Each step measured after extraction at ss/85 (sp/noise, short forms):
+
+| Step | S21 min | S11 | S22 | NF50 | P_DC ff/-40 mW |
+|---|---|---|---|---|---|
+| session 5 end | 9.35 | -7.39 | -9.31 | 4.76 | 5.21 |
+| Rd at the bottom edge, VDD head straight onto the pin; ISNS column up to Ld2 | 9.47 | -7.45 | -9.36 | 4.74 | 5.31 |
+| no second ISNS label on the column (Magic's extresist put the ISNS port node there) | 9.62 | -7.52 | -9.39 | - | 5.44 |
+| supply strap into head A on Metal2-Metal5 + TopMetal1 (not only through its via stack) | 9.69 | -7.56 | -9.40 | - | 5.51 |
+| pin labels at the pin centre (GND: 0.22 -> 0.13 ohm from the port node into its stack) | 9.75 | -7.57 | -9.40 | - | 5.51 |
+| IN/OUT TopVia2 fields 30 um, OUT under the GND strap on Metal5 + TopMetal1 | 9.79 | -7.51 | -9.38 | 4.68 | 5.51 |
+| Cvbs1: 0.84 pF on M1's body at its body column | 9.83 | -7.43 | -9.44 | 4.54 | 5.51 |
+| Rfb in rsil (same value at 27 C) | 9.85 | -6.97 | -9.35 | 4.33 | 5.51 |
+| re-tune (below), IN/OUT columns 5 um | 9.99 | -7.42 | -10.11 | 4.47 | 5.51 |
+| probe pads merged in the extraction (below) | 10.09 | -7.56 | -10.09 | 4.43 | 5.51 |
+| M2 body divider for IIP3 (Rb4 28.34 um, Rb5 96 um: B2 1.05 -> 0.93 V), Cbyp 75 um | 10.06 | -7.57 | -10.05 | 4.44 | 5.52 |
+
+- **Sense loop.** The servo holds V(VDD) - V(ISNS) = VDD/18 across Rd (15.5 ohm). With Rd up at Ld2's lead, the 200 um
+  supply strap from the bottom-edge VDD pin to Rd's head was 0.87 ohm inside that loop (plus the head contacts Magic
+  extracts, which the model's postsim=1 leaves to it). Rd now sits at the bottom edge, flipped: head A on the VDD pin
+  through a 22 um strap, head B up a 14 um TopMetal2/TopMetal1 column to Ld2 (that column carries the LNA current
+  outside the loop: 1 ohm costs 4 mV of headroom, nothing of the current). The ISNS Kelvin tap leaves head B's Metal1
+  and runs down to its own pin. Measured after extraction: VDD port to Rd's head 1.26 -> 0.65 ohm (0.39 of it the
+  contact), ISNS tap to Rd's foot 0.47 ohm (0.39 contact); the LNA current is 4 % below the schematic's (was 9 %).
+  A plain label ISNS on the column (kept from the old layout to name the net) had made Magic put the port node there,
+  at Ld2's end: the servo then sensed the column too (0.94 ohm), whatever the tap. The last 0.27 ohm on the VDD side is
+  the head's via field and the Metal1 around Magic's lumped terminal (one node at the head's centre).
+- **Body decoupling.** M1's body (VBS) reached lna_bias's Cvbs through 147 ohm of 0.3 um wire. Its thermal noise on
+  the body reaches the drain through gmb: NF50 +0.17 dB at ss/85 (VBS wiring R to zero in the extraction). XCvbs1
+  (MIM 40 x 14 um, 0.84 pF) sits in the strip between Cfb and Rb1, its top plate on TopMetal1 to a stack on M1's body
+  column; hung on the VBS row 65 um away it gave only -0.09 dB.
+- **rsil Rfb.** Salicided poly has +3100 ppm/K: at 27 C the value is kept, at 85 C Rfb is 18 % higher (less feedback
+  noise: NF50 at ss/85 -0.12 dB after extraction) and at -40 C 21 % lower (less gain: IIP3 at ss/-40 +0.22 dB), at the
+  cost of S11 (-0.46 dB at ss/85 after extraction) and ripple. New leaf leaf::rsil (cells/leaf.tcl; the rppd drawing
+  with an nres body: PolyRes + RES, no pSD/SalBlock), tie gap 0.6 um (EXTB.c: ExtBlock 0.31 um from pSD). The kit LVS
+  extracts it as rsil (sizes compared). Magic's extraction gives each 0.5 um head 42 ohm (devresist nres 9 ohm um /w,
+  the ContBar, the head poly) where the kit's model has rz = 9 ohm (all of it rqrc, which postsim=1 now removes for rsil
+  as for rppd): after extraction Rfb is about 50 ohm (11 %) higher than in the schematic.
+- **Re-tune with the extraction in the loop** (scratch random local search: the schematic at 6 PVT points, short forms
+  sp/noise/stab, plus the two-tone at ss/-40; the extracted netlist with the same device values at the 3 CI points;
+  post-layout S11 left out, every other row of both held to its limit): Ld2 w 5 -> 3.6 um, din 74.8 -> 68 (more
+  series R in the peaking branch: S22's low-edge limit in the schematic and its high-edge limit after extraction both
+  pass), Lg1 din 31.4 -> 32.93, Ls1 34.2 -> 31.32, Lg2 36.6 -> 37.03, Ld1 120.5 -> 120.06, Cin 61.99 -> 55.24 um (x2),
+  Cfb 10.79 -> 13.52, Cg2 22.75 -> 22.49, Cout 46.92 -> 47.78, Cbyp 74.43 -> 75 (MIM.g: 75 um is the largest plate),
+  Rfb 35 -> 30.98 um (rsil), Rb2 4.59 -> 4.38, Rb4 17.71 -> 28.34, Rb5 126.73 -> 96. It spends the schematic's S11 margin
+  (-11.83 -> -11.22 dB worst) and most of IIP3's, S12's and P_DC's, which only the schematic is held to there.
+- **Probe pads.** flow/strip_spirals.py leaves a probe (a small cap_cmim) at each spiral lead tip so that Magic gives
+  the spiral a terminal node. Its TopMetal2 pad, 3 x 3 TopVia2 field and TopMetal1 lie inside the emptied IND marker,
+  where the real layout has the spiral itself (its R is in the pi model); extresist counted them as a ring of cut pairs,
+  0.1-0.5 ohm per lead (Ls1's ground lead: 0.25 of the 0.40 ohm from GND pin to lead). lib/extract.tcl now merges the
+  nodes inside each pad (5.7 um square around the terminal, from the .res.ext positions) into the terminal: 46 R
+  dropped, S21 min +0.10 dB at ss/85. (Setting them to 1 mohm instead made ngspice find a wrong operating point at tt/27,
+  VG1 at 122 V: merged, not shorted.)
+- Not done (measured, scratch): Cout 0.5x/0.35x (the bottom plate on OUT is 25 of its 38 fF; S22 in the schematic fails
+  at the low band edge first); a series input inductor (0.3-0.5 nH: post-layout S11 -9.3 / -10.3 dB at ss/85, but the
+  schematic's S11 -8.5 / -6.4 dB at ff/-40); the corner-independent bias current of session 5 (post-layout ss/85 S21
+  +0.70 dB, S11 +0.4, NF -0.1) needs an rhigh/rsil reference tap in lna_bias.
+
+**What is left: S11 after extraction.** -7.6 dB at ss/85 (-9.1 tt/27, -11.6 ff/-40) against -11.9 in the schematic. The
+input impedance after extraction is ~30 ohm more capacitive across 5-9 GHz: IN carries 80 fF to substrate (Cin's Metal5
+bottom plates), G1A 28 fF, and C on FB, D1, G2, G2R lowers the stage-1 loop gain at ss/85 (Zin real part 65-80 ohm).
+Every substrate C out brings it to about -10.5 dB; no single net more than 1 dB. Any tuning that moves it moves the
+schematic's S11 the other way (a shunt C the schematic does not have); it needs the input network re-drawn so that the
+plates' C is part of the design (or the higher, corner-independent current at ss).

@@ -19,14 +19,14 @@ Lg1                           1.026 nH                     netlist / spiral mode
 Lg2                           0.6411 nH                    netlist / spiral model
 Ls1                           0.07166 nH                   netlist / spiral model
 RL                            14.97 ohm                    netlist / spiral model
-Rfb                           491.3 ohm                    netlist / spiral model
+Rfb                           508 ohm                      netlist / spiral model
 f02 = w02/2pi                 22.66 GHz                    w02 = sqrt((1+Cgs2/Cg2)/(Lg2 Cgs2))
 fT1 = wT1/2pi                 86.69 GHz                    wT1 = gm2/Cgs2
 ac current gain               3.826 (11.66 dB)             |id2/id1|max = wT1/w02
 S11 notch 1 (input stage)     18.63 GHz                    1/(2pi sqrt((Lg1+Ls1) Cgs1))
 S11 notch 2 (inter-stage LC)  22.66 GHz                    1/(2pi sqrt((Lg2+Ls2) Cgs2Cg2/(Cgs2+Cg2)))
 S21 estimate                  4.293 dB                     gm1 (wT1/w02) (RL||50)
-NF50 estimate                 2.198 dB                     1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
+NF50 estimate                 2.189 dB                     1 + 50/Rfb + 1/(gm1 50) + Rg/50, Rg = 40 ohm/instances
 IIP3 of M1 alone              13.94 dBm                    A^2 = 4/3 g1/g3 at the gate, P = A^2/(2*50)
 port-to-M2-gate gain          10.09 (20.08 dB)             gm1/(w Cgs2) at 6.869 GHz
 IIP3 estimate (cascade)       0.6505 dBm                   1/A^2 = 1/A1^2 + Av^2/A2^2

@@ -11,7 +11,11 @@ lead under its source strap; Cg2 beside M1's drain over Lg2's G2A lead; Lg2's G2
 its drain band; S2, bypassed by Cbyp, is the one long strap (TopMetal2, M2 to Ld1's S2 lead and Cbyp's plate).
 RF nets are TopMetal2 straps from spiral lead to device with via fields; no RF strap crosses another RF net. GND:
 Ls1's ground lead into a TopMetal2/TopMetal1 strap down to the GND pin, a strap along the bottom and up the right edge to
-Cbyp. Rd is Kelvin-connected (VDD strap into head A, current-free ISNS tap on head B). Bias resistors: Rb1 beside M1,
+Cbyp. Rd sits at the bottom edge, flipped: its VDD head straight onto the VDD pin (22 um of Metal2-Metal5 and
+TopMetal1), its ISNS head up a TopMetal2/TopMetal1 column to Ld2's lead (the LNA current, outside the servo's sense
+loop); a current-free Kelvin tap leaves the ISNS head's Metal1 and runs down to the ISNS pin. Cvbs1 (M1's body
+decoupling) sits in the strip between Cfb and Rb1 with its top plate on M1's body column; Rfb (rsil) lies along the
+top of M1's ring, its D1 head at M1's drain band. Bias resistors: Rb1 beside M1,
 Rb3a/Rb2 above XRg2 (their G2 heads at its head), Rb3b/c, Rb4, Rb5 upright above Cbyp. Ports at the bottom edge,
 where the top cell joins them. The script follows the netlist it is drawn from: a pin whose net differs from the
 floorplan's is left open (planted opens and shorts reach LVS), and sizes come from the netlist and spirals.tcl.
@@ -19,8 +23,8 @@ floorplan's is left open (planted opens and shorts reach LVS), and sizes come fr
 | cell | bounding box (um) | area (mm2) |
 |---|---|---|
 | lna_bias | 364.78 x 202.08 | 0.0737 |
-| uwb_lna_core | 467.33 x 469.59 | 0.2195 |
-| uwb_lna (core + bias, no pads) | 490.32 x 703.47 | **0.3449** (brief row: <= 0.40) |
+| uwb_lna_core | 458.31 x 455.65 | 0.2088 |
+| uwb_lna (core + bias, no pads) | 481.31 x 689.53 | **0.3319** (brief row: <= 0.40) |
 
 - KLayout DRC, full deck, no density: 0 errors. KLayout LVS (flat copy, strict ports IN OUT VDD GND): match.
   Own guard-ring check: 0 errors.
