@@ -15,9 +15,21 @@ rm -f "$run"/*_full.lyrdb   # never read a stale result
 # and under a time limit (AGBENCH_DRC_TIMEOUT s): a hang fails fast instead of eating the CI hour.
 thr=${AGBENCH_DRC_THREADS:-2}
 tmo=${AGBENCH_DRC_TIMEOUT:-1200}
-timeout -k 10 "$tmo" "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
-    --path="$gds" --topcell="$top" --run_dir="$run" --no_density --density_thr="$thr" >"$log" 2>&1
+rundrc() {
+    timeout -k 10 "$tmo" "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+        --path="$gds" --topcell="$top" --run_dir="$run" --no_density --density_thr="$thr" >"$log" 2>&1
+}
+rundrc
 rc=$?
+# KLayout 0.30.8 itself crashes now and then on this deck (run_drc.py reports its klayout run "returned non-zero exit
+# status 11", a segfault, and exits 1 with no result database): said, kept as drc.log.1, and run once more
+if [ $rc -eq 1 ] && ! ls "$run"/*_full.lyrdb >/dev/null 2>&1 && grep -q "returned non-zero exit status" "$log"; then
+    st=$(grep -o "returned non-zero exit status [0-9]*" "$log" | tail -1 | grep -o "[0-9]*$")
+    echo "DRC $top: KLayout crashed (status $st; see $log.1), running the deck once more"
+    mv "$log" "$log.1"
+    rundrc
+    rc=$?
+fi
 if [ $rc -eq 124 ] || [ $rc -eq 137 ]; then echo "DRC $top: kit DRC stopped after ${tmo} s (hung; see $log)"; exit 2; fi
 # run_drc.py exits 1 on violations too; anything else is a crash
 if [ $rc -gt 1 ]; then echo "DRC $top: kit DRC exited with status $rc (crashed; see $log)"; exit 2; fi

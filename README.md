@@ -75,13 +75,13 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
   re-tuned with the extracted netlist in the loop (designs/uwb_lna/design_notes.md, session 6). No limit was moved.
   Full grid: about 2.5 min on 8 jobs.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
-  of the LNA current 3.85 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
+  of the LNA current 3.92 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
 - Layout: the LNA core is a hand floorplan (designs/uwb_lna/core_layout.tcl, Magic Tcl, drawn by `agbench tile` through
   place.tcl `script`; spirals in two tiers facing a device strip, RF nets as short TopMetal2 straps, the servo's sense
   resistor Rd at the VDD pin with a Kelvin tap); lna_bias and the top cell use the rows/channel tiler. DRC 0 errors on
   the kit's full deck (no density), LVS match (strict ports), guard-ring check clean, uwb_lna with lna_bias 0.332 mm2.
   **After extraction every row passes at tt/27, ss/85 and ff/-40 except S11** (designs/uwb_lna/signoff.md): S11
-  -7.6 dB at ss/85 (schematic -11.9); S21 min 10.06 dB, S22 -10.05 dB, NF50 4.44 dB there, with margins under 0.1 dB.
+  -7.6 dB at ss/85 (schematic -11.5); S21 min 10.06 dB, S22 -10.05 dB, NF50 4.44 dB there, with margins under 0.1 dB.
   The layout adds ~110 fF of substrate C at the input (Cin's bottom plates) and lowers stage-1 loop gain; the re-tune
   spent the schematic's S11 margin on the other rows (design_notes.md, session 6, "What is left").
   The extraction writes an m=k MOS instance back as its k units, as drawn, each at its own subnodes: the kit's RF

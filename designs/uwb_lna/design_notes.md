@@ -547,9 +547,9 @@ Start: the merged design of session 5 (post-layout at ss/85, short forms: S21 mi
   schematic's S11 -8.5 / -6.4 dB at ff/-40); the corner-independent bias current of session 5 (post-layout ss/85 S21
   +0.70 dB, S11 +0.4, NF -0.1) needs an rhigh/rsil reference tap in lna_bias.
 
-**What is left: S11 after extraction.** -7.6 dB at ss/85 (-9.1 tt/27, -11.6 ff/-40) against -11.9 in the schematic. The
+**What is left: S11 after extraction.** -7.6 dB at ss/85 (-9.3 tt/27) against -11.5 in the schematic. The
 input impedance after extraction is ~30 ohm more capacitive across 5-9 GHz: IN carries 80 fF to substrate (Cin's Metal5
 bottom plates), G1A 28 fF, and C on FB, D1, G2, G2R lowers the stage-1 loop gain at ss/85 (Zin real part 65-80 ohm).
-Every substrate C out brings it to about -10.5 dB; no single net more than 1 dB. Any tuning that moves it moves the
+Every substrate C out brings it to -10.2 dB (measured on the final extraction); no single net more than 1 dB. Any tuning that moves it moves the
 schematic's S11 the other way (a shunt C the schematic does not have); it needs the input network re-drawn so that the
 plates' C is part of the design (or the higher, corner-independent current at ss).

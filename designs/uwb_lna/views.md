@@ -17,21 +17,21 @@ transistor-level value is below -10.0 dB; NF50 within 1.0 dB. S12 is reported, n
 
 | figure | max model error (dB)   | at (GHz)   | limit    | result |
 |-------|------------------------|------------|----------|--------|
-| s21   | 0.016                  | 6.80       | 1.0 dB   | PASS   |
-| s11   | 0.160                  | 4.20       | 1 / 2 dB | PASS   |
-| s22   | 0.086                  | 3.10       | 1 / 2 dB | PASS   |
-| s12   | 0.040                  | 3.10       | report   | -      |
-| nf50  | 0.080                  | 10.60      | 1.0 dB   | PASS   |
+| s21   | 0.007                  | 6.00       | 1.0 dB   | PASS   |
+| s11   | 0.048                  | 4.00       | 1 / 2 dB | PASS   |
+| s22   | 0.019                  | 10.40      | 1 / 2 dB | PASS   |
+| s12   | 0.010                  | 5.90       | report   | -      |
+| nf50  | 0.085                  | 3.10       | 1.0 dB   | PASS   |
 
 | figure | transistor level | model |
 |---|---|---|
-| s21_min_db | 11.78 | 11.78 |
-| s21_max_db | 13.54 | 13.54 |
-| s21_ripple_db | 1.76 | 1.76 |
-| s11_max_db | -12.94 | -12.87 |
-| s22_max_db | -11.30 | -11.22 |
-| s12_max_db | -25.39 | -25.39 |
-| nf50_max_db | 3.19 | 3.27 |
-| nf50_min_db | 2.59 | 2.54 |
+| s21_min_db | 11.69 | 11.69 |
+| s21_max_db | 12.81 | 12.81 |
+| s21_ripple_db | 1.12 | 1.12 |
+| s11_max_db | -12.41 | -12.40 |
+| s22_max_db | -11.24 | -11.23 |
+| s12_max_db | -25.36 | -25.37 |
+| nf50_max_db | 3.47 | 3.56 |
+| nf50_min_db | 2.64 | 2.58 |
 
 NF50 curves and S curves side by side: `views_compare.csv` (GHz, dB). Result: PASS
