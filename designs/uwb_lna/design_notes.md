@@ -544,7 +544,9 @@ Start: the merged design of session 5 (post-layout at ss/85, short forms: S21 mi
   VG1 at 122 V: merged, not shorted.)
 - Not done (measured, scratch): Cout 0.5x/0.35x (the bottom plate on OUT is 25 of its 38 fF; S22 in the schematic fails
   at the low band edge first); a series input inductor (0.3-0.5 nH: post-layout S11 -9.3 / -10.3 dB at ss/85, but the
-  schematic's S11 -8.5 / -6.4 dB at ff/-40); the corner-independent bias current of session 5 (post-layout ss/85 S21
+  schematic's S11 -8.5 / -6.4 dB at ff/-40; on the final design, with a 40-80 fF shunt C at the port ahead of it, every
+  0.2-0.4 nH / 0-80 fF pair moves the schematic's worst S11 and the extracted one at ss/85 in opposite directions: the
+  best pair, 0.3 nH / 80 fF, -10.66 and -8.11 dB); the corner-independent bias current of session 5 (post-layout ss/85 S21
   +0.70 dB, S11 +0.4, NF -0.1) needs an rhigh/rsil reference tap in lna_bias.
 
 **What is left: S11 after extraction.** -7.6 dB at ss/85 (-9.3 tt/27) against -11.5 in the schematic. The
