@@ -546,8 +546,9 @@ Start: the merged design of session 5 (post-layout at ss/85, short forms: S21 mi
   at the low band edge first); a series input inductor (0.3-0.5 nH: post-layout S11 -9.3 / -10.3 dB at ss/85, but the
   schematic's S11 -8.5 / -6.4 dB at ff/-40; on the final design, with a 40-80 fF shunt C at the port ahead of it, every
   0.2-0.4 nH / 0-80 fF pair moves the schematic's worst S11 and the extracted one at ss/85 in opposite directions: the
-  best pair, 0.3 nH / 80 fF, -10.66 and -8.11 dB); the corner-independent bias current of session 5 (post-layout ss/85 S21
-  +0.70 dB, S11 +0.4, NF -0.1) needs an rhigh/rsil reference tap in lna_bias.
+  best pair, 0.3 nH / 80 fF, -10.66 and -8.11 dB); the corner-independent bias current of session 5 (every corner at the ff
+  current; on the final extraction at ss/85: S21 min 10.77, S11 -8.03, S22 -10.35, NF50 4.34, P_DC 5.66 mW) needs an
+  rhigh/rsil reference tap in lna_bias; its S21/S22/NF margin could then be re-tuned into S11, not the 2.4 dB missing.
 
 **What is left: S11 after extraction.** -7.6 dB at ss/85 (-9.3 tt/27) against -11.5 in the schematic. The
 input impedance after extraction is ~30 ohm more capacitive across 5-9 GHz: IN carries 80 fF to substrate (Cin's Metal5
