@@ -97,10 +97,15 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
 
 ## Notes on tools
 - Kit DRC (run_drc.py) runs with 2 threads under a 20-minute limit (flow/drc.sh): with 8 threads KLayout 0.30.8
-  segfaulted once and hung once on this block.
+  segfaulted once and hung once on this block; with 2 it segfaulted once more (session 6), so drc.sh runs the deck a
+  second time when KLayout itself crashed, and says so.
+- Magic's resistance extraction puts a port's node at its label: a plain label of a port's name elsewhere on the net
+  (or the corner of a wide pin's label) moves it (designs/uwb_lna/design_notes.md, session 6); pins are labelled at their centre.
+- Magic extracts a 0.5 um rsil head as 42 ohm (the kit's model: 9 ohm, which postsim=1 hands to the extraction).
 - Magic 8.3.629 extresist adds coupling caps to the substrate C of both nets while keeping them (issue #550): corrected
   in lib/extract.tcl (test extract-decouple).
 - KLayout LVS `simplify` merges parallel devices, so M1 (m=39) is compared as one device of the summed width.
 - ngspice-45: `destroy all` inside a Monte Carlo loop crashes with the PSP models (the MC deck avoids it).
 - Magic 8.3.629 crashes on metal resistors in resistance extraction; spirals are cut out of a GDS copy and
-  replaced by their pi models with probe caps at the lead tips (lib/extract.tcl, cells/EXTRACT.md).
+  replaced by their pi models with probe caps at the lead tips (lib/extract.tcl, cells/EXTRACT.md); the nodes inside
+  each probe's pad are merged into the spiral terminal (extresist counted the probe's TopVia2 field as 0.1-0.5 ohm).
