@@ -16,7 +16,9 @@ Steps:
 3. Rewrite:
    - Each probe pair becomes `X<inst> <tipA> <tipB> <sub> spiral_<name>`. The tips are the exact
      extresist subnodes at the leads.
-   - The probe plates' own R and C are dropped.
+   - The probe plates' own R and C are dropped, and the nodes inside each probe's TopMetal2 pad (a 5.7 um square
+     around the terminal, positions from the .res.ext) are merged into the terminal: the pad, its TopVia2 field and
+     TopMetal1 sit where the real layout has the spiral, yet extresist counted them as 0.1-0.5 ohm per lead.
    - MOS fingers are regrouped into the schematic's instances, keeping the same split, w and ng.
      The fingers are oriented like the schematic and chained along shared diffusion. One instance's
      finger subnodes are joined into one node. ad/as/pd/ps come from the layout.
