@@ -86,27 +86,46 @@ proc extract::magic_script {gds top dir} {
         "puts \"EXTRACT-DONE\"" "quit -noprompt"] \n]\n
 }
 
-# probe_pads: the netlist lines with the nodes inside each probe's TopMetal2 pad (a probe_pad um square around the
-# probe's lead-side terminal, positions from the .res.ext) merged into that terminal, and the R lines between them
-# dropped; the count of dropped R goes to countvar
-proc extract::probe_pads {lines probes resext countvar} {
-    upvar $countvar n
-    set n 0
-    if {![file exists $resext]} { return $lines }
-    set tips {}
-    foreach l $lines {
-        if {[regexp {^[Xx]} $l]} {
-            set d [xline $l]
-            if {[dict get $d model] eq "cap_cmim" && [dict exists $probes [lindex [dict get $d nodes] 1]]} { lappend tips [lindex [dict get $d nodes] 0] }
-        }
-    }
+# resnodes: the rnode lines of a .res.ext as node -> {C x y} (C in F, x y in um), read once per file version
+# (decouple and probe_pads both need them)
+proc extract::resnodes {resext} {
+    variable resnodes_cache
+    if {![file exists $resext]} { return {} }
+    set key [list $resext [file mtime $resext] [file size $resext]]
+    if {[info exists resnodes_cache] && [lindex $resnodes_cache 0] eq $key} { return [lindex $resnodes_cache 1] }
     set scale 1.0
-    set pos [dict create]
+    set out [dict create]
     foreach l [split [slurp $resext] \n] {
         # (scale: mohm, aF, then the length unit in centimicrons)
         if {[regexp {^scale \S+ \S+ (\S+)} $l -> c]} { set scale [expr {$c / 100.0}] }
-        if {[regexp {^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)} $l -> nd x y]} { dict set pos $nd [list [expr {$x*$scale}] [expr {$y*$scale}]] }
+        if {[regexp {^rnode "([^"]+)" \S+ (\S+) (-?\d+) (-?\d+)} $l -> nd c x y]} {
+            dict set out $nd [list [expr {$c * 1e-18}] [expr {$x*$scale}] [expr {$y*$scale}]]
+        }
     }
+    set resnodes_cache [list $key $out]
+    return $out
+}
+
+# probe_tips: label -> lead-side node of each spiral probe (the cap_cmim whose other plate carries a probe label)
+proc extract::probe_tips {lines probes} {
+    set tips [dict create]
+    foreach l $lines {
+        if {![regexp {^[Xx]} $l]} continue
+        set d [xline $l]
+        set n [dict get $d nodes]
+        if {[dict get $d model] eq "cap_cmim" && [dict exists $probes [lindex $n 1]]} { dict set tips [lindex $n 1] [lindex $n 0] }
+    }
+    return $tips
+}
+
+# probe_pads: the netlist lines with the nodes inside each probe's TopMetal2 pad (a probe_pad um square around the
+# probe's lead-side terminal, one of tips) merged into that terminal, and the R lines between them dropped; the count
+# of dropped R goes to countvar
+proc extract::probe_pads {lines tips resext countvar} {
+    upvar $countvar n
+    set n 0
+    set pos [dict map {nd v} [resnodes $resext] { lrange $v 1 2 }]
+    if {![dict size $pos]} { return $lines }
     set h [expr {$::extract::probe_pad / 2.0}]
     # pad of a node: the terminal whose square holds it, "" if none
     set padof [dict create]
@@ -138,9 +157,7 @@ proc extract::decouple {cs resext fixedvar} {
     set fixed {}
     if {![file exists $resext]} { return $cs }
     set rcap [dict create]
-    foreach l [split [slurp $resext] \n] {
-        if {[regexp {^rnode "([^"]+)" \S+ (\S+)} $l -> n c] && $c > 0} { dict set rcap $n [expr {$c * 1e-18}] }
-    }
+    dict for {n v} [resnodes $resext] { if {[lindex $v 0] > 0} { dict set rcap $n [lindex $v 0] } }
     # which C lines are the rnode copies: subnode -> substrate with the rnode's value (and the substrate's name)
     set copy [dict create]; set subs {}
     set i 0
@@ -281,16 +298,16 @@ proc extract::run {gds top schematic_subckt pins outdir args} {
     # the probes' pads: the TopMetal2 pad, TopVia2 field and TopMetal1 between the lead and the probe's terminal sit
     # inside the emptied IND marker, where the real layout has the spiral (its R is in the pi model); extresist counted
     # 0.1-0.5 ohm through them per lead (the 3 x 3 TopVia2 cuts as a ring of pairs), now merged into the terminal
-    set rawlines [probe_pads $rawlines $probes [file join $outdir ${top}.res.ext] probe_pad_r]
-    set mos {}; set other {}; set rs {}; set cs {}; set tips {}
+    set tips [probe_tips $rawlines $probes]
+    set rawlines [probe_pads $rawlines [dict values $tips] [file join $outdir ${top}.res.ext] probe_pad_r]
+    set mos {}; set other {}; set rs {}; set cs {}
     foreach l $rawlines {
         switch -regexp -- $l {
             {^[Xx]} {
                 set d [xline $l]
                 set n [dict get $d nodes]
-                if {[dict get $d model] eq "cap_cmim" && [dict exists $probes [lindex $n 1]]} {
-                    dict set tips [lindex $n 1] [lindex $n 0]; continue
-                }
+                # the probes (their tips are read above)
+                if {[dict get $d model] eq "cap_cmim" && [dict exists $probes [lindex $n 1]]} continue
                 if {[string match sg13_* [dict get $d model]]} { lappend mos $d } else { lappend other $d }
             }
             {^[Rr]} { lappend rs [regexp -all -inline {\S+} $l] }

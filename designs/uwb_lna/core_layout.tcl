@@ -200,8 +200,9 @@ proc floor::build {sub subckt place spirals blocks} {
         # wide low-ohmic resistors (XRg2 in the gate, XRd the sense resistor) get wide head fields
         set tg [expr {$r in {XRg2 XRd} ? 2.2 : 0.5}]
         # (rsil: its ExtBlock, 0.2 um beyond the poly, stays 0.31 um from the tie ring's pSD, EXTB.c)
-        if {[lindex [dict get $byname $r] 2] eq "rsil"} { set tg [expr {max($tg, 0.6)}] }
-        set I($r) [rppd [tile::um [dict get $p w]] [tile::um [dict get $p l]] $tg [lindex [dict get $byname $r] 2]]
+        set model [lindex [dict get $byname $r] 2]
+        if {$model eq "rsil"} { set tg [expr {max($tg, 0.6)}] }
+        set I($r) [rppd [tile::um [dict get $p w]] [tile::um [dict get $p l]] $tg $model]
     }
     leaf::start $sub
     set out [draw $sub [array get I] [dict get $subckt pins]]
@@ -512,14 +513,14 @@ proc floor::route {sub ports} {
     R via5 [expr {$gx0 + 0.45}] [expr {$Y + 0.45}] [expr {$gx1 - 0.45}] [expr {$Y + 3.55}]
     dict set pins GND [pin GND [expr {($gx0 + $gx1)/2}] [expr {$gx1 - $gx0}] $Y]
     set ::floor::gnd [list $gx0 $gx1 $gr0 $gr1]
-    # ---------------- IN and OUT: from the bottom edge of the Cin_2 / Cout bottom plate (Metal5) down on a 3 um TopMetal2
-    # column to the pin (IN: Cin_1's plate joined to Cin_2's across their gap), not the Metal5 columns beside the plates
-    # (IN's ran the full height of both, 6.6 um wide): IN's C to substrate 68.6 -> 66.6 fF, measured
+    # ---------------- IN and OUT: from the bottom edge of the Cin_2 / Cout bottom plate (Metal5) down on a TopMetal2 port
+    # column (portcol) to the pin (IN: Cin_1's plate joined to Cin_2's across their gap), not the Metal5 columns beside
+    # the plates (IN's ran the full height of both, 6.6 um wide): IN's C to substrate 68.6 -> 66.6 fF, measured
     lassign [at XCin_1 bbox] cx0 c1y0
     lassign [at XCin_2 bbox] - c2y0 - c2y1
     if {[ok XCin_1 1] && [ok XCin_2 1]} { R metal5 $cx0 [expr {$c2y1 - 0.6}] [expr {$cx0 + 5.0}] [expr {$c1y0 + 0.6}] }
     dict set pins IN [portcol IN $cx0 $c2y0 [ok XCin_2 1] $Y 0]
-    # OUT passes under the GND strap along the bottom edge (TopMetal2, Y+4 .. Y+18) on Metal5
+    # OUT passes under the GND strap along the bottom edge (TopMetal2, Y+4 .. Y+18) on Metal5 and TopMetal1
     lassign [at XCout bbox] cx0 cy0 cx1 cy1
     dict set pins OUT [portcol OUT $cx0 $cy0 [ok XCout 1] $Y 1]
     # ---------------- DC nets (thin wires)
@@ -563,11 +564,10 @@ proc floor::pin {n x wd y} {
 
 # a port column wd um wide at x0: Metal5 out of a MIM bottom plate whose bbox bottom is yb (joined when ok), a stack to
 # TopMetal2 below it (its TopMetal1 1.2 um below the plate's edge), TopMetal2 down to the pin stack (under5: the last
-# 30 um on Metal5, under the GND strap along the bottom edge); stacks 10 um tall (TopVia2 cuts are 1.1 ohm each in the
-# extraction: 3 x 3 um stacks put 4 ohm in series with each port, S21 -0.4 dB, measured); returns the pin's {x width}
-# TopVia2 fields 30 um long at both ends (TopMetal1 under the TopMetal2 column; with 10 um ones the IN column was 1.25 ohm
-# from pin to plate), and OUT under the GND strap on Metal5 and TopMetal1 together (on Metal5 alone 0.9 ohm of its 2.2);
-# 5 um wide (3 um: IN 0.93, OUT 1.7 ohm; once S11 is spent, their ohms cost more S21 and NF than their C, measured)
+# 30 um on Metal5 and TopMetal1, under the GND strap along the bottom edge; on Metal5 alone 0.9 ohm of OUT's 2.2);
+# returns the pin's {x width}. Via stacks are long (TopVia2 cuts are 1.1 ohm each in the extraction: 3 x 3 um stacks put
+# 4 ohm in series with each port, S21 -0.4 dB; with 10 um TopVia2 fields the IN column was 1.25 ohm, now 30 um), and
+# the column 5 um wide (3 um: IN 0.93, OUT 1.7 ohm; once S11 is spent, their ohms cost more S21 and NF than their C)
 proc floor::portcol {n x0 yb ok Y under5 {wd 5.0}} {
     set x1 [expr {$x0 + $wd}]
     R metal5 $x0 [expr {$yb - 11.2}] $x1 [expr {$ok ? $yb + 0.6 : $yb - 1.0}]
