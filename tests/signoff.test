@@ -33,4 +33,17 @@ test budget-variant {loss budget: one net's wiring R to 1 mohm, or every C that 
     list [budget::nets $net] $nr [regexp -line {^R0 D.t0 D.n1 1m$} $r] [regexp -line {^R1 G.t0 G.n2 4.5$} $r] \
         $nc [regexp -all -line {^C} $c] [regexp -line {^C3 G GND 3f$} $c] [regexp -line {^XM1 } $c] $nra [regexp -all -line { 1m$} $ra]
 } -result {{D G GND} 1 1 1 2 1 1 1 2 2}
+test extract-probe-pads {extraction: nodes of the lead's net inside a spiral probe's pad merge into the probe terminal, the R between them goes; other nets and nodes outside the pad stay} -body {
+    set lines {{XCp L.t0 ind_s_1_a cap_cmim w=1u l=1u} {R1 L.t0 L.n1 0.55} {R2 L.n1 L.n2 0.55} {R3 L.n2 L.n3 0.2}
+        {R4 M.n0 M.n1 1.0} {C1 L.n1 GND 1f} {XM1 L.n2 G S B sg13_lv_nmos w=1u l=0.13u}}
+    set tips [extract::probe_tips $lines {ind_s_1_a {s 1 a}}]
+    set out [extract::probe_pads $lines [dict values $tips] $::root/tests/cases/extract/probe_pads/lead_res.txt n]
+    list $tips $n [lsearch -all -inline -glob $out R*] [lsearch -inline -glob $out C1*] [lsearch -inline -glob $out XM1*]
+} -result {{ind_s_1_a L.t0} 2 {{R3 L.t0 L.n3 0.2} {R4 M.n0 M.n1 1.0}} {C1 L.t0 GND 1f} {XM1 L.t0 G S B sg13_lv_nmos w=1u l=0.13u}}
+test drc-crash {a KLayout crash in the kit DRC is said, run once more, and reported as a tool failure, never as clean} -body {
+    set d [tmpdir drccrash]
+    catch {exec env PYTHON_EXE=$::root/tests/cases/drc/crash_python.sh sh $::root/flow/drc.sh $d/none.gds top $d} out opts
+    list [lindex [dict get $opts -errorcode] end] [string match "*KLayout crashed (status 11;*running the deck once more*" $out] \
+        [string match "*no result database*" $out] [string match "*0 errors*" $out] [file exists $d/drc.log.1]
+} -result {2 1 1 0 1}
 cleanupTests
