@@ -42,9 +42,7 @@ proc corners::sweep {design pts bs short {files {}} {reskey ""}} {
     set t0 [clock milliseconds]
     set results [bench::run_many $design $jobs $n corners::progress]
     lassign [bench::per_point $results 1] perpoint crashed
-    set rows [spec::load $block]
-    set worst [spec::worst $rows $perpoint]
-    set ev [spec::evaluate $rows $worst $bs [lsort -unique $crashed]]
+    set ev [judge $block $perpoint $bs [lsort -unique $crashed] [expr {$files eq "" ? "pre" : "post"}]]
     puts "\nWorst case over [dict size $perpoint] PVT points ([format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s):"
     puts [spec::table $ev 1]
     set csv "point,[join [lsort -unique [concat {*}[lmap {p f} $perpoint {dict keys $f}]]] ,]\n"
@@ -63,6 +61,13 @@ proc corners::sweep {design pts bs short {files {}} {reskey ""}} {
              points $pts evaluation $ev perpoint $perpoint runs $runs failed $bad]
     puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]
     return $bad
+}
+# judge: every row of the block's spec over the points that ran (worst case of each check); the rows of other
+# stages (Monte Carlo, layout area) from their stored results; a row with neither is MISSING and fails
+proc corners::judge {block perpoint bs crashed stage} {
+    set rows [spec::load $block]
+    lassign [spec::stored $block $rows $bs $stage] figs more
+    spec::evaluate $rows [dict merge $figs [spec::worst $rows $perpoint]] [concat $bs $more] $crashed
 }
 proc corners::progress {key res k n} {
     lassign $key b c t

@@ -31,8 +31,8 @@ proc datasheet::cmd {argv} {
             set have [dict create]
             foreach {stage x} [list pre $p post $q] { if {$x ne ""} { dict set have $stage [lindex $x 0] } }
             if {![dict size $have]} { set res "missing (no run)"; set mar "" } else {
-                set mar [util::fmt [tcl::mathfunc::min {*}[lmap v [dict values $have] { spec::margin $v $op $lim }]]]
-                set bad [dict keys [dict filter $have script {stage v} { expr {![spec::holds $v $op $lim]} }]]
+                set mar [util::fmt [tcl::mathfunc::min {*}[lmap v [dict values $have] { lindex [spec::judge $c $v] 1 }]]]
+                set bad [dict keys [dict filter $have script {stage v} { expr {![lindex [spec::judge $c $v] 0]} }]]
                 set res [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : "PASS"}]
                 if {$q eq "" && $post ne ""} { append res " (pre-layout only)" }
             }

@@ -76,7 +76,8 @@ proc fault::plant {block name f} {
     }
     set caught {}; set missed {}
     if {[llength [dict get $f benches]]} {
-        set rows [spec::load_file [file join $root designs $block spec.tcl]]
+        # the rows of the benches the fault runs (the others are not measured on the faulty copy)
+        set rows [lmap r [spec::load_file [file join $root designs $block spec.tcl]] { if {[dict get $r bench] ni [dict get $f benches]} continue; set r }]
         set ev [spec::evaluate $rows $figs [dict get $f benches] $crashed]
         puts [spec::table $ev 1]
         # a row catches the fault only at a point where the good block passes it: a row the good block already

@@ -17,12 +17,15 @@ proc mc::cmd {argv} {
     if {$kind ni {mismatch stat}} { util::fail "bad kind '$kind'; expected mismatch (the spec row) or stat (global process, information only)" }
     return [montecarlo [util::design $block] $runs $seed $kind]
 }
-proc mc::montecarlo {design runs seed kind} {
+# files: extracted netlists that stand in for the schematic ones (sign-off); the result is stored under
+# reskey of resblock (default: mc of the block itself)
+proc mc::montecarlo {design runs seed kind {files {}} {resblock ""} {reskey mc}} {
     set block [dict get $design name]
+    if {$resblock eq ""} { set resblock $block }
     set bench [expr {$kind eq "mismatch" ? "mc" : "mc_stat"}]
     set secs [dict get $::pdk::mc_sections $kind]
-    puts "agbench mc $block: $runs runs, seed $seed, kit sections [join $secs ,][expr {$kind eq "stat" ? " (global process: information only)" : ""}]"
-    set extra [dict create files {} sections $secs csparam [dict create nruns $runs seed $seed]]
+    puts "agbench mc $block: $runs runs, seed $seed, kit sections [join $secs ,][expr {$kind eq "stat" ? " (global process: information only)" : ""}][expr {[llength $files] ? ", extracted: [join [lmap f $files {file tail $f}] {, }]" : ""}]"
+    set extra [dict create files $files sections $secs csparam [dict create nruns $runs seed $seed]]
     lassign [bench::run_one $design $bench tt 27 $extra] run res
     puts "run folder: $run"
     if {[dict get $res status] eq "ok" && [file exists $run/mc.csv]} {
@@ -45,7 +48,9 @@ proc mc::montecarlo {design runs seed kind} {
         puts "(global process statistics: printed as information, not held against the spec)"
         return [expr {[dict get $res status] ne "ok"}]
     }
-    set bad [run::report $block $bench $res "mc $runs runs seed $seed"]
-    util::save_result $block mc [dict create runs $runs seed $seed figures [dict get $res figures] run $run failed $bad status [dict get $res status]]
+    set point "mc $runs runs seed $seed[expr {[llength $files] ? ", extracted" : ""}]"
+    set bad [run::report $block $bench $res $point]
+    util::save_result $resblock $reskey [dict create runs $runs seed $seed figures [dict get $res figures] run $run failed $bad \
+        status [dict get $res status] point $point when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]]
     return $bad
 }

@@ -51,9 +51,12 @@ proc run::report {block bench res point} {
     }
     set figs [dict create]
     dict for {k v} [dict get $res figures] { dict set figs $k [list $v $point] }
-    set results [spec::evaluate [spec::load $block] $figs [list $bench] $crashed]
+    set rows [spec::load $block]
+    set results [spec::evaluate [spec::of_bench $rows $bench] $figs [list $bench] $crashed]
     if {![llength $results]} { util::fail "no spec row of '$block' is measured by bench '$bench'" }
     puts [spec::table $results]
+    set others [lsort -unique [lmap r $rows { if {[dict get $r bench] eq $bench} continue; dict get $r id }]]
+    if {[llength $others]} { puts "judged here: the rows of bench $bench only; rows [join $others {, }] are judged by `agbench corners $block`" }
     set bad [expr {[spec::failed $results] || [llength $crashed]}]
     puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]
     return $bad

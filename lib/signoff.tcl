@@ -57,9 +57,11 @@ proc signoff::cmd {argv} {
     set py [pdk::python]
     set out [file join [util::build] tile $block]
     puts "== signoff $block: layout"
-    if {[tile::cmd [list $block -check 0]] != 0} { util::fail "signoff $block: the layout did not build (see $out/magic.log)" 1 }
+    # the area row is judged with the others below (from the stored tile result); here only the build counts
+    tile::cmd [list $block -check 0]
     set top [lindex [tile::cells_of $block] end 1]
     set gds [file join $out $top.gds]
+    if {![file exists $gds]} { util::fail "signoff $block: the layout did not build (see $out/magic.log)" 1 }
     puts "== signoff $block: KLayout DRC (full deck, no density) and LVS"
     set chk [tile::check $block $gds $top $out $py]
     puts "== signoff $block: guard-ring check (agbench's own)"
@@ -86,6 +88,8 @@ proc signoff::cmd {argv} {
             puts "  $c: per-net parasitics table not written: [lindex [split $t \n] end]"
         } else { dict set nettab $c $t }
     }
+    puts "== signoff $block: Monte Carlo after extraction"
+    mc_post $block $files [dict get $o short]
     puts "== signoff $block: benches, pre-layout and post-layout"
     set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]
     set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
@@ -96,6 +100,19 @@ proc signoff::cmd {argv} {
     report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab $extra
     puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
     return $bad
+}
+
+# mc_post: the block's Monte Carlo rows re-run on the extracted cells (the mc bench of the block that has it,
+# 10 runs in the short form, 40 in the full), stored as mc-post of the block signed off
+proc signoff::mc_post {block files short} {
+    set done {}
+    foreach r [spec::load $block] {
+        if {[dict get $r bench] ne "mc"} continue
+        set src [expr {[dict get $r block] ne "" ? [dict get $r block] : $block}]
+        if {$src in $done} continue
+        lappend done $src
+        mc::montecarlo [util::design $src] [expr {$short ? 10 : 40}] 11 mismatch $files $block mc-post
+    }
 }
 
 # guard: the project's own guard-ring rule (flow/guard_check.py); layers from the PDK adapter

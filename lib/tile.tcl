@@ -1286,16 +1286,26 @@ proc tile::cmd {argv} {
         if {$name in [lmap c [cells_of $block] {lindex $c 1}]} { dict set areas $name [list $w $h [expr {$w*$h*1e-6}]] }
     }
     dict for {n a} $areas { puts [format "TILE AREA %-14s %8.2f x %8.2f um = %.4f mm2" $n {*}$a] }
-    util::save_result $block tile [dict create top $top areas $areas core_area_mm2 [lindex [dict get $areas $top] 2] gds $gds]
-    set rc 0
+    set area [lindex [dict get $areas $top] 2]
+    util::save_result $block tile [dict create top $top areas $areas core_area_mm2 $area gds $gds \
+        figures [dict create core_area_mm2 $area] point "layout bbox" status ok when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]]
+    set rc [judge $block $area]
     if {[dict get $opts check]} {
         set chk [check $block $gds $top $out $py]
-        set rc [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match"}]
+        set rc [expr {$rc || [dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match"}]
     }
     if {[dict get $opts png]} { catch {png $block $gds $top} r; puts $r }
     return $rc
 }
 
+# judge: the block's area rows (bench tile) against the measured bounding box; 1 when one fails
+proc tile::judge {block area} {
+    set rows [spec::of_bench [spec::load $block] tile]
+    if {![llength $rows]} { return 0 }
+    set ev [spec::evaluate $rows [dict create core_area_mm2 [list $area "layout bbox"]] tile]
+    puts [spec::table $ev]
+    return [spec::failed $ev]
+}
 # check: the kit's full KLayout DRC (no density) on the block GDS and KLayout LVS on a flat copy
 # net_xs: x extents in channel c of net n's stubs, and of its spine where it has one
 proc tile::net_xs {terms n c spinex netw} {

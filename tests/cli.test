@@ -36,8 +36,8 @@ test init-twice {init refuses to overwrite and leaves the design unchanged} -bod
     list $rc [string match "*already exists*" $out] [expr {[exec md5sum $d/x/x.spice] eq $before}]
 } -result {2 1 1}
 test init-bad-pdk {an unknown PDK is refused with the known ones} -body {
-    lassign [agb init y -pdk sky130A] rc out
-    list $rc [string match "*unknown PDK 'sky130A'; known PDKs: ihp-sg13g2*" $out] [file exists $d/y]
+    lassign [agb init y -pdk nokit] rc out
+    list $rc [string match "*unknown PDK 'nokit'; known PDKs: ihp-sg13g2*" $out] [file exists $d/y]
 } -result {2 1 0}
 test init-lna-bias {init works for lna_bias, with its own ports} -body {
     lassign [agb init lna_bias -pdk ihp-sg13g2] rc out

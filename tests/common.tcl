@@ -2,7 +2,7 @@
 package require tcltest
 namespace import -force ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util spec plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
+foreach f {util spec unmet plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
 source $::root/pdk/ihp-sg13g2.tcl
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 pdk::init
@@ -14,18 +14,10 @@ proc agb {args} {
     return [list $code $out]
 }
 proc tmpdir {stem} { set d [file join $::root build test-$stem-[pid]]; file delete -force $d; file mkdir $d; return $d }
-# known/failing: the measured spec misses listed in tests/cases/known_failing.tcl, and those of a result
-proc known {block stage} {
-    set out {}
-    foreach line [split [util::slurp $::root/tests/cases/known_failing.tcl] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lassign $line b s c
-        if {$b eq $block && $s eq $stage} { lappend out $c }
-    }
-    lsort $out
-}
+# failing: the checks of a stored judgement that do not pass (figure names), to hold against the list of unmet
+# figures (unmet::expected block pre|post): an unlisted failure, or a listed check that passes, fails the test
 proc failing {res} {
     set out {}
-    foreach e [dict get $res evaluation] { if {[dict get $e status] ne "PASS"} { lappend out [lindex [dict get $e check] 0] } }
+    foreach e [dict get $res evaluation] { if {[dict get $e status] ne "PASS"} { lappend out [spec::fig [dict get $e check]] } }
     lsort -unique $out
 }

@@ -32,10 +32,10 @@ test spec-table-prints-brief {the checker prints the brief's figure beside the l
     set t [spec::table $ev 1]
     list [regexp {nf50\s+nf50_max_db\s+<= 4.5\s+4.5 dB or less\s+4.7\s+-0.2\s+FAIL\s+ss/85C} $t] [spec::failed $ev]
 } -result {1 1}
-test spec-missing-figure-fails {a figure that no bench measured fails its row} -body {
+test spec-missing-figure-fails {a figure that no bench measured fails its row; a row whose bench did not run is MISSING} -body {
     set ev [spec::evaluate [spec::load uwb_lna] {} {sp}]
-    list [llength $ev] [spec::failed $ev] [dict get [lindex $ev 0] note]
-} -result {6 1 {figure pdc_mw missing from the bench output}}
+    list [llength $ev] [spec::failed $ev] [dict get [lindex $ev 0] note] [dict get [lindex $ev 6] status] [dict get [lindex $ev 6] note]
+} -result {12 1 {figure pdc_mw missing from the bench output} MISSING {(bench noise did not run)}}
 test spec-malformed {a malformed spec table is a clear error} -body {
     set d [tmpdir spec]; file mkdir $d/bad
     util::spit $d/bad/spec.tcl "row x -checks {{a <> 1}}\n"

@@ -12,6 +12,6 @@ row s12   -figure S12   -brief "-25 dB or less" -brief_checks {{s12_max_db <= -2
 row nf50  -figure NF50  -brief "4.5 dB or less" -brief_checks {{nf50_max_db <= 4.5}} -checks {{nf50_max_db <= 4.5}} -bench noise -over "3.1-10.6 GHz, 290 K 50 ohm source, all PVT points"
 row iip3  -figure IIP3  -brief "-8 dBm or more" -brief_checks {{iip3_dbm >= -8}} -checks {{iip3_dbm >= -8}} -bench iip3 -over "two tones 6864/6874 MHz, all PVT points"
 row k     -figure K     -brief "above 1" -brief_checks {{k_min > 1}} -checks {{k_min > 1}} -bench stab -over "1-20 GHz, all PVT points"
-row ibody -figure "Body current at 85 C" -brief "5 uA or less" -brief_checks {{ibody85_ua <= 5}} -checks {{ibody85_ua <= 5}} -bench fbb -over "bias point at 85 C, every corner"
-row bias  -figure "Bias-current spread over Monte Carlo" -brief "5 % (3 sigma) or less" -brief_checks {{id_spread_pct <= 5}} -checks {{id_spread_pct <= 5}} -bench mc -over "lna_bias mismatch MC, tt 27 C (agbench mc lna_bias)"
+row ibody -figure "Body current at 85 C" -brief "5 uA or less" -brief_checks {{|ibody85_ua| <= 5}} -checks {{|ibody85_ua| <= 5}} -bench fbb -over "bias point at 85 C, every corner"
+row bias  -figure "Bias-current spread over Monte Carlo" -brief "5 % (3 sigma) or less" -brief_checks {{id_spread_pct <= 5}} -checks {{id_spread_pct <= 5}} -bench mc -block lna_bias -over "lna_bias mismatch MC, tt 27 C (agbench mc lna_bias)"
 row area  -figure "Core area without pads" -brief "0.40 mm2 or less" -brief_checks {{core_area_mm2 <= 0.40}} -checks {{core_area_mm2 <= 0.40}} -bench tile -over "uwb_lna with lna_bias, bounding box without pads"

@@ -7,6 +7,7 @@
 .include uwb_lna.spice
 .include spirals.spice
 .temp 27
+* short form (CI) = full form: this deck has nothing to thin out (the switch stays for agbench)
 .csparam short=0
 * ramp time of the supply for the start-up transient (changed with alterparam)
 .param tramp=1u
@@ -83,8 +84,7 @@ let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dfast = "$&dev"
 set s_lfast = "$&devl"
-* short form (CI): the slow 1 ms ramp is left out; the 1 us ramp and the dead-state release stay
-if short = 0
+* the 1 ms ramp runs in the short form too (CI): fewer points, never fewer checks (about 5 s)
 alterparam tramp=1m
 reset
 tran 2u 1.05m
@@ -94,11 +94,6 @@ let dev = 100*abs(itr[length(itr)-1]/$s_irefa - 1)
 let devl = 100*abs(idt[length(idt)-1]/$s_ida - 1)
 set s_dslow = "$&dev"
 set s_lslow = "$&devl"
-else
-set s_dslow = 0
-set s_lslow = 0
-echo "AGB-INFO short form: 1 ms ramp not run"
-end
 alterparam v0=1.2
 alterparam vpic=1.2
 alterparam tramp=1u
@@ -118,13 +113,26 @@ set s_tdead = "$&t_dead"
 alterparam v0=0
 alterparam vpic=0
 reset
-let startup_ok = ($s_dfast lt 5) * ($s_dslow lt 5) * ($s_ddead lt 5) * ($s_tdead lt 1e-6) * ($s_lfast lt 5) * ($s_lslow lt 5) * ($s_ldead lt 5)
-set s_su = "$&startup_ok"
+* start-up figures: the largest end-of-ramp deviation of the reference and LNA currents from their op values
+* over the three cases (limit 5 %), and the time the reference takes to wake from the dead state (limit 1 us)
+let devs = vector(6)
+let devs[0] = $s_dfast
+let devs[1] = $s_dslow
+let devs[2] = $s_ddead
+let devs[3] = $s_lfast
+let devs[4] = $s_lslow
+let devs[5] = $s_ldead
+let startup_dev_pct = vecmax(devs)
+let startup_wake_us = $s_tdead*1e6
+set s_sud = "$&startup_dev_pct"
+set s_suw = "$&startup_wake_us"
 echo "AGB-INFO startup_dev_pct iref: fast_1us $s_dfast slow_1ms $s_dslow dead $s_ddead ; id_lna: fast $s_lfast slow $s_lslow dead $s_ldead ; reference at 95 % after $s_tdead s"
-echo "AGB startup_ok $&startup_ok"
+echo "AGB startup_dev_pct $&startup_dev_pct"
+echo "AGB startup_wake_us $&startup_wake_us"
 * body current at 85 C: everything the LNA draws from VBS (M1 p-well), current into the wells
 option temp=85
 op
+* signed (current into the bodies is positive); the spec row holds its magnitude
 let ibody85_ua = i(VBSP)*1e6
 echo "AGB ibody85_ua $&ibody85_ua"
 set s_ib = "$&ibody85_ua"
@@ -134,9 +142,10 @@ let vg1_v = $s_vg1
 let vbs_v = $s_vbs
 let id_lna_ma = $s_id
 let pdc_bias_mw = $s_pdc
-let startup_ok = $s_su
+let startup_dev_pct = $s_sud
+let startup_wake_us = $s_suw
 let ibody85_ua = $s_ib
 let pm_deg = $s_pm
-wrdata op.csv iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw startup_ok ibody85_ua pm_deg
+wrdata op.csv iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw startup_dev_pct startup_wake_us ibody85_ua pm_deg
 .endc
 .end
