@@ -43,10 +43,10 @@ proc signoff::lvs_netlist {netfile spirals} {
 # agbench signoff <block>: layout (tile), KLayout DRC + LVS, own guard-ring check, Magic RC extraction,
 # benches re-run on the extracted netlist beside the schematic ones; short report designs/<block>/signoff.md
 proc signoff::cmd {argv} {
-    if {[llength $argv] < 1} { util::fail "usage: agbench signoff <design> ?-points tt/27,ss/85,ff/-40? ?-short 0|1? ?-benches b1,b2? ?-budget 1|0?" }
+    if {[llength $argv] < 1} { util::fail "usage: agbench signoff <design> ?-points tt/27,ss/85,ff/-40? ?-short 0|1? ?-benches b1,b2? ?-budget 1|0? ?-publish 1|0?" }
     set argv [lassign $argv block]
     set design [util::design $block]
-    set o [util::options $argv [dict create points tt/27,ss/85,ff/-40 short 0 benches [join [dict get $design benches] ,] budget 1] signoff]
+    set o [util::options $argv [dict create points tt/27,ss/85,ff/-40 short 0 benches [join [dict get $design benches] ,] budget 1 publish 1] signoff]
     set pts {}
     foreach p [split [dict get $o points] ,] {
         if {![regexp {^(\w+)/(-?[0-9.]+)$} $p -> c t]} { util::fail "bad point '$p'; write corner/temp, e.g. ss/85" }
@@ -88,30 +88,34 @@ proc signoff::cmd {argv} {
             puts "  $c: per-net parasitics table not written: [lindex [split $t \n] end]"
         } else { dict set nettab $c $t }
     }
-    puts "== signoff $block: Monte Carlo after extraction"
-    mc_post $block $files [dict get $o short]
+    puts "== signoff $block: Monte Carlo, schematic and extracted"
+    mc_stages $block $files
     puts "== signoff $block: benches, pre-layout and post-layout"
     set prebad [corners::sweep $design $pts $bs [dict get $o short] {} pre]
     set postbad [corners::sweep $design $pts $bs [dict get $o short] $files post]
     set bad [expr {[dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match" || [dict get $guard errors] != 0 || $postbad}]
-    set extra [overlays $block [lindex $pts 0]]
+    # the report and its curves go beside the design (-publish 1, what `make signoff` keeps) or stay in the run folder
+    set repdir [expr {[dict get $o publish] ? [dict get $design dir] : $stage}]
+    set extra [overlays $block [lindex $pts 0] $repdir]
     # the loss budget (one run per net and parasitic class) is left out by -budget 0 in a quick layout loop
     if {[dict get $o budget]} { append extra [budget::run $design $files [lindex $pts 0] [dict get $o short]] }
-    report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab $extra
+    report $block $chk $guard $exlog $pts [dict get $o short] $bad $nettab $extra $repdir
     puts [expr {$bad ? "SIGNOFF $block: FAIL" : "SIGNOFF $block: PASS"}]
     return $bad
 }
 
-# mc_post: the block's Monte Carlo rows re-run on the extracted cells (the mc bench of the block that has it,
-# 10 runs in the short form, 40 in the full), stored as mc-post of the block signed off
-proc signoff::mc_post {block files short} {
+# mc_stages: the block's Monte Carlo rows on the schematic and on the extracted cells, 40 runs seed 11 each (the brief's
+# `agbench mc lna_bias -runs 40 -seed 11`; 10 runs scatter too much to judge a 5 % limit after extraction: 5.2 % at
+# seed 11 against 3.99 % with 40), stored as mc of the bench's block and mc-post of the block signed off
+proc signoff::mc_stages {block files} {
     set done {}
     foreach r [spec::load $block] {
         if {[dict get $r bench] ne "mc"} continue
         set src [expr {[dict get $r block] ne "" ? [dict get $r block] : $block}]
         if {$src in $done} continue
         lappend done $src
-        mc::montecarlo [util::design $src] [expr {$short ? 10 : 40}] 11 mismatch $files $block mc-post
+        mc::montecarlo [util::design $src] 40 11 mismatch
+        mc::montecarlo [util::design $src] 40 11 mismatch $files $block mc-post
     }
 }
 
@@ -137,7 +141,7 @@ proc signoff::versions {} {
 
 # overlays: pre- and post-layout curves of the sp and noise benches at one point, as SVG beside signoff.md;
 # returns the Markdown that shows them ("" when the block has no such bench)
-proc signoff::overlays {block pt} {
+proc signoff::overlays {block pt dir} {
     set pre [util::load_result $block pre]; set post [util::load_result $block post]
     lassign $pt c t
     set md ""
@@ -158,7 +162,7 @@ proc signoff::overlays {block pt} {
             if {[llength $ya] != [llength $xs] || [llength $yb] != [llength $xs]} continue
             lappend series "$col pre" $ya $color "$col post" $yb $color:dash
         }
-        set svg [file join [util::design_dir $block] signoff_$bench.svg]
+        set svg [file join $dir signoff_$bench.svg]
         plot::curves $svg "$block $bench, pre- and post-layout, $c/${t}C" "frequency (GHz)" $ylabel $xs $series $hl
         append md "\n!\[pre- and post-layout $bench\]([file tail $svg])\n"
     }
@@ -166,7 +170,7 @@ proc signoff::overlays {block pt} {
     return $md
 }
 
-proc signoff::report {block chk guard exlog pts short bad {nettab {}} {extra {}}} {
+proc signoff::report {block chk guard exlog pts short bad nettab extra dir} {
     set pre [util::load_result $block pre]
     set post [util::load_result $block post]
     set md "# $block sign-off\n\nWritten by `agbench signoff $block` on [clock format [clock seconds] -format {%Y-%m-%d %H:%M}]; tools: [versions].\n"
@@ -196,6 +200,6 @@ proc signoff::report {block chk guard exlog pts short bad {nettab {}} {extra {}}
         append md "| Net | C total | C to GND | largest neighbours | R max (ohm) | between |\n|---|---|---|---|---|---|\n"
         foreach line [split [string trim $t] \n] { append md "| [join [split $line \t] { | }] |\n" }
     }
-    util::spit [file join [util::design_dir $block] signoff.md] $md
-    puts "report: [file join [util::design_dir $block] signoff.md]"
+    util::spit [file join $dir signoff.md] $md
+    puts "report: [file join $dir signoff.md]"
 }

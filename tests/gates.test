@@ -48,6 +48,7 @@ test gate-k-strict {K at exactly 1.0 fails its strict "above 1"; 1.001 passes} -
     list [verdict uwb_lna {k_min > 1} 1.0] [verdict uwb_lna {k_min > 1} 1.001]
 } -result {FAIL PASS}
 test gate-body-current-magnitude {a body current of -6 uA fails (magnitude), -5 uA passes, +5.01 fails} -body {
+    set out {}
     foreach b {uwb_lna lna_bias} { lappend out [verdict $b {|ibody85_ua| <= 5} -6] [verdict $b {|ibody85_ua| <= 5} -5] [verdict $b {|ibody85_ua| <= 5} 5.01] }
     set out
 } -result {FAIL PASS FAIL FAIL PASS FAIL}

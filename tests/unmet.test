@@ -10,7 +10,7 @@ test unmet-rows {every row names its block's spec check (or says what is to be b
         if {[dict get $r what] eq "" && [unmet::spec_row [dict get $r block] [dict get $r check]] eq ""} { lappend bad "[dict get $r block] [dict get $r check]: no such spec check" }
     }
     list [llength [unmet::load]] $bad
-} -result {7 {}}
+} -result {5 {}}
 test unmet-measured-fails {a row of a measured miss records a figure that does miss its limit (else it is no miss)} -body {
     set bad {}
     foreach r [unmet::load] {
@@ -41,7 +41,7 @@ test unmet-not-built-detected {the not-built tests see an item once it exists: a
 } -result {band_select_cd 1 yield_200 0 second_tile 1 1 0}
 test unmet-expected {the checks each CI judgement must show as not passing, from the list} -body {
     list [unmet::expected uwb_lna pre] [unmet::expected uwb_lna post] [unmet::expected lna_bias pre] [unmet::expected lna_bias post]
-} -result {{} {id_spread_pct iip3_dbm s11_max_db} {} id_spread_pct}
+} -result {{} {iip3_dbm s11_max_db} {} {}}
 test unmet-malformed {a malformed row is a clear error naming it} -body {
     set f [file join [tmpdir unmet-bad] unmet.tcl]
     set out {}
@@ -59,7 +59,7 @@ proc runner {file} {
     set b [tmpdir runner-[file rootname $file]]
     set rc [catch {exec env AGBENCH_BUILD=$b tclsh $::root/tests/all.tcl -testdir $::root/tests/cases/alltcl -file $file 2>@1} out]
     set lines [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
-    list $rc [lindex $lines end] [expr {[lsearch -glob $lines "UNMET FIGURES (7 rows*"] >= 0 && [lsearch -glob $lines "UNMET FIGURES*"] < [llength $lines] - 1}]
+    list $rc [lindex $lines end] [expr {[lsearch -glob $lines "UNMET FIGURES (5 rows*"] >= 0 && [lsearch -glob $lines "UNMET FIGURES*"] < [llength $lines] - 1}]
 }
 test unmet-printed {the runner prints the list of unmet figures, then "N passed, N failed" as its last line} -body {
     runner ok.test

@@ -1,8 +1,7 @@
 # views: xschem symbol, Verilog-A model of uwb_lna (fit, OpenVAF, ngspice) against the transistor level, LEF hook
 source [file join [file dirname [info script]] common.tcl]
 source $::root/lib/views.tcl
-testConstraint xschem [expr {[auto_execok xschem] ne ""}]
-testConstraint openvaf [expr {[auto_execok openvaf] ne ""}]
+# no constraints: a missing xschem or OpenVAF fails these tests (views::* names the missing tool)
 
 test views-symbol-pins {the symbol carries the top subckt's pins in subckt order} -body {
     set d [tmpdir views-sym]
@@ -22,7 +21,7 @@ test views-symbol-tiny {a design's own .subckt line is read (tests/cases tiny)} 
     unset env(AGBENCH_DESIGNS)
     set r
 } -result {VDD GND OUT}
-test views-symbol-xschem {xschem loads the symbol and netlists one instance with every pin} -constraints xschem -body {
+test views-symbol-xschem {xschem loads the symbol and netlists one instance with every pin} -body {
     set d [tmpdir views-xs]
     set f [views::symbol uwb_lna $d/uwb_lna.sym]
     set line [views::xschem_check $f $d/xs]
@@ -61,13 +60,13 @@ test views-compare-s11-relaxed {S11 2 dB off passes only where the transistor le
 # the model: fresh tt/27 transistor-level sp + noise, fit, OpenVAF, va_sp.cir in ngspice, held within tolerance:
 # S21 1 dB; S11, S22 1 dB (2 dB where the transistor level is below -10 dB); NF50 1 dB; over 3.1-10.6 GHz
 set ::views_dir [tmpdir views-model]
-test views-model {the compiled Verilog-A model matches the transistor-level S and NF50 within tolerance} -constraints openvaf -body {
+test views-model {the compiled Verilog-A model matches the transistor-level S and NF50 within tolerance} -body {
     set ::views_cmp [views::model uwb_lna $::views_dir]
     set c $::views_cmp
     puts "views-model:\n[views::table $c]"
     list [dict get $c ok] [dict get $c s21 ok] [dict get $c s11 ok] [dict get $c s22 ok] [dict get $c nf50 ok]
 } -result {1 1 1 1 1}
-test views-va-nodes {every internal node of the generated model is used (unused nodes crash ngspice, see notes Q7)} -constraints openvaf -body {
+test views-va-nodes {every internal node of the generated model is used (unused nodes crash ngspice, see notes Q7)} -body {
     set t [util::slurp $::views_dir/uwb_lna.va]
     set unused {}
     foreach line [regexp -all -inline -line {^\s*electrical\s+[^;]+;} $t] {
@@ -76,12 +75,18 @@ test views-va-nodes {every internal node of the generated model is used (unused 
             if {[regexp -all "\\m$n\\M" $t] < 3} { lappend unused $n }
         }
     }
-    list [expr {[llength [dict get $::views_cmp fit poles]] == 2*$views::npairs}] $unused [file exists [dict get $::views_cmp osdi]]
+    # the compiled model is a shared object (OSDI), not an empty or stale file
+    set fh [open [dict get $::views_cmp osdi] rb]; set magic [read $fh 4]; close $fh
+    list [expr {[llength [dict get $::views_cmp fit poles]] == 2*$views::npairs}] $unused [expr {$magic eq "\x7fELF"}]
 } -result {1 {} 1}
-test views-va-report {views.md states the tolerance and the measured comparison} -constraints openvaf -body {
+test views-va-report {views.md states the tolerance and the measured comparison} -body {
     set t [util::slurp $::views_dir/views.md]
-    list [regexp {S21 within 1.0 dB} $t] [regexp {\| s21 +\| [0-9.]+ } $t] [regexp {\| nf50 +\| [0-9.]+ } $t] [file exists $::views_dir/views_compare.csv]
-} -result {1 1 1 1}
+    # the CSV holds both levels on the in-band grid (3.1-10.6 GHz at 0.1 GHz: 76 rows), each S21 pair within 1 dB
+    lassign [plot::csv $::views_dir/views_compare.csv] names rows
+    set worst [tcl::mathfunc::max {*}[lmap r $rows { expr {abs([lindex $r 3] - [lindex $r 4])} }]]
+    list [regexp {S21 within 1.0 dB} $t] [regexp {\| s21 +\| [0-9.]+ } $t] [regexp {\| nf50 +\| [0-9.]+ } $t] \
+        [lrange $names 3 4] [llength $rows] [expr {$worst <= 1.0}]
+} -result {1 1 1 {s21_tl_db s21_va_db} 76 1}
 test views-lef-hook {without a layout the LEF hook says so plainly} -body {
     set d [tmpdir views-lef]
     set env(AGBENCH_BUILD) $d

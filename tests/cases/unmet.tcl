@@ -24,13 +24,6 @@ unmet uwb_lna "not in CI" iip3_dbm -layout post \
     -measured {-6.908 ff/-40C "make signoff (full-form two-tone at tt/27, ss/85, ff/-40 after extraction), 2026-12-16"} \
     -reason "the two-tone on the extracted netlist (about 9000 wiring R) takes about 19 min a PVT point: CI signs off\
  the sp, noise, stab and fbb benches after extraction; `make signoff` runs the two-tone too"
-unmet uwb_lna "not built" id_spread_pct -layout post \
-    -measured {} \
-    -reason "no Monte Carlo runs on the extracted netlists: `agbench signoff` re-runs the PVT benches only, so the bias\
- spread after extraction is never measured (pre-layout: lna_bias mc, 40 runs, seed 11)"
-unmet lna_bias "not built" id_spread_pct -layout post \
-    -measured {} \
-    -reason "no Monte Carlo runs on the extracted netlist of lna_bias (see uwb_lna's row)"
 unmet - "not built" band_select_cd \
     -what "switched-capacitor band selection for the upper MB-OFDM groups (C and D)" \
     -built {unmet::design_key bands} \
