@@ -2,7 +2,7 @@
 package require tcltest
 namespace import -force ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {util spec plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
+foreach f {util spec brief plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
 source $::root/pdk/ihp-sg13g2.tcl
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 pdk::init
