@@ -33,6 +33,12 @@ proc handcmd::spirals_table {spirals} {
 }
 proc handcmd::spec {argv} {
     if {[llength $argv] != 1} { util::fail "usage: agbench spec <design>" }
-    puts [spec::show [lindex $argv 0]]
-    return 0
+    set block [lindex $argv 0]
+    puts [spec::show $block]
+    # the limits of the blocks that carry the brief's rows, held against the brief's own table
+    if {$block ni [dict keys $::brief::carries]} { return 0 }
+    set f [file join [util::home] docs refs brief.md]
+    set d [brief::compare [brief::table $f] [dict map {b ids} $::brief::carries { spec::load $b }]]
+    puts [expr {[llength $d] ? "limits DIFFER from the brief's table ($f):\n  [join $d "\n  "]" : "limits as the brief's table sets them ($f)"}]
+    return [expr {[llength $d] > 0}]
 }
