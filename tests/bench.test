@@ -7,7 +7,8 @@ test bench-run-tiny {a kit-model deck runs in a fresh folder and its figures are
 test bench-fresh-folders {two runs write into two fresh folders} -body {
     lassign [agb run op tiny] rc1 out1; lassign [agb run op tiny] rc2 out2
     regexp {run folder: (\S+)} $out1 -> d1; regexp {run folder: (\S+)} $out2 -> d2
-    list [expr {$d1 ne $d2}] [file exists $d1/.spiceinit] [file exists $d2/op.cir]
+    # each folder has the kit's .spiceinit forced to one thread and the deck with its corner lines rewritten
+    list [expr {$d1 ne $d2}] [regexp -line {^set num_threads=1$} [util::slurp $d1/.spiceinit]] [regexp -line {^\.lib cornerMOSlv\.lib mos_tt$} [util::slurp $d2/op.cir]]
 } -result {1 1 1}
 test bench-corner-rewrite {the corner lines are rewritten, once each} -body {
     set t [bench::rewrite [util::slurp $::root/tests/cases/designs/tiny/benches/op.cir] {mos_ss res_wcs cap_wcs} 85 {} x]

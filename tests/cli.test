@@ -27,7 +27,9 @@ set d [tmpdir init]
 set env(AGBENCH_DESIGNS) $d
 test init-new {init creates a design from the template} -body {
     lassign [agb init x -pdk ihp-sg13g2] rc out
-    list $rc [file exists $d/x/x.spice] [file exists $d/x/spec.tcl] [file exists $d/x/benches/sp.cir]
+    # the new design's netlist names it, its spec table loads, its sp bench has the corner lines agbench rewrites
+    list $rc [regexp -line {^\.subckt x\M} [util::slurp $d/x/x.spice]] [expr {[llength [spec::load_file $d/x/spec.tcl]] > 0}] \
+        [regexp -line {^\.lib cornerMOSlv\.lib \S+$} [util::slurp $d/x/benches/sp.cir]]
 } -result {0 1 1 1}
 test init-twice {init refuses to overwrite and leaves the design unchanged} -body {
     set f [open $d/x/x.spice a]; puts $f "* my own edit"; close $f

@@ -44,6 +44,6 @@ test drc-crash {a KLayout crash in the kit DRC is said, run once more, and repor
     set d [tmpdir drccrash]
     catch {exec env PYTHON_EXE=$::root/tests/cases/drc/crash_python.sh sh $::root/flow/drc.sh $d/none.gds top $d} out opts
     list [lindex [dict get $opts -errorcode] end] [string match "*KLayout crashed (status 11;*running the deck once more*" $out] \
-        [string match "*no result database*" $out] [string match "*0 errors*" $out] [file exists $d/drc.log.1]
+        [string match "*no result database*" $out] [string match "*0 errors*" $out] [string match "*exit status 11*" [util::slurp $d/drc.log.1]]
 } -result {2 1 1 0 1}
 cleanupTests

@@ -21,7 +21,7 @@ test zbb-run-short {agbench run zbb uwb_lna (short form) stores numbers, and ZBB
     set power [expr {[dict get $f pdc_fbb_mw] > 0 && [dict get $f pdc_zbb_mw] > 0 \
         && abs([dict get $f pdc_ratio] - [dict get $f pdc_zbb_mw]/[dict get $f pdc_fbb_mw]) < 1e-3}]
     list $rc [string match "*comparison only*" $out] [dict get $z short] $nums $cond $power \
-        [file exists [file join [dict get $z run] zbb.csv]]
+        [expr {[llength [lindex [plot::csv [file join [dict get $z run] zbb.csv]] 1]] > 0}]
 } -result {0 1 1 1 1 1 1}
 
 test zbb-datasheet-section {the datasheet section prints our stored figures and writes the sweep CSV and plot} -body {
@@ -30,8 +30,8 @@ test zbb-datasheet-section {the datasheet section prints our stored figures and 
     set f [dict get [util::load_result uwb_lna zbb] figures]
     list [string match "*| FBB | * | [util::fmt [dict get $f pdc_fbb_mw]] |*" $md] \
         [string match "*| ZBB | * | [util::fmt [dict get $f pdc_zbb_mw]] |*" $md] \
-        [file exists $d/zbb.csv] [file exists $d/zbb.svg] [llength [lindex [plot::csv $d/zbb.csv] 1]]
-} -match glob -result {1 1 1 1 [1-9]*}
+        [expr {[regexp -all {<polyline} [util::slurp $d/zbb.svg]] > 0}] [llength [lindex [plot::csv $d/zbb.csv] 1]]
+} -match glob -result {1 1 1 [1-9]*}
 
 test zbb-datasheet-missing {no stored run: the section says missing, never a number} -body {
     set ::env(AGBENCH_BUILD) [tmpdir zbb-nobuild]

@@ -10,9 +10,16 @@ nBuLay-isolated sg13_lv_nmos) with its bias block `lna_bias`.
     make          # main job: hand analysis, 15 PVT points, Monte Carlo, sign-off of lna_bias and uwb_lna, views, datasheet
     make test     # the test suite (CI runs this through .ci/run); ends with "N passed, N failed"
 
-CI runs the short forms of the benches at tt/27, ss/85 and ff/-40, a 10-run Monte Carlo, both layouts with DRC/LVS,
-the planted faults, and the uwb_lna sign-off with the post-layout sp, noise, stab and fbb benches; the post-layout
-two-tone bench (about 19 min per PVT point on the extracted netlist) runs in `make signoff` only.
+CI runs the short forms of the benches at tt/27, ss/85 and ff/-40 (fewer points, never fewer checks), a 10-run
+Monte Carlo, both sign-offs (kit DRC and LVS, guard rings, extraction, every spec row after extraction with a 40-run
+Monte Carlo on the extracted cells), the planted faults, and every gate just inside and just past its limit. The
+post-layout two-tone bench (about 19 min per PVT point on the extracted netlist) runs in `make signoff` only.
+
+**The list of unmet figures** (tests/cases/unmet.tcl) is printed by `make test` (so by `.ci/run`) on every run, just
+before its last line: every check measured and missed, every check CI does not run, and every row, cell and fault of
+the brief not built yet. The tests fail when an unlisted check fails, when a listed check passes, and when a
+not-built item exists. A spec row whose bench did not run is MISSING and fails; a test file that errors at top level
+or a skipped test counts as failed.
 
 Needs on PATH: `tclsh` 8.6 (with tcltest), `ngspice` 45, `magic` 8.3, `klayout` 0.30, `netgen`, `openvaf`, and
 the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `flow/check_tools.sh` checks them all and
@@ -92,10 +99,8 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
   cells is not extracted (said in signoff.md).
 - Planted faults (`agbench fault`): a spec row counts as catching a fault only at a PVT point (of all 15, short
   form) where the good block passes that row; a row the good block already misses there cannot count.
-- The measured misses are listed in tests/cases/known_failing.tcl; CI holds every other check to PASS and fails on any
-  change to that list.
-
-## Notes on tools
+- What is not met, not run in CI or not built is in tests/cases/unmet.tcl (printed by every CI run); CI holds every
+  other check to PASS and fails on any difference from that list.
 - Kit DRC (run_drc.py) runs with 2 threads under a 20-minute limit (flow/drc.sh): with 8 threads KLayout 0.30.8
   segfaulted once and hung once on this block; with 2 it segfaulted once more (session 6), so drc.sh runs the deck a
   second time when KLayout itself crashed, and says so.

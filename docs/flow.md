@@ -14,7 +14,9 @@ Every stage reads designs as data. These contracts are what `bin/agbench` relies
                       cell `script <file>`: the design's own Magic Tcl (e.g. uwb_lna's core_layout.tcl) draws that cell;
                       tile sources it and calls `floor::build`, which returns what the rows builder returns (bbox, pins).
 - `benches/<bench>.cir` hand-written ngspice decks (see below).
-- `spec.tcl`          the spec table (rows, see lib/spec.tcl).
+- `spec.tcl`          the spec table (rows, see lib/spec.tcl). A check is `{figure <=|>=|<|> number}`; `|figure|`
+                      holds the figure's magnitude (a body current of either sign). `-block` names the block whose
+                      bench measures the row (uwb_lna's bias spread: `-bench mc -block lna_bias`).
 - `hand.tcl`          hand-analysis parameters (uwb_lna).
 - `design.tcl`        top subckt, PDK, blocks it uses, its benches, and (RF blocks) `budget {bench figure}`: the
                       bench and figure `agbench signoff` re-runs at its first point with one extracted net's wiring R
@@ -36,6 +38,14 @@ Every stage reads designs as data. These contracts are what `bin/agbench` relies
 - Curves: `wrdata <bench>.csv ...` with `set wr_singlescale` and `set wr_vecnames`.
 - Progress (long decks): `echo "AGB-PROGRESS <k> <n>"`.
 
+## Judgement of a block (lib/spec.tcl, corners::judge)
+Every row of the spec is judged, every time: rows of the benches that ran from their worst case over the points
+(each check of a two-sided row on its own worst point); rows of other stages from their stored results
+(build/results/<block>/: `mc` from `agbench mc`, `tile` from `agbench tile`; after extraction only `mc-post`, the
+Monte Carlo `agbench signoff` runs on the extracted cells, and the layout's area); a row with neither is MISSING and
+fails. `agbench run <bench>` judges the rows of that bench and says which rows it leaves to `agbench corners`.
+What is not met, not in CI or not built is listed in tests/cases/unmet.tcl and printed by every test run.
+
 ## Corners (MOS with the matching RES/CAP corner)
 tt: mos_tt res_typ cap_typ | ss: mos_ss res_wcs cap_wcs | ff: mos_ff res_bcs cap_bcs |
 sf: mos_sf res_typ cap_typ | fs: mos_fs res_typ cap_typ. Temperatures -40..125 C.
@@ -45,4 +55,11 @@ sp:    pdc_mw s21_min_db s21_max_db s21_ripple_db s11_max_db s22_max_db s12_max_
 noise: nf50_max_db nf50_min_db                                                          (band, 290 K source)
 iip3:  iip3_dbm  (+ slope1 slope3 of the fitted lines)
 stab:  k_min mu_min                                                                     (1-20 GHz)
-fbb:   id_ma_vbs0 id_ma_vbs06 ibody_ua (at the bias point, run temp) ibody85_ua (bias point at 85 C)
+fbb:   id_ma_vbs0 id_ma_vbs06 ibody_ua (at the bias point, run temp) ibody85_ua (bias point at 85 C; signed,
+       the row holds its magnitude)
+
+## Figure names (lna_bias)
+op:    iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw pm_deg ibody85_ua startup_dev_pct (largest end-of-ramp deviation
+       of the reference and LNA currents over the 1 us ramp, the 1 ms ramp and the dead-state release)
+       startup_wake_us (the reference at 95 % after a dead state)
+mc:    id_spread_pct (3 sigma over |mean|, sample sigma) id_mean_ma id_sigma_ma iref_spread_pct vg1_* vbs_*
