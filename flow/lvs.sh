@@ -29,7 +29,7 @@ for cp in x.each_circuit_pair():
     for kind, p in bad[:8]:
         print(f"  {kind} layout {nm(p.first())} <-> schematic {nm(p.second())}")
     if len(bad) > 8:
-        print(f"  ... {len(bad) - 8} more in {nm(cp.first())}")
+        print(f"  ... {len(bad) - 8} more in {(cp.first() or cp.second()).name}")
 PY
     exit 1
 fi
