@@ -7,9 +7,11 @@
 #   SPIRAL_FILE=path      read this geometry file instead of designs/uwb_lna/spirals.tcl
 #   SPIRAL_SET=test       use the test geometries even when spirals.tcl exists
 #   SPIRAL_FAULTS=1       also write <name>_turn_removed (one turn fewer) and <name>_tm2cut (TM2 space 1.5 um)
+#   SPIRAL_OUT=dir        write the GDS and CDL there instead of build/spirals (tests use their own folder)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root cells spiral.tcl]
 set out [file join $root build spirals]
+if {[info exists ::env(SPIRAL_OUT)]} { set out [file normalize $::env(SPIRAL_OUT)] }
 file mkdir $out
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 
