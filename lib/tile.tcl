@@ -1314,9 +1314,8 @@ proc tile::check {block gds top out py {what {drc lvs}}} {
     set ::env(PYTHON_EXE) $py
     set drc_text "DRC not run"; set nrules 0; set nerr 0
     if {"drc" in $what} {
-        catch {exec sh [file join $home flow drc.sh] $gds $top [file join $out drc]} r; puts $r
-        set drc_text $r
-        if {![regexp {(\d+) rules checked, (\d+) errors} $r -> nrules nerr]} { set nrules 0; set nerr -1 }
+        set d [tile::drc $gds $top [file join $out drc]]; puts [dict get $d text]
+        set drc_text [dict get $d text]; set nrules [dict get $d rules]; set nerr [dict get $d errors]
     }
         # LVS on a flat copy: the kit deck extracts a spiral inside a sub-block in the top cell (measured),
         # which breaks a hierarchical compare; the schematic's subckts are flattened to match.
@@ -1357,10 +1356,27 @@ ly.write(sys.argv[2])
         set tports {}
         if {[regexp -line -nocase "^\\.subckt\\s+$top\\s+(.*)$" $cdl -> pl]} { set tports [lsearch -all -inline -not -glob $pl *=*] }
         exec $py $fpy $gds $flat $top [join $tports ,]
-        catch {exec sh [file join $home flow lvs.sh] $flat [file join $out $top.cdl] $top [file join $out lvs]} r; puts $r
-        set lvs [expr {[regexp {: match} $r] ? "match" : "mismatch"}]
-        return [dict create drc_rules $nrules drc_errors $nerr drc_text $drc_text lvs $lvs lvs_text $r flat $flat]
+        set l [tile::lvs $flat [file join $out $top.cdl] $top [file join $out lvs]]; set r [dict get $l text]; puts $r
+        return [dict create drc_rules $nrules drc_errors $nerr drc_text $drc_text lvs [dict get $l lvs] lvs_text $r flat $flat]
     }
+
+# drc: flow/drc.sh on one GDS, read as tile::check reads it (tests/gates_layout.test runs the gate through here);
+# errors -1 when drc.sh printed no count (a crash never reads as clean); rc is drc.sh's exit status
+proc tile::drc {gds top dir} {
+    variable home
+    set rc [catch {exec sh [file join $home flow drc.sh] $gds $top $dir} r opts]
+    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}] }
+    if {![regexp {(\d+) rules checked, (\d+) errors} $r -> nrules nerr]} { set nrules 0; set nerr -1 }
+    return [dict create rules $nrules errors $nerr text $r rc $rc]
+}
+
+# lvs: flow/lvs.sh on one GDS and CDL; "match" only on lvs.sh's ": match" line, anything else is "mismatch"
+proc tile::lvs {gds cdl top dir} {
+    variable home
+    set rc [catch {exec sh [file join $home flow lvs.sh] $gds $cdl $top $dir} r opts]
+    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}] }
+    return [dict create lvs [expr {[regexp {: match} $r] ? "match" : "mismatch"}] text $r rc $rc]
+}
 
 # PNG view of the layout, rendered by KLayout in batch (pya LayoutView), saved beside the design
 proc tile::png {block gds top} {
