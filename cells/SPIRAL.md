@@ -51,6 +51,7 @@ sh flow/drc.sh build/spirals/sq2_tm2cut.gds sq2_tm2cut /tmp/drc_f               
 
 - **Other geometry files:** `SPIRAL_FILE=path` reads a different geometry file.
 - **Faults for one-turn spirals:** a spiral with only one turn gets no `_turn_removed` variant.
+- **LVS tolerance on w, s, d:** the deck's 5 % (`custom_devices.lvs`) is taken by KLayout of the mean of layout and schematic value, so around a drawn value it spans -4.88 % .. +5.13 %. Measured on sq2 (w=10u): 10.51u match, 10.515u mismatch, 9.515u match, 9.51u mismatch (test `lvs-ind-w-*` in tests/gates_layout.test).
 - **LVS exit status:** `run_lvs.py` exits 0 even when the comparison fails. Use `flow/lvs.sh` or grep for `Comparison mode: PASS`.
 - **Extracted line:** `lvs_*/<name>_extracted.cir`.
 
