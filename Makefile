@@ -4,9 +4,10 @@ AGBENCH := tclsh bin/agbench
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all hand typical corners mc signoff views datasheet test check-tools refs bench clean
-# the main job: hand analysis, all 15 PVT points, Monte Carlo, sign-off of both blocks, views, datasheet
-all: check-tools hand corners mc signoff views datasheet
+.PHONY: all hand typical tile corners mc signoff views datasheet test check-tools refs bench clean
+# the main job: hand analysis, Monte Carlo, layout area, all 15 PVT points (every row judged: the spread and area rows
+# from the mc and tile results before them), sign-off of both blocks, views, datasheet
+all: check-tools hand mc tile corners signoff views datasheet
 
 check-tools:
 	@sh flow/check_tools.sh
@@ -27,6 +28,10 @@ corners:
 
 mc:
 	$(AGBENCH) mc lna_bias -runs 40 -seed 11
+
+# the layout and its area (the area row); DRC and LVS run in signoff
+tile:
+	-$(AGBENCH) tile uwb_lna -check 0
 
 signoff:
 	-$(AGBENCH) signoff lna_bias

@@ -8,7 +8,8 @@ set log [file join [expr {[info exists env(AGBENCH_BUILD)] ? $env(AGBENCH_BUILD)
 file mkdir [file dirname $log]
 file delete $log
 set args $argv
-tcltest::configure -testdir $here -singleproc 1 -outfile $log -errfile $log {*}$args
+# msec: each test's time in the log, so a slow CI run shows where its time went
+tcltest::configure -testdir $here -singleproc 1 -outfile $log -errfile $log -verbose {body error msec} {*}$args
 tcltest::runAllTests
 set fh [open $log]; set text [read $fh]; close $fh
 puts $text
