@@ -14,7 +14,7 @@ proc util::build {} {
 }
 proc util::need_tool {name} {
     set p [auto_execok $name]
-    if {$p eq ""} { fail "tool '$name' not found on PATH; install it or add it to PATH (agbench needs ngspice, magic, klayout, netgen, openvaf)" 3 }
+    if {$p eq ""} { fail "tool '$name' not found on PATH; install it or add it to PATH (agbench needs ngspice, magic, klayout, netgen, openvaf, xschem)" 3 }
     return [lindex $p 0]
 }
 proc util::designs_dir {} {

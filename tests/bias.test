@@ -9,8 +9,8 @@ test bias-ci-points {lna_bias: every row judged at tt/27, ss/85, ff/-40 and by t
     # the slow ramp's deviation is in every short-form log (a number, never "not run")
     set slow [lmap r [dict values [dict get $res runs]] { regexp -nocase {slow_1ms [0-9.e+-]+ } [util::slurp $r/op.log] }]
     list $rc1 [regexp -all {\[\d/3\] op \S+ done} $out] [llength [dict get $res evaluation]] [expr {[failing $res] eq $want}] \
-        [expr {$rc == ([llength $want] > 0)}] $slow [failing $res]
-} -match glob -result {0 3 8 1 1 {1 1 1} *}
+        [expr {$rc == ([llength $want] > 0)}] $slow [stale lna_bias pre $res] [failing $res]
+} -match glob -result {0 3 8 1 1 {1 1 1} {} *}
 test bias-mc-ci {short fixed-seed Monte Carlo: 10 runs, seed 11, held against the spread row} -body {
     lassign [agb mc lna_bias -runs 10 -seed 11] rc out
     list $rc [regexp {bias\s+id_spread_pct\s+<= 5\s+5 % \(3 sigma\) or less\s+[0-9.]+\s+[0-9.]+\s+PASS} $out] [regexp -all {run \d+ of 10} $out]

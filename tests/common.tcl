@@ -21,3 +21,19 @@ proc failing {res} {
     foreach e [dict get $res evaluation] { if {[dict get $e status] ne "PASS"} { lappend out [spec::fig [dict get $e check]] } }
     lsort -unique $out
 }
+# stale: the list's figure of each measured miss of `block` at layout stage beside the judgement CI just made: the
+# same point, and the same value to 0.05 dB (deterministic runs): a stale figure on the list fails
+proc stale {block layout res} {
+    set out {}
+    foreach r [unmet::load] {
+        if {[dict get $r block] ne $block || [dict get $r stage] ne "$layout-layout"} continue
+        lassign [dict get $r measured] v pt
+        foreach e [dict get $res evaluation] {
+            if {[spec::fig [dict get $e check]] ne [dict get $r check]} continue
+            if {[dict get $e corner] ne $pt || abs([dict get $e value] - $v) > 0.05} {
+                lappend out "[dict get $r check]: listed $v at $pt, measured [dict get $e value] at [dict get $e corner]"
+            }
+        }
+    }
+    return $out
+}

@@ -26,8 +26,8 @@ test signoff-bias {signoff lna_bias: DRC 0 errors (full deck), LVS match, guard 
         [regexp {GUARD lna_bias: \d+ NMOS gates, \d+ isolated wells, 0 errors} $out] \
         [expr {[failing $pre] eq [unmet::expected lna_bias pre]}] [expr {[failing $post] eq $want}] \
         [regexp -all {CRASH} $out] [expr {$rc == ([llength $want] > 0)}] [regexp "SIGNOFF lna_bias: [expr {[llength $want] ? "FAIL" : "PASS"}]" $out] \
-        [regexp {\| bias \| id_spread_pct \| [^|]+ \| <= 5 \| [0-9.]+ \| [0-9.]+ \|} $md]
-} -result {1 1 1 1 1 1 0 1 1 1}
+        [regexp {\| bias \| id_spread_pct \| [^|]+ \| <= 5 \| [0-9.]+ \| [0-9.]+ \|} $md] [stale lna_bias post $post]
+} -result {1 1 1 1 1 1 0 1 1 1 {}}
 # The two-tone bench on the extracted netlist (about 9000 wiring R) takes about 19 min per PVT point on this machine:
 # CI signs off the other four benches after extraction (post-layout IIP3 is a "not in CI" row of the list);
 # `make signoff` (the main job) runs all five.
@@ -48,6 +48,6 @@ test signoff-lna {signoff uwb_lna: DRC 0, LVS match, guard 0, area 0.40 mm2 or l
          [regexp {\| nf50 \| nf50_max_db .*\| [0-9.]+ \| [0-9.]+ \|} $md] \
          [llength [regexp -all -line -inline {^XM1_\d+ \S+ \S+ \S+ \S+ sg13_lv_nmos w=2.5u l=0.13u ng=1 .* rfmode=1} [util::slurp $pex]]] \
          [regexp {\| all nets \| \+([0-9.]+) \| \+([0-9.]+) \|} $md -> bR bC] [expr {$bR > 0.5 && $bC > 0.5}] \
-         [regexp -all {<polyline} $svg] [regexp -all {stroke-dasharray='6,3'} $svg] [failing $post]
-} -match glob -result {1 1 1 {PASS 1} 1 1 0 1 1 1 42 1 1 6 3 *}
+         [regexp -all {<polyline} $svg] [regexp -all {stroke-dasharray='6,3'} $svg] [stale uwb_lna post $post] [failing $post]
+} -match glob -result {1 1 1 {PASS 1} 1 1 0 1 1 1 42 1 1 6 3 {} *}
 cleanupTests

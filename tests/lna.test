@@ -9,8 +9,8 @@ test lna-ci-points {every spec row of uwb_lna judged at tt/27, ss/85, ff/-40: wh
     set res [util::load_result uwb_lna corners]
     set want [unmet::expected uwb_lna pre]
     list $rc1 $rc2 [regexp -all {\[\d+/15\] \S+ \S+ done} $out] [regexp -all CRASH $out] [llength [dict get $res evaluation]] \
-        [expr {[failing $res] eq $want}] [expr {$rc == ([llength $want] > 0)}] [failing $res]
-} -match glob -result {0 0 15 0 12 1 1 *}
+        [expr {[failing $res] eq $want}] [expr {$rc == ([llength $want] > 0)}] [stale uwb_lna pre $res] [failing $res]
+} -match glob -result {0 0 15 0 12 1 1 {} *}
 test lna-run-brief {the brief's own command line: agbench run sp uwb_lna -corner mos_ss -temp 85} -body {
     lassign [agb run sp uwb_lna -corner mos_ss -temp 85 -short 1] rc out
     list [string match "*corner ss, 85 C*" $out] [regexp {s11\s+s11_max_db\s+<= -10\s+-10 dB or less\s+-[0-9.]+} $out]
