@@ -25,6 +25,7 @@ set leaves {
     nmos_iso_w2p5_nf4   {leaf::nmos_iso nmos_iso_w2p5_nf4 2.5 0.13 4}
     nmos_iso_w2_nf16    {leaf::nmos_iso nmos_iso_w2_nf16 2.0 0.13 16}
     rppd_w2_l10         {leaf::rppd rppd_w2_l10 2.0 10.0}
+    rsil_w0p5_l3        {leaf::rsil rsil_w0p5_l3 0.5 3.0}
     cmim_10x10          {leaf::cmim cmim_10x10 10.0 10.0}
     guard_p_10x10       {leaf::build_ring guard_p_10x10 p 10.0 10.0 SUB}
     guard_n_10x10       {leaf::build_ring guard_n_10x10 n 10.0 10.0 NW}

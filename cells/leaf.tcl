@@ -205,8 +205,9 @@ proc leaf::ptie_ring {x0 y0 x1 y1 {pinname ""} {bars 0}} {
 # ---------------------------------------------------------------------------
 proc leaf::rppd {name w l {tie 1} {tie_gap 0.50}} { polyres $name ppolyres $w $l $tie $tie_gap }
 # rsil unit: the same drawing with a salicided n+ poly body (Magic nres: PolyRes and RES, no pSD and no SalBlock);
-# the kit's rsil rules (Rsil.b RES to Cont 0.12, Rsil.d pSD to GatPoly 0.18) hold with the rppd head and tie gap
-proc leaf::rsil {name w l {tie 1} {tie_gap 0.50}} { polyres $name npolyres $w $l $tie $tie_gap }
+# the kit's rsil rules (Rsil.b RES to Cont 0.12, Rsil.d pSD to GatPoly 0.18) hold with the rppd head; the tie gap is
+# 0.6 um (its ExtBlock, 0.2 um beyond the poly, must stay 0.31 um from the ring's pSD: EXTB.c; 0.5 um gave 4 errors)
+proc leaf::rsil {name w l {tie 1} {tie_gap 0.60}} { polyres $name npolyres $w $l $tie $tie_gap }
 proc leaf::polyres {name body w l tie tie_gap} {
     start $name
     set hd 0.43

@@ -18,8 +18,9 @@ foreach {name by names} {
 }
 test fault-mutants {seeded random layout mutants: the catch rate is reported, survivors listed} -body {
     lassign [agb fault uwb_lna -mutants -n 4 -seed 11] rc out
-    list $rc [regexp {MUTANTS uwb_lna: (\d) of 4 caught \(\d+ %\), seed 11} $out -> c] [expr {$c >= 3}]
-} -result {0 1 1}
+    # seeded: the same four mutants every run; all four caught (measured 2026-12-17)
+    list $rc [regexp {MUTANTS uwb_lna: (\d) of 4 caught \(\d+ %\), seed 11} $out -> c] $c
+} -result {0 1 4}
 test fault-unknown {an unknown fault is a clear error listing the faults} -body {
     lassign [agb fault uwb_lna m2_gone] rc out
     list $rc [string match "*unknown fault 'm2_gone'; faults: m1_w_half, vbs_short_vdd*" $out]

@@ -20,7 +20,7 @@ proc gl::built {what} {
     if {[dict exists $built $what]} { return [dict get $built $what] }
     set d [tmpdir gates-$what]
     switch -- $what {
-        leaves  { gl::magic {} $::root/cells/build_leaves.tcl $d; set want {nmos_iso_w2p5_nf4 nmos_iso_in_pring} }
+        leaves  { gl::magic {} $::root/cells/build_leaves.tcl $d; set want {nmos_iso_w2p5_nf4 nmos_iso_in_pring rppd_w2_l10 rsil_w0p5_l3 cmim_10x10} }
         spirals { gl::magic [list SPIRAL_SET test SPIRAL_OUT $d] $::root/cells/build_spirals.tcl; set want {sq2} }
         guard   { gl::magic {} $gl::cases/guard/nmos_in_ring.tcl $d; set want {guard_nmos} }
     }
@@ -103,6 +103,17 @@ test lvs-mos-w-step {LVS gate: the same leaf against a CDL with W one 5 nm step 
 test lvs-mos-swap-gd {LVS gate: the same leaf against a CDL with the device's gate and drain nets swapped mismatches} -body {
     gl::lvs [gl::built leaves]/nmos_iso_w2p5_nf4.gds $gl::cases/lvs/nmos_iso_w2p5_nf4_swap_gd.cdl nmos_iso_w2p5_nf4 gates-lvs-swap
 } -result {1 mismatch}
+# Resistors and MIM caps: the deck compares w and l exactly too (measured: one 5 nm step mismatches); each leaf matches
+# its exact CDL and mismatches one step off
+foreach {cell v what} {rppd_w2_l10 l10005 "rppd l 10.005u for 10u" rsil_w0p5_l3 l3005 "rsil l 3.005u for 3u"
+                       cmim_10x10 w10005 "cap_cmim w 10.005u for 10u"} {
+    test lvs-$cell-exact "LVS gate: leaf $cell against its exact CDL matches" -body {
+        gl::lvs [gl::built leaves]/$cell.gds $gl::cases/leaves/$cell.cdl $cell gates-lvs-$cell
+    } -result {0 match}
+    test lvs-$cell-step "LVS gate: leaf $cell against a CDL one 5 nm step off ($what) mismatches" -body {
+        gl::lvs [gl::built leaves]/$cell.gds $gl::cases/lvs/${cell}_$v.cdl $cell gates-lvs-$cell-$v
+    } -result {1 mismatch}
+}
 # Inductor: rule_decks/custom_devices.lvs gives w, s, d a relative tolerance of 0.05, and KLayout takes it of the
 # mean of the two values (|a-b| <= 0.05*(a+b)/2), so against the drawn w=10u the band is 9.5122u..10.5128u,
 # -4.88 % .. +5.13 %, not +-5 %: measured 10.51u (+5.1 %) match, 10.515u mismatch, 9.515u match, 9.51u (-4.9 %) mismatch.

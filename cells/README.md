@@ -43,6 +43,7 @@ on mismatch, 2 if the tool failed.
 | nmos_iso_w2p5_nf4 (w 2.5, l 0.13, nf 4) | 9.74 x 11.89 | 0 | 0 | match (`M D G S B sg13_lv_nmos W=10u L=0.13u`) |
 | nmos_iso_w2_nf16 (w 2, l 0.13, nf 16) | 15.86 x 11.39 | 0 | 0 | match (W=32u) |
 | rppd_w2_l10 (with tie ring) | 3.60 x 12.46 | 0 | 0 | match (`rppd w=2u l=10u`, 3rd terminal SUB) |
+| rsil_w0p5_l3 (with tie ring, gap 0.6) | 2.36 x 5.72 | - | 0 | match (`rsil w=0.5u l=3u`, 3rd terminal SUB; 2026-12-17; with the 0.5 um gap: 4 x EXTB.c) |
 | cmim_10x10 | 12.20 x 11.20 | 0 | 0 | match (`cap_cmim w=10u l=10u`, A=100p) |
 | guard_p_10x10 (p+ ring, 10x10 clear) | 10.60 x 10.60 | 0 | 0 | n/a (no device) |
 | guard_n_10x10 (n+ ring in NWell) | 11.56 x 11.56 | 0 | 0 | n/a (no device) |

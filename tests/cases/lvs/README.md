@@ -15,6 +15,9 @@ sh flow/lvs.sh build/gates/spirals/sq2.gds tests/cases/lvs/sq2_w_plus5p15.cdl sq
 |---|---|---|
 | `nmos_iso_w2p5_nf4_w10005.cdl` | W 10.005u for the drawn 10u | mismatch |
 | `nmos_iso_w2p5_nf4_swap_gd.cdl` | gate and drain nets swapped | mismatch |
+| `rppd_w2_l10_l10005.cdl` | rppd l 10.005u for the drawn 10u | mismatch |
+| `rsil_w0p5_l3_l3005.cdl` | rsil l 3.005u for the drawn 3u | mismatch |
+| `cmim_10x10_w10005.cdl` | cap_cmim w 10.005u for the drawn 10u | mismatch |
 | `sq2_w_plus4p9.cdl` | inductor w 10.49u (+4.9 %) for the drawn 10u | match |
 | `sq2_w_plus5p1.cdl` | w 10.51u (+5.1 %) | match |
 | `sq2_w_plus5p15.cdl` | w 10.515u (+5.15 %) | mismatch |
