@@ -10,9 +10,14 @@ namespace eval gl {
     variable built [dict create]
 }
 # magic: run a Magic Tcl script with the kit's rc file (extra env pairs first); its log is returned
+# (run inside a build folder: Magic saves the .mag files of what it draws in its working folder)
 proc gl::magic {envs script args} {
-    exec env {*}[lmap {k v} $envs {string cat $k = $v}] [util::need_tool magic] -dnull -noconsole \
-        -rcfile [pdk::magicrc] $script {*}$args 2>@1
+    set here [pwd]
+    cd [tmpdir gates-magic]
+    set rc [catch {exec env {*}[lmap {k v} $envs {string cat $k = $v}] [util::need_tool magic] -dnull -noconsole \
+        -rcfile [pdk::magicrc] $script {*}$args 2>@1} out opts]
+    cd $here
+    return -options $opts $out
 }
 # built: the cells a test reads, drawn once per run (leaves, spirals, guard); an error if a GDS is missing
 proc gl::built {what} {

@@ -81,6 +81,9 @@ OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6
   servo drop across Rd is k*VDD = VDD/18 (67 mV); Rfb is salicided poly (rsil) since session 6 and the passives were
   re-tuned with the extracted netlist in the loop (designs/uwb_lna/design_notes.md, session 6). No limit was moved.
   Full grid: about 2.5 min on 8 jobs.
+- Monte Carlo after extraction (measured 2026-12-17, `agbench signoff`, 40 runs, seed 11): LNA current spread 4.15 %
+  with both cells extracted (uwb_lna), 3.99 % with lna_bias extracted (schematic 3.92 %). With 10 runs the extracted
+  lna_bias read 5.20 % at seed 11: sign-off always runs the brief's 40.
 - lna_bias: all rows pass at the 15 PVT points and after extraction (designs/lna_bias/signoff.md); Monte Carlo spread
   of the LNA current 3.92 % (3 sigma, 40 runs, seed 11; the OTA offset is a larger share of the 67 mV drop).
 - Layout: the LNA core is a hand floorplan (designs/uwb_lna/core_layout.tcl, Magic Tcl, drawn by `agbench tile` through
