@@ -33,11 +33,12 @@ proc datasheet::cmd {argv} {
             if {![dict size $have]} { set res "missing (no run)"; set mar "" } else {
                 set mar [util::fmt [tcl::mathfunc::min {*}[lmap v [dict values $have] { lindex [spec::judge $c $v] 1 }]]]
                 set bad [dict keys [dict filter $have script {stage v} { expr {![lindex [spec::judge $c $v] 0]} }]]
-                set res [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : "PASS"}]
-                if {$q eq "" && $post ne ""} { append res " (pre-layout only)" }
+                # a stage that ran without this figure leaves the row unjudged there: MISSING, a fail
+                set gone [lmap {st res x} [list pre $pre $p post $post $q] { if {$res eq "" || $x ne ""} continue; set st }]
+                set res [expr {[llength $bad] ? "FAIL ([join $bad {, }])" : [llength $gone] ? "MISSING ([join $gone {, }])" : "PASS"}]
             }
-            if {![string match PASS* $res]} { incr nbad }
-            append md "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | $fig $op $lim | [cell $p 0] | [cell $p 1] | [cell $q 0] | [cell $q 1] | $mar | $res |\n"
+            if {$res ne "PASS"} { incr nbad }
+            append md "| [dict get $r id] | [dict get $r figure] | [dict get $r brief] | [string map {| \\|} $fig] $op $lim | [cell $p 0] | [cell $p 1] | [cell $q 0] | [cell $q 1] | $mar | $res |\n"
         }
     }
     if {$pre ne ""} { append md "\nPre-layout: [llength [dict get $pre points]] PVT points ([join [lmap p [dict get $pre points] {join $p /}] {, }])[expr {[dict get $pre short] ? ", short-form benches" : ""}], run [dict get $pre when].\n" }

@@ -192,7 +192,7 @@ proc signoff::report {block chk guard exlog pts short bad nettab extra dir} {
         lassign [dict get $e check] fig op lim
         set p ""
         foreach q [dict get $pre evaluation] { if {[dict get $q check] eq [dict get $e check]} { set p [dict get $q value] } }
-        append md "| [dict get $e row] | $fig | [dict get $e brief] | $op $lim | [util::fmt $p] | [util::fmt [dict get $e value]] | [dict get $e corner] | [util::fmt [dict get $e margin]] | [dict get $e status] [dict get $e note] |\n"
+        append md "| [dict get $e row] | [string map {| \\|} $fig] | [dict get $e brief] | $op $lim | [util::fmt $p] | [util::fmt [dict get $e value]] | [dict get $e corner] | [util::fmt [dict get $e margin]] | [dict get $e status] [dict get $e note] |\n"
     }
     append md $extra
     dict for {c t} $nettab {

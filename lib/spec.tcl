@@ -9,12 +9,7 @@ proc spec::load {block} {
     return [load_file $f]
 }
 proc spec::load_file {f} {
-    set i [interp create -safe]
-    $i eval {set ::rows {}}
-    $i alias row spec::_row $i
-    if {[catch {$i eval [util::slurp $f]} err]} { interp delete $i; util::fail "malformed spec table $f: $err" }
-    set rows [$i eval {set ::rows}]
-    interp delete $i
+    set rows [util::rows $f row spec::_row "spec table"]
     if {![llength $rows]} { util::fail "spec table $f has no rows" }
     return $rows
 }

@@ -8,13 +8,7 @@ proc unmet::path {} { file join [util::home] tests cases unmet.tcl }
 # load: the rows of the list as dicts; a malformed row is an error naming it and what would be right
 proc unmet::load {{f ""}} {
     if {$f eq ""} { set f [path] }
-    set i [interp create -safe]
-    $i eval {set ::rows {}}
-    $i alias unmet unmet::_row $i
-    if {[catch {$i eval [util::slurp $f]} err]} { interp delete $i; util::fail "malformed list of unmet figures $f: $err" }
-    set rows [$i eval {set ::rows}]
-    interp delete $i
-    return $rows
+    util::rows $f unmet unmet::_row "list of unmet figures"
 }
 proc unmet::_row {i block stage check args} {
     variable stages

@@ -53,6 +53,17 @@ proc util::fresh_dir {parent stem} {
     file mkdir $d
     return $d
 }
+# rows: the rows a data file (spec table, list of unmet figures) declares by calls of cmd, read in a safe interpreter;
+# handler gets the interpreter first and appends each row to its ::rows
+proc util::rows {f cmd handler what} {
+    set i [interp create -safe]
+    $i eval {set ::rows {}}
+    $i alias $cmd $handler $i
+    if {[catch {$i eval [slurp $f]} err]} { interp delete $i; fail "malformed $what $f: $err" }
+    set rows [$i eval {set ::rows}]
+    interp delete $i
+    return $rows
+}
 proc util::slurp {f} { set in [open $f]; set t [read $in]; close $in; return $t }
 proc util::spit {f text} { file mkdir [file dirname $f]; set o [open $f w]; puts -nonewline $o $text; close $o }
 # parse options of the form -name value against a dict of defaults; unknown option = usage error

@@ -30,7 +30,8 @@ kit's `.spiceinit` resolves `$PDK`). KLayout DRC/LVS run with `$PYTHON_EXE` (the
 
     agbench init uwb_lna -pdk ihp-sg13g2          # never overwrites a design
     agbench hand uwb_lna                          # Tcl hand analysis from kit operating points -> designs/uwb_lna/hand.md
-    agbench spec uwb_lna                          # the spec table: brief's figure beside the limit in force
+    agbench spec uwb_lna                          # the spec table: brief's figure beside the limit in force, and whether
+                                                  # the limits are the brief's table's (docs/refs/brief.md)
     agbench run sp uwb_lna -corner mos_ss -temp 85
     agbench run noise|iip3|stab|fbb uwb_lna
     agbench corners uwb_lna -corners tt,ss,ff,sf,fs -temp -40,27,85
@@ -38,7 +39,9 @@ kit's `.spiceinit` resolves `$PDK`). KLayout DRC/LVS run with `$PYTHON_EXE` (the
     agbench tile uwb_lna                          # own Magic Tcl placement + routing from designs/<b>/place.tcl, area per block
     agbench signoff uwb_lna                       # KLayout DRC (full deck) + LVS, own guard-ring check, Magic RC extraction,
                                                   # benches re-run post-layout beside the schematic figures, per-net loss
-                                                  # budget and pre/post curves -> signoff.md (-budget 0: without the budget)
+                                                  # budget and pre/post curves, the 40-run Monte Carlo on the extracted
+                                                  # cells -> signoff.md (-budget 0: without the budget; -publish 0: the
+                                                  # report stays in the run folder)
     agbench fault uwb_lna m1_w_half | -list | -mutants -n 5 -seed 1
     agbench views uwb_lna                         # xschem symbol, Verilog-A model (OpenVAF) checked against transistor level
     agbench datasheet uwb_lna                     # Markdown datasheet from measured results, SVG plots, CSV curves, .s2p

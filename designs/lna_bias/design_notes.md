@@ -100,3 +100,12 @@ Largest parts: 37 rppd units 3x60 um (~6700 um2 of resistor), two 360 um2 input 
   (e.g. `{pm_deg >= 45}`).
 - If the LNA owner changes Rd, k stays valid as long as k*VDD/Rd is the wanted current; change k by the unit count
   of XRk (k = Nk/(Nk+17)).
+
+## 2026-12-17: start-up as two figures, the 1 ms ramp in CI, Monte Carlo after extraction
+- op.cir prints the start-up gate as figures, with the deck's own limits moved unchanged into spec.tcl:
+  startup_dev_pct (largest end-of-ramp deviation of the reference and LNA currents over the 1 us ramp, the 1 ms ramp
+  and the dead-state release, `< 5`) and startup_wake_us (reference at 95 % after the dead state, `< 1`); startup_ok
+  is gone. The short form no longer leaves the 1 ms ramp out (about 5 s more per point).
+- ibody85_ua is printed signed; the row holds its magnitude (`|ibody85_ua| <= 5`).
+- `agbench signoff` runs the 40-run Monte Carlo (seed 11) on the extracted cell: spread 3.99 % (schematic 3.92 %);
+  10 runs gave 5.20 % after extraction and 4.25 % before, so sign-off always runs 40.
