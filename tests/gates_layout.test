@@ -74,12 +74,12 @@ proc gl::guard {gds top {cut ""}} {
 
 # ---- 1. DRC count gate: flow/drc.sh counts the result database itself; exit 0 only at 0 items ----
 test drc-count-clean {DRC gate: a hand-written result database with 0 items reads as clean through flow/drc.sh (exit 0, "0 errors", tile::drc errors 0)} -body {
-    set r [gl::drc_db clean.lyrdb gates-drc-clean]
+    set r [gl::drc_db clean_report.xml gates-drc-clean]
     list [dict get $r rc] [dict get $r rules] [dict get $r errors] [dict get $r db] \
         [regexp -line {^DRC gate: 2 rules checked, 0 errors$} [dict get $r text]] [regexp -all -line {^  \S+: \d+ } [dict get $r text]]
 } -result {0 2 0 1 1 0}
 test drc-count-one {DRC gate: the same database with exactly 1 item (TM2.b) reads as 1 error through flow/drc.sh (exit 1), named with its rule} -body {
-    set r [gl::drc_db one_error.lyrdb gates-drc-one]
+    set r [gl::drc_db one_error_report.xml gates-drc-one]
     list [dict get $r rc] [dict get $r rules] [dict get $r errors] [dict get $r db] \
         [regexp -line {^DRC gate: 2 rules checked, 1 errors$} [dict get $r text]] \
         [regexp -line {^  TM2\.b: 1 \(first in gate: edge-pair: } [dict get $r text]] [regexp -all -line {^  \S+: \d+ } [dict get $r text]]
