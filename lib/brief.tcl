@@ -68,7 +68,7 @@ proc brief::check {part} {
 }
 
 # name: the figure of a spec check, |name| (its magnitude) taken as name
-proc brief::name {fig} { regsub {^\|(.*)\|$} $fig {\1} fig; return $fig }
+proc brief::name {fig} { spec::fig [list $fig] }
 proc brief::unit {fig} {
     variable units
     set suffix [lindex [split [name $fig] _] end]

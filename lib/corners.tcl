@@ -57,7 +57,7 @@ proc corners::sweep {design pts bs short {files {}} {reskey ""}} {
     dict for {key res} $results { dict set runs $key [dict get $res run] }
     if {$reskey eq ""} { set reskey [expr {$files eq "" ? "corners" : "post"}] }
     util::save_result $block $reskey \
-        [dict create when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S] short $short \
+        [dict create when [util::now] short $short \
              points $pts evaluation $ev perpoint $perpoint runs $runs failed $bad]
     puts [expr {$bad ? "RESULT: FAIL" : "RESULT: PASS"}]
     return $bad

@@ -51,6 +51,6 @@ proc mc::montecarlo {design runs seed kind {files {}} {resblock ""} {reskey mc}}
     set point "mc $runs runs seed $seed[expr {[llength $files] ? ", extracted" : ""}]"
     set bad [run::report $block $bench $res $point]
     util::save_result $resblock $reskey [dict create runs $runs seed $seed figures [dict get $res figures] run $run failed $bad \
-        status [dict get $res status] point $point when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]]
+        status [dict get $res status] point $point when [util::now]]
     return $bad
 }

@@ -1288,7 +1288,7 @@ proc tile::cmd {argv} {
     dict for {n a} $areas { puts [format "TILE AREA %-14s %8.2f x %8.2f um = %.4f mm2" $n {*}$a] }
     set area [lindex [dict get $areas $top] 2]
     util::save_result $block tile [dict create top $top areas $areas core_area_mm2 $area gds $gds \
-        figures [dict create core_area_mm2 $area] point "layout bbox" status ok when [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S]]
+        figures [dict create core_area_mm2 $area] point "layout bbox" status ok when [util::now]]
     set rc [judge $block $area]
     if {[dict get $opts check]} {
         set chk [check $block $gds $top $out $py]
@@ -1374,8 +1374,7 @@ ly.write(sys.argv[2])
 # errors -1 when drc.sh printed no count (a crash never reads as clean); rc is drc.sh's exit status
 proc tile::drc {gds top dir} {
     variable home
-    set rc [catch {exec sh [file join $home flow drc.sh] $gds $top $dir} r opts]
-    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}] }
+    set rc [util::status [catch {exec sh [file join $home flow drc.sh] $gds $top $dir} r opts] $opts]
     if {![regexp {(\d+) rules checked, (\d+) errors} $r -> nrules nerr]} { set nrules 0; set nerr -1 }
     return [dict create rules $nrules errors $nerr text $r rc $rc]
 }
@@ -1383,8 +1382,7 @@ proc tile::drc {gds top dir} {
 # lvs: flow/lvs.sh on one GDS and CDL; "match" only on lvs.sh's ": match" line, anything else is "mismatch"
 proc tile::lvs {gds cdl top dir} {
     variable home
-    set rc [catch {exec sh [file join $home flow lvs.sh] $gds $cdl $top $dir} r opts]
-    if {$rc} { set rc [expr {[lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}] }
+    set rc [util::status [catch {exec sh [file join $home flow lvs.sh] $gds $cdl $top $dir} r opts] $opts]
     return [dict create lvs [expr {[regexp {: match} $r] ? "match" : "mismatch"}] text $r rc $rc]
 }
 

@@ -64,6 +64,14 @@ proc util::rows {f cmd handler what} {
     interp delete $i
     return $rows
 }
+# status: the exit status of a command run by `catch {exec ...} r opts` (rc its catch code); 99 when it did not exit
+proc util::status {rc opts} {
+    if {!$rc} { return 0 }
+    set ec [dict get $opts -errorcode]
+    expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}
+}
+# now: the time stamp the stored results carry
+proc util::now {} { clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S }
 proc util::slurp {f} { set in [open $f]; set t [read $in]; close $in; return $t }
 proc util::spit {f text} { file mkdir [file dirname $f]; set o [open $f w]; puts -nonewline $o $text; close $o }
 # parse options of the form -name value against a dict of defaults; unknown option = usage error

@@ -20,7 +20,7 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 }
 set ferr [regexp -all -line {^Test file error:} $text]
 # a developer's -match/-skip selection skips by choice; otherwise a skipped test is a check that did not run
-set chosen [expr {[lsearch -regexp $args {^-(match|skip|notfile)$}] >= 0}]
+set chosen [expr {[lsearch -regexp $args {^-(match|skip)$}] >= 0}]
 if {$ferr} { puts "$ferr test file(s) stopped with an error at top level: counted as failed" }
 if {$skipped && !$chosen} { puts "$skipped test(s) skipped (a missing tool or constraint): counted as failed" }
 set failed [expr {$failed + $ferr + $listbad + ($chosen ? 0 : $skipped)}]

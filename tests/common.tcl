@@ -8,9 +8,7 @@ set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/
 pdk::init
 # agb: run bin/agbench, return {exitcode output}
 proc agb {args} {
-    set rc [catch {exec tclsh $::root/bin/agbench {*}$args 2>@1} out opts]
-    set code 0
-    if {$rc} { set ec [dict get $opts -errorcode]; set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}] }
+    set code [util::status [catch {exec tclsh $::root/bin/agbench {*}$args 2>@1} out opts] $opts]
     return [list $code $out]
 }
 proc tmpdir {stem} { set d [file join $::root build test-$stem-[pid]]; file delete -force $d; file mkdir $d; return $d }
