@@ -10,27 +10,31 @@ export KLAYOUT_PATH=${KLAYOUT_PATH:-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout}
 mkdir -p "$run"
 log=$run/drc.log
 rm -f "$run"/*_full.lyrdb   # never read a stale result
-# threads: the deck takes --density_thr as its thread count (default: every core); KLayout 0.30.8 segfaulted
-# once and hung once with 8 threads on a block this size, so agbench runs it with 2 (AGBENCH_DRC_THREADS)
-# and under a time limit (AGBENCH_DRC_TIMEOUT s): a hang fails fast instead of eating the CI hour.
-thr=${AGBENCH_DRC_THREADS:-2}
-tmo=${AGBENCH_DRC_TIMEOUT:-1200}
-rundrc() {
-    timeout -k 10 "$tmo" "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+# threads: the deck takes --density_thr as its thread count (default: every core). KLayout 0.30.8 segfaulted once
+# and hung once with 8 threads, and crashed twice in a row in its maximal deck with 2, on uwb_lna; with 1 thread it
+# ran clean every time measured (docs/flow.md), so agbench runs it with 1. No time limit (limits are counts): a crash
+# (run_drc.py reports its klayout run "returned non-zero exit status N" and leaves no result database) is said, its
+# log kept as drc.log.K, and the deck run again, AGBENCH_DRC_TRIES times in all (3); then it is a tool failure.
+thr=1
+tries=${AGBENCH_DRC_TRIES:-3}
+case "$tries" in ''|*[!0-9]*|0*) echo "DRC $top: bad AGBENCH_DRC_TRIES '$tries'; expected a whole number of runs, 1 or more (default 3)"; exit 2 ;; esac
+k=1
+while :; do
+    "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
         --path="$gds" --topcell="$top" --run_dir="$run" --no_density --density_thr="$thr" >"$log" 2>&1
-}
-rundrc
-rc=$?
-# KLayout 0.30.8 itself crashes now and then on this deck (run_drc.py reports its klayout run "returned non-zero exit
-# status 11", a segfault, and exits 1 with no result database): said, kept as drc.log.1, and run once more
-if [ $rc -eq 1 ] && ! ls "$run"/*_full.lyrdb >/dev/null 2>&1 && grep -q "returned non-zero exit status" "$log"; then
-    st=$(grep -o "returned non-zero exit status [0-9]*" "$log" | tail -1 | grep -o "[0-9]*$")
-    echo "DRC $top: KLayout crashed (status $st; see $log.1), running the deck once more"
-    mv "$log" "$log.1"
-    rundrc
     rc=$?
-fi
-if [ $rc -eq 124 ] || [ $rc -eq 137 ]; then echo "DRC $top: kit DRC stopped after ${tmo} s (hung; see $log)"; exit 2; fi
+    if [ $rc -eq 1 ] && ! ls "$run"/*_full.lyrdb >/dev/null 2>&1 && grep -q "returned non-zero exit status" "$log"; then
+        st=$(grep -o "returned non-zero exit status [0-9]*" "$log" | tail -1 | grep -o "[0-9]*$")
+        mv "$log" "$log.$k"
+        if [ $k -ge "$tries" ]; then
+            echo "DRC $top: KLayout crashed (status $st) in each of $tries runs (see $log.1 to $log.$k): tool failure"; exit 2
+        fi
+        echo "DRC $top: KLayout crashed (status $st; see $log.$k), run $k of $tries, running the deck once more"
+        k=$((k + 1))
+        continue
+    fi
+    break
+done
 # run_drc.py exits 1 on violations too; anything else is a crash
 if [ $rc -gt 1 ]; then echo "DRC $top: kit DRC exited with status $rc (crashed; see $log)"; exit 2; fi
 # Count items in the result databases ourselves, so a crashed run cannot read as clean.

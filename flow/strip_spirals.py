@@ -23,6 +23,8 @@ import os
 import sys
 import klayout.db as db
 
+# no flow/__pycache__: a run writes under build/ only, never into the checkout
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fix_polyres  # noqa: E402
 

@@ -21,11 +21,16 @@ proc bench::prepare {design bench corner temp {extra {}}} {
         }
     }
     foreach f [dict get $extra files] { file copy -force $f $run }
-    file copy -force [pdk::spiceinit] [file join $run .spiceinit]
-    # one OpenMP thread per ngspice: agbench runs benches in parallel, one per core; ngspice 45 starts two
-    # threads per process otherwise (OMP_NUM_THREADS is not read), measured 5x slower when cores are shared
-    set f [open [file join $run .spiceinit] a]; puts $f "* agbench: one thread per ngspice (benches run in parallel)\nset num_threads=1"; close $f
+    spiceinit $run
     return $run
+}
+
+# spiceinit: the kit's .spiceinit in a run folder, with one OpenMP thread per ngspice: agbench runs benches in
+# parallel, one per core; ngspice 45 starts two threads per process otherwise (OMP_NUM_THREADS is not read),
+# measured 5x slower when cores are shared. Every ngspice run of agbench gets its .spiceinit from here.
+proc bench::spiceinit {run} {
+    file copy -force [pdk::spiceinit] [file join $run .spiceinit]
+    set f [open [file join $run .spiceinit] a]; puts $f "* agbench: one thread per ngspice (benches run in parallel)\nset num_threads=1"; close $f
 }
 
 # rewrite: corner lines, temperature and .csparam switches; each must appear exactly once if it is set

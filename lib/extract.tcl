@@ -1,7 +1,7 @@
 # extract.tcl -- Magic RC extraction of a block GDS into a post-layout SPICE netlist (agbench signoff).
 #
 #   extract::run gds top schematic_subckt pins outdir ?-spirals f? ?-sub net? ?-prelayout 0|1?
-#       gds              block GDS (e.g. build/tile/<block>/<block>.gds)
+#       gds              block GDS (e.g. build/tile/<block>-N/<block>.gds)
 #       top              layout top cell name
 #       schematic_subckt {netlist.spice subckt_name}: the schematic the result must replace
 #       pins             pin order of the .subckt line ("" = the schematic's own order)

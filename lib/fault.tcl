@@ -131,12 +131,10 @@ proc fault::layout_checks {block name f root} {
     set py [pdk::python]
     set saved [expr {[info exists ::env(AGBENCH_BUILD)] ? $::env(AGBENCH_BUILD) : ""}]
     set ::env(AGBENCH_BUILD) [file join $root build]
-    set rc [with_designs [file join $root designs] { tile::cmd [list $block -check 0] }]
+    set lay [with_designs [file join $root designs] { tile::run $block 0 0 }]
     if {$saved eq ""} { unset ::env(AGBENCH_BUILD) } else { set ::env(AGBENCH_BUILD) $saved }
-    if {$rc != 0} { util::fail "fault $name: the faulty layout did not build" 3 }
-    set out [file join $root build tile $block]
-    set top [lindex [tile::cells_of $block] end 1]
-    set gds [file join $out $top.gds]
+    if {[dict get $lay rc] != 0} { util::fail "fault $name: the faulty layout did not build" 3 }
+    set out [dict get $lay dir]; set top [dict get $lay top]; set gds [dict get $lay gds]
     if {[dict exists $f gds]} {
         set L [join [lmap n {Activ GatPoly pSD NWell nBuLay TopMetal2} {string cat $n : [join [dict get $::pdk::layers $n] /]}] ,]
         set planted [file join $out ${top}_fault.gds]

@@ -147,7 +147,7 @@ proc hand::kit_op {devs corner temp} {
     set h 0.01
     set run [util::fresh_dir [file join [util::build] runs hand] op-$corner]
     util::spit $run/op.cir [op_deck $devs $corner $temp $h]
-    file copy -force [pdk::spiceinit] $run/.spiceinit
+    bench::spiceinit $run
     set here [pwd]; cd $run
     set rc [catch {exec [util::need_tool ngspice] -b op.cir 2>@1} log]
     cd $here

@@ -55,13 +55,11 @@ proc signoff::cmd {argv} {
     }
     set bs [lmap b [split [dict get $o benches] ,] { if {$b in {mc mc_stat}} continue; set b }]
     set py [pdk::python]
-    set out [file join [util::build] tile $block]
     puts "== signoff $block: layout"
     # the area row is judged with the others below (from the stored tile result); here only the build counts
-    tile::cmd [list $block -check 0]
-    set top [lindex [tile::cells_of $block] end 1]
-    set gds [file join $out $top.gds]
-    if {![file exists $gds]} { util::fail "signoff $block: the layout did not build (see $out/magic.log)" 1 }
+    set lay [tile::run $block 0 0]
+    set out [dict get $lay dir]; set top [dict get $lay top]; set gds [dict get $lay gds]
+    if {$gds eq ""} { util::fail "signoff $block: the layout did not build (see $out/magic.log)" 1 }
     puts "== signoff $block: KLayout DRC (full deck, no density) and LVS"
     set chk [tile::check $block $gds $top $out $py]
     puts "== signoff $block: guard-ring check (agbench's own)"

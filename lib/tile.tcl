@@ -1,6 +1,6 @@
 # tile: block layouts from the netlist + a placement description, drawn by our own Magic Tcl.
 #
-#   agbench tile <block>      -> build/tile/<block>/<block>.gds (+ .mag), area report; returns 0/1
+#   agbench tile <block>      -> build/tile/<block>-N/<block>.gds (+ .mag; a fresh folder each run), area report; 0/1
 #
 # Data in:  designs/<block>/<block>.spice   device sizes (w, l, ng; rppd w l; cap_cmim w l) per instance
 #           designs/uwb_lna/spirals.tcl     spiral geometry
@@ -1252,32 +1252,52 @@ proc tile::designs {} {
 }
 
 proc tile::cmd {argv} {
-    variable home
     if {[llength $argv] < 1} { util::fail "usage: agbench tile <design> \[-check 0|1\] \[-png 0|1\]" }
     set block [lindex $argv 0]
     set opts [util::options [lrange $argv 1 end] {check 1 png 0} tile]
+    return [dict get [run $block [dict get $opts check] [dict get $opts png]] rc]
+}
+
+# run: build the block's layout in a fresh folder build/tile/<block>-N (never shared with another worker), judge its
+# area, check it when asked; returns a dict: rc dir top gds (gds "" when the build failed)
+proc tile::run {block check png} {
+    variable home
     util::design_dir $block
     if {![file exists [file join [tile::designs] $block place.tcl]]} { util::fail "design '$block' has no place.tcl" }
     set magic [util::need_tool magic]
     set py [pdk::python]
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set out [file join [util::build] tile $block]
-    file delete -force $out
-    file mkdir $out
+    set out [util::fresh_dir [file join [util::build] tile] $block]
+    set top [lindex [cells_of $block] end 1]
+    set gds [file join $out $top.gds]
     set drv [file join $out run_magic.tcl]
     util::spit $drv "source [file join $home lib tile.tcl]\nif {\[catch {tile::build $block $out} e\]} { puts \"TILE-ERROR \$e\"; puts \$::errorInfo }\nquit -noprompt\n"
     set t0 [clock milliseconds]
     catch {exec $magic -dnull -noconsole -rcfile [pdk::magicrc] $drv 2>@1} log
     util::spit [file join $out magic.log] $log
     foreach l [split $log \n] { if {[string match TILE* $l]} { puts $l } }
-    set top [lindex [cells_of $block] end 1]
-    set gds [file join $out $top.gds]
-    if {[string match *TILE-ERROR* $log] || ![file exists $gds]} { puts "TILE $block: build failed (see $out/magic.log)"; return 1 }
+    if {[string match *TILE-ERROR* $log] || ![file exists $gds]} {
+        puts "TILE $block: build failed (see $out/magic.log)"
+        return [dict create rc 1 dir $out top $top gds ""]
+    }
     exec $py [file join $home flow fix_polyres.py] $gds
     catch {exec $py [file join $home flow spiral_marks.py] $gds}
     util::spit [file join $out $top.cdl] [lvs_cdl $block]
     puts [format "TILE %s: built %s in %.1f s" $block $gds [expr {([clock milliseconds]-$t0)/1000.0}]]
-    # area per cell from the GDS itself (bounding boxes, no pads): the brief's area row reads the top
+    set area [areas $block $gds $out $py]
+    util::save_result $block tile [dict create top $top areas [dict get $area all] core_area_mm2 [dict get $area top] gds $gds dir $out \
+        figures [dict create core_area_mm2 [dict get $area top]] point "layout bbox" status ok when [util::now]]
+    set rc [judge $block [dict get $area top]]
+    if {$check} {
+        set chk [check $block $gds $top $out $py]
+        set rc [expr {$rc || [dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match"}]
+    }
+    if {$png} { catch {png $block $gds $top} r; puts $r }
+    return [dict create rc $rc dir $out top $top gds $gds]
+}
+
+# areas: bounding box per cell of the design from the GDS itself (no pads); the brief's area row reads the top
+proc tile::areas {block gds out py} {
+    set top [lindex [cells_of $block] end 1]
     set apy [file join $out area.py]
     util::spit $apy "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv\[1\])\nfor c in ly.each_cell():\n    b = c.dbbox()\n    print(c.name, b.width(), b.height())\n"
     set areas [dict create]
@@ -1286,16 +1306,7 @@ proc tile::cmd {argv} {
         if {$name in [lmap c [cells_of $block] {lindex $c 1}]} { dict set areas $name [list $w $h [expr {$w*$h*1e-6}]] }
     }
     dict for {n a} $areas { puts [format "TILE AREA %-14s %8.2f x %8.2f um = %.4f mm2" $n {*}$a] }
-    set area [lindex [dict get $areas $top] 2]
-    util::save_result $block tile [dict create top $top areas $areas core_area_mm2 $area gds $gds \
-        figures [dict create core_area_mm2 $area] point "layout bbox" status ok when [util::now]]
-    set rc [judge $block $area]
-    if {[dict get $opts check]} {
-        set chk [check $block $gds $top $out $py]
-        set rc [expr {$rc || [dict get $chk drc_errors] != 0 || [dict get $chk lvs] ne "match"}]
-    }
-    if {[dict get $opts png]} { catch {png $block $gds $top} r; puts $r }
-    return $rc
+    return [dict create all $areas top [lindex [dict get $areas $top] 2]]
 }
 
 # judge: the block's area rows (bench tile) against the measured bounding box; 1 when one fails

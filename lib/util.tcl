@@ -44,14 +44,17 @@ proc util::design {block} {
     dict set design dir $d
     return $design
 }
-# fresh_dir: a new run folder that never reuses an old one (runs write into fresh folders)
+# fresh_dir: a new run folder that never reuses an old one (runs write into fresh folders). mkdir(1) without -p
+# fails on an existing folder, so two workers asking at once get different folders (Tcl's file mkdir never fails)
 proc util::fresh_dir {parent stem} {
     file mkdir $parent
-    set n 1
-    while {[file exists [file join $parent $stem-$n]]} { incr n }
-    set d [file join $parent $stem-$n]
-    file mkdir $d
-    return $d
+    for {set n 1} {$n <= 100000} {incr n} {
+        set d [file join $parent $stem-$n]
+        if {[file exists $d]} continue
+        if {![catch {exec mkdir $d 2>@1}]} { return $d }
+        if {![file exists $d]} { fail "cannot create run folder $d" 3 }
+    }
+    fail "no free run folder $parent/$stem-N (100000 taken); delete old runs under [build]" 3
 }
 # rows: the rows a data file (spec table, list of unmet figures) declares by calls of cmd, read in a safe interpreter;
 # handler gets the interpreter first and appends each row to its ::rows

@@ -548,8 +548,7 @@ proc views::model {block {outdir {}}} {
     set design [util::design $block]
     set dir [expr {$outdir eq "" ? [dict get $design dir] : $outdir}]
     file mkdir $dir
-    set out [file join [util::build] views $block]
-    file mkdir $out
+    set out [util::fresh_dir [file join [util::build] views] $block]
     set extra [dict create files {} csparam [dict create short 0]]
     set runs [dict create]
     set figs [dict create]
@@ -617,11 +616,13 @@ proc views::write_report {block cmp f} {
     return $f
 }
 
-# lef: hook for the LEF view; the layout stage writes build/tile/<block>/<block>.gds/.mag
-proc views::lef {block} {
-    set d [file join [util::build] tile $block]
-    if {![file exists [file join $d $block.mag]]} {
-        return "LEF: not yet available (no layout in $d; run agbench tile $block first)"
+# lef: the LEF view, written by Magic from the last layout `agbench tile` stored (its .mag files) in that run's
+# folder, then copied to dest (the design folder when dest is "": `agbench views`, what `make` keeps)
+proc views::lef {block {dest ""}} {
+    set t [util::load_result $block tile]
+    set d [expr {[dict exists $t dir] ? [dict get $t dir] : ""}]
+    if {$d eq "" || ![file exists [file join $d $block.mag]]} {
+        return "LEF: not yet available (no layout in [expr {$d eq "" ? [file join [util::build] tile] : $d}]; run agbench tile $block first)"
     }
     # Magic writes the LEF from the tiler's own .mag views (pins on their layers, the rest as OBS)
     set tcl [file join $d lef_write.tcl]
@@ -631,7 +632,9 @@ proc views::lef {block} {
     cd $here
     set lef [file join $d $block.lef]
     if {![file exists $lef]} { return "LEF: Magic wrote no LEF ([string range $log end-300 end])" }
-    set dest [file join [util::design_dir $block] $block.lef]
+    if {$dest eq ""} { set dest [util::design_dir $block] }
+    file mkdir $dest
+    set dest [file join $dest $block.lef]
     file copy -force $lef $dest
     set pins [regexp -all {\n\s*PIN } [util::slurp $dest]]
     return "LEF: $dest ($pins pins, written by Magic from the tiled layout)"
@@ -644,7 +647,7 @@ proc views::cmd {argv} {
     set design [util::design $block]
     set sym [symbol $block]
     puts "views $block: symbol $sym ([llength [sym_pins $sym]] pins)"
-    if {![catch {xschem_check $sym [file join [util::build] views $block xschem]} line]} {
+    if {![catch {xschem_check $sym [util::fresh_dir [file join [util::build] views] $block-xschem]} line]} {
         puts "views $block: xschem netlists it as: $line"
     } else { puts "views $block: xschem check: $line"; return 1 }
     set rc 0

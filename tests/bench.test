@@ -10,6 +10,13 @@ test bench-fresh-folders {two runs write into two fresh folders} -body {
     # each folder has the kit's .spiceinit forced to one thread and the deck with its corner lines rewritten
     list [expr {$d1 ne $d2}] [regexp -line {^set num_threads=1$} [util::slurp $d1/.spiceinit]] [regexp -line {^\.lib cornerMOSlv\.lib mos_tt$} [util::slurp $d2/op.cir]]
 } -result {1 1 1}
+test bench-atomic-folders {eight workers asking at the same moment for a run folder of one name each get their own} -body {
+    set d [tmpdir atomic]
+    util::spit $d/ask.tcl "source [list $::root/lib/util.tcl]\nputs \[util::fresh_dir [list $d/runs] op-tt-27\]\n"
+    set pipes [lmap k {1 2 3 4 5 6 7 8} { open "|[list [info nameofexecutable] $d/ask.tcl]" r }]
+    set got [lmap p $pipes { set l [string trim [read $p]]; close $p; set l }]
+    list [llength [lsort -unique $got]] [llength [glob -type d $d/runs/*]]
+} -result {8 8}
 test bench-corner-rewrite {the corner lines are rewritten, once each} -body {
     set t [bench::rewrite [util::slurp $::root/tests/cases/designs/tiny/benches/op.cir] {mos_ss res_wcs cap_wcs} 85 {} x]
     list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $t] [regexp -line {^\.lib cornerRES\.lib res_wcs$} $t] [regexp -line {^\.temp 85$} $t]

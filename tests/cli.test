@@ -32,10 +32,12 @@ test init-new {init creates a design from the template} -body {
         [regexp -line {^\.lib cornerMOSlv\.lib \S+$} [util::slurp $d/x/benches/sp.cir]]
 } -result {0 1 1 1}
 test init-twice {init refuses to overwrite and leaves the design unchanged} -body {
-    set f [open $d/x/x.spice a]; puts $f "* my own edit"; close $f
-    set before [exec md5sum $d/x/x.spice]
-    lassign [agb init x -pdk ihp-sg13g2] rc out
-    list $rc [string match "*already exists*" $out] [expr {[exec md5sum $d/x/x.spice] eq $before}]
+    # its own design (x2): the test makes what it needs
+    agb init x2 -pdk ihp-sg13g2
+    set f [open $d/x2/x2.spice a]; puts $f "* my own edit"; close $f
+    set before [exec md5sum $d/x2/x2.spice]
+    lassign [agb init x2 -pdk ihp-sg13g2] rc out
+    list $rc [string match "*already exists*" $out] [expr {[exec md5sum $d/x2/x2.spice] eq $before}]
 } -result {2 1 1}
 test init-bad-pdk {an unknown PDK is refused with the known ones} -body {
     lassign [agb init y -pdk nokit] rc out
@@ -51,4 +53,13 @@ test init-uwb-lna {init works for uwb_lna} -body {
 } -result {0 1}
 unset env(AGBENCH_DESIGNS)
 file delete -force $d
+test cli-kit-names {the tests name no kit installed beside ihp-sg13g2 (a wrong kit name is the made-up nokit)} -body {
+    set others [lmap k [glob -nocomplain -type d -tails -directory $::env(PDK_ROOT) *] { if {$k eq "ihp-sg13g2"} continue; set k }]
+    set kits {}
+    foreach f [glob $::root/tests/*.test $::root/tests/*.tcl] {
+        set t [string tolower [util::slurp $f]]
+        foreach k $others { if {[string first [string tolower $k] $t] >= 0} { lappend kits "[file tail $f]: $k" } }
+    }
+    set kits
+} -result {}
 cleanupTests

@@ -2,6 +2,8 @@
 package require tcltest
 namespace import -force ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
+# when this test run began (the first file to load this sets it): tests/zz_tree.test finds tracked files written since
+if {![info exists ::test_start]} { set ::test_start [clock seconds] }
 foreach f {util spec unmet brief plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
 source $::root/pdk/ihp-sg13g2.tcl
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -34,4 +36,15 @@ proc stale {block layout res} {
         }
     }
     return $out
+}
+# need: the stored result key of block, made by the command line args when this build holds none (or, for a tile,
+# when its GDS is gone): a test makes what it needs, so each file passes alone and in any order
+proc need {block key args} {
+    set r [util::load_result $block $key]
+    if {$r eq "" || ($key eq "tile" && ![file exists [dict get $r gds]])} {
+        lassign [agb {*}$args] rc out
+        set r [util::load_result $block $key]
+        if {$r eq ""} { error "need $block $key: `agbench [join $args]` stored no result (exit $rc):\n[string range $out end-600 end]" }
+    }
+    return $r
 }

@@ -22,4 +22,12 @@ test hand-netlist {device widths of split instances add up} -body {
 test hand-netlist-missing {a missing device is a clear error} -body {
     hand::device [hand::instances $::root/tests/cases/split_nmos.spice] XM9
 } -returnCodes error -result {the netlist has no sg13_lv_nmos instance named XM9*}
+test hand-op-one-thread {the hand analysis's kit operating point runs ngspice with one thread, in a fresh folder} -body {
+    set ::env(AGBENCH_BUILD) [tmpdir hand-op]
+    hand::analyse uwb_lna tt 27
+    set runs [glob -type d $::env(AGBENCH_BUILD)/runs/hand/op-tt-*]
+    set one [lmap r $runs { regexp -line {^set num_threads=1$} [util::slurp $r/.spiceinit] }]
+    unset ::env(AGBENCH_BUILD)
+    list [llength $runs] $one
+} -result {1 1}
 cleanupTests

@@ -5,9 +5,16 @@ test layout-tile-lna {uwb_lna (core + bias): the area row judged on the layout's
     regexp {TILE AREA uwb_lna\s+[0-9.]+ x\s+[0-9.]+ um = ([0-9.]+) mm2} $out -> a
     list $rc [expr {$a <= 0.40}] [regexp {area\s+core_area_mm2\s+<= 0.40\s+0.40 mm2 or less\s+[0-9.]+\s+[0-9.]+\s+PASS} $out]
 } -result {0 1 1}
-test layout-lef {Magic writes the LEF of the tiled block with its pins} -body {
-    set r [views::lef uwb_lna]
-    set lef [util::slurp $::root/designs/uwb_lna/uwb_lna.lef]
+test layout-tile-fresh {two layout builds of one block go to two folders; neither deletes the other's GDS} -body {
+    set a [tile::run lna_bias 0 0]; set b [tile::run lna_bias 0 0]
+    list [expr {[dict get $a dir] ne [dict get $b dir]}] [file exists [dict get $a gds]] [file exists [dict get $b gds]] \
+        [expr {[dict get [util::load_result lna_bias tile] dir] eq [dict get $b dir]}]
+} -result {1 1 1 1}
+test layout-lef {Magic writes the LEF of the tiled block with its pins (into a test folder: the committed LEF is make's)} -body {
+    need uwb_lna tile tile uwb_lna -check 0
+    set d [tmpdir layout-lef]
+    set r [views::lef uwb_lna $d]
+    set lef [util::slurp $d/uwb_lna.lef]
     list [string match "LEF: *uwb_lna.lef (4 pins*" $r] [regexp {PIN IN\M} $lef] [regexp {PIN OUT\M} $lef] [regexp {MACRO uwb_lna} $lef]
 } -result {1 1 1 1}
 # signoff: DRC count 0 on the kit's full deck, LVS match, guard ring 0, then every spec row judged before and after

@@ -40,10 +40,46 @@ test extract-probe-pads {extraction: nodes of the lead's net inside a spiral pro
     set out [extract::probe_pads $lines [dict values $tips] $::root/tests/cases/extract/probe_pads/lead_res.txt n]
     list $tips $n [lsearch -all -inline -glob $out R*] [lsearch -inline -glob $out C1*] [lsearch -inline -glob $out XM1*]
 } -result {{ind_s_1_a L.t0} 2 {{R3 L.t0 L.n3 0.2} {R4 M.n0 M.n1 1.0}} {C1 L.t0 GND 1f} {XM1 L.t0 G S B sg13_lv_nmos w=1u l=0.13u}}
-test drc-crash {a KLayout crash in the kit DRC is said, run once more, and reported as a tool failure, never as clean} -body {
-    set d [tmpdir drccrash]
-    catch {exec env PYTHON_EXE=$::root/tests/cases/drc/crash_python.sh sh $::root/flow/drc.sh $d/none.gds top $d} out opts
-    list [lindex [dict get $opts -errorcode] end] [string match "*KLayout crashed (status 11;*running the deck once more*" $out] \
-        [string match "*no result database*" $out] [string match "*0 errors*" $out] [string match "*exit status 11*" [util::slurp $d/drc.log.1]]
-} -result {2 1 1 0 1}
+# drc.sh retries a KLayout crash a counted number of times (AGBENCH_DRC_TRIES, 3), never a time limit: a crash one
+# run short of the count still ends in the deck's real result; a crash in every run is a tool failure, never clean
+proc drc_crash {stem crashes args} {
+    set d [tmpdir $stem]
+    set c $::root/tests/cases/drc
+    set env [list PYTHON_EXE=$c/crash_python.sh AGBENCH_TEST_LYRDB=$c/clean_report.xml AGBENCH_REAL_PYTHON=[pdk::python] {*}$args]
+    if {$crashes ne ""} { lappend env AGBENCH_TEST_CRASHES=$crashes }
+    set rc [util::status [catch {exec env {*}$env sh $::root/flow/drc.sh $d/gate.gds gate $d} out opts] $opts]
+    list $rc $out $d
+}
+test drc-crash {a KLayout crash in every one of the 3 runs is said each time and reported as a tool failure, never as clean} -body {
+    lassign [drc_crash drccrash ""] rc out d
+    list $rc [regexp -all {KLayout crashed \(status 11; see \S+drc.log.\d\), run \d of 3, running the deck once more} $out] \
+        [string match "*crashed (status 11) in each of 3 runs*tool failure*" $out] [string match "*0 errors*" $out] \
+        [lmap k {1 2 3} { string match "*exit status 11*" [util::slurp $d/drc.log.$k] }] [file exists $d/drc.log.4]
+} -result {2 2 1 0 {1 1 1} 0}
+test drc-crash-retried {2 crashes (one short of the 3 runs): the third run's result is read (clean, exit 0)} -body {
+    lassign [drc_crash drccrash2 2] rc out d
+    list $rc [regexp -all {running the deck once more} $out] [regexp {DRC gate: \d+ rules checked, 0 errors} $out] [string match "*tool failure*" $out]
+} -result {0 2 1 0}
+test drc-tries-one {AGBENCH_DRC_TRIES=1: one crash is a tool failure at once} -body {
+    lassign [drc_crash drccrash3 1 AGBENCH_DRC_TRIES=1] rc out d
+    list $rc [string match "*in each of 1 runs*tool failure*" $out] [file exists $d/drc.log.1]
+} -result {2 1 1}
+test drc-tries-bad {a run count that is no whole number 1 or more is named, exit 2} -body {
+    lassign [drc_crash drccrash4 "" AGBENCH_DRC_TRIES=0] rc out d
+    list $rc [string match "*bad AGBENCH_DRC_TRIES '0'; expected a whole number of runs, 1 or more*" $out]
+} -result {2 1}
+test no-seconds-limits {limits are counts: no time limit in seconds in flow/, lib/, tests/ or bin/ (the coreutils command, Tcl's after, a -time-out option)} -body {
+    set hits {}
+    set word [string cat time out]
+    foreach f [concat [glob $::root/flow/* $::root/lib/*.tcl $::root/bin/*] [glob $::root/tests/*.test $::root/tests/*.tcl]] {
+        set n 0
+        foreach line [split [util::slurp $f] \n] {
+            incr n
+            if {[regexp "^\\s*#" $line]} continue
+            # the command with a number of seconds, Tcl's `after ms` as a command, an option of that name
+            if {[regexp "\\m$word\\s+(-\\S+\\s+)*\\S*\\d|(^|\[\\\[;\{\])\\s*after\\s+\\d|-$word\\M" $line]} { lappend hits "[file tail $f]:$n" }
+        }
+    }
+    set hits
+} -result {}
 cleanupTests

@@ -59,14 +59,21 @@ test views-compare-s11-relaxed {S11 2 dB off passes only where the transistor le
 
 # the model: fresh tt/27 transistor-level sp + noise, fit, OpenVAF, va_sp.cir in ngspice, held within tolerance:
 # S21 1 dB; S11, S22 1 dB (2 dB where the transistor level is below -10 dB); NF50 1 dB; over 3.1-10.6 GHz
-set ::views_dir [tmpdir views-model]
+# views_model: the model flow run once per test run (the first of these tests to need it runs it), so each passes alone
+proc views_model {} {
+    if {![info exists ::views_cmp]} {
+        set ::views_dir [tmpdir views-model]
+        set ::views_cmp [views::model uwb_lna $::views_dir]
+    }
+    return $::views_cmp
+}
 test views-model {the compiled Verilog-A model matches the transistor-level S and NF50 within tolerance} -body {
-    set ::views_cmp [views::model uwb_lna $::views_dir]
-    set c $::views_cmp
+    set c [views_model]
     puts "views-model:\n[views::table $c]"
     list [dict get $c ok] [dict get $c s21 ok] [dict get $c s11 ok] [dict get $c s22 ok] [dict get $c nf50 ok]
 } -result {1 1 1 1 1}
 test views-va-nodes {every internal node of the generated model is used (unused nodes crash ngspice, see notes Q7)} -body {
+    views_model
     set t [util::slurp $::views_dir/uwb_lna.va]
     set unused {}
     foreach line [regexp -all -inline -line {^\s*electrical\s+[^;]+;} $t] {
@@ -80,6 +87,7 @@ test views-va-nodes {every internal node of the generated model is used (unused 
     list [expr {[llength [dict get $::views_cmp fit poles]] == 2*$views::npairs}] $unused [expr {$magic eq "\x7fELF"}]
 } -result {1 {} 1}
 test views-va-report {views.md states the tolerance and the measured comparison} -body {
+    views_model
     set t [util::slurp $::views_dir/views.md]
     # the CSV holds both levels on the in-band grid (3.1-10.6 GHz at 0.1 GHz: 76 rows), each S21 pair within 1 dB
     lassign [plot::csv $::views_dir/views_compare.csv] names rows

@@ -25,6 +25,7 @@ test zbb-run-short {agbench run zbb uwb_lna (short form) stores numbers, and ZBB
 } -result {0 1 1 1 1 1 1}
 
 test zbb-datasheet-section {the datasheet section prints our stored figures and writes the sweep CSV and plot} -body {
+    need uwb_lna zbb run zbb uwb_lna -short 1
     set d [tmpdir zbb-ds]
     set md [datasheet::zbb uwb_lna $d]
     set f [dict get [util::load_result uwb_lna zbb] figures]

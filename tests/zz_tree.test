@@ -1,0 +1,15 @@
+# the last file of the run (named to sort last): a test run leaves the checkout as it found it. Tests write only
+# under build/ (ignored); the committed reports, LEF, plots and datasheet are written by `make`, never by `make test`
+source [file join [file dirname [info script]] common.tcl]
+test tree-clean {after the tests git status --porcelain is empty: no tracked file rewritten, no stray file} -body {
+    exec git -C $::root status --porcelain --untracked-files=all
+} -result {}
+test tree-untouched {no tracked file was written during the run, not even with the same content (its mtime)} -body {
+    set out {}
+    foreach f [split [exec git -C $::root ls-files] \n] {
+        set p [file join $::root $f]
+        if {[file exists $p] && [file mtime $p] >= $::test_start} { lappend out $f }
+    }
+    set out
+} -result {}
+cleanupTests

@@ -63,3 +63,22 @@ op:    iref_ua vg1_v vbs_v id_lna_ma pdc_bias_mw pm_deg ibody85_ua startup_dev_p
        of the reference and LNA currents over the 1 us ramp, the 1 ms ramp and the dead-state release)
        startup_wake_us (the reference at 95 % after a dead state)
 mc:    id_spread_pct (3 sigma over |mean|, sample sigma) id_mean_ma id_sigma_ma iref_spread_pct vg1_* vbs_*
+
+## Run folders, threads and limits
+- Every run writes into a folder of its own, `build/<stage>/<name>-N`, made by mkdir(1) without `-p` (util::fresh_dir):
+  two workers asking at the same moment get two folders, and no run deletes or reuses another's. Stages: `runs/`
+  (each bench), `tile/` (each layout build; the stored tile result names its folder, which `views::lef` and the
+  sign-off read), `views/`, `signoff/`, `faults/`, `corners/`, `budget/`. The results store
+  (`build/results/<block>/<key>.dict`) keeps the latest of each stage.
+- One thread per ngspice run, hand's kit operating point included: every run folder's `.spiceinit` is the kit's with
+  `set num_threads=1` appended (bench::spiceinit). Seeds are fixed (Monte Carlo `-seed`, fault mutants `-seed`).
+- Limits are counts, never seconds. The kit's DRC (flow/drc.sh) runs with 1 thread and no time limit; a KLayout crash
+  (no result database, "returned non-zero exit status N" in run_drc.py's log) is said, its log kept as
+  `drc.log.K`, and the deck run again, `AGBENCH_DRC_TRIES` runs in all (3); a crash in every run is a tool failure
+  (exit 2), never a count.
+- Threads of the kit's DRC, measured on uwb_lna's layout (KLayout 0.30.8, full deck without density): 8 threads
+  segfaulted once and hung once; 2 threads crashed twice in a row in the maximal deck (one CI run, 2026-12-17);
+  1 thread: 6 runs of 6 clean, 40-45 s each on 2 shared cores (2026-12-17).
+- Committed outputs (signoff.md, the LEF, plots, views, hand.md, the datasheet) are written by `make`; `make test`
+  writes only under build/, and its last test (tests/zz_tree.test) holds `git status --porcelain` empty and no tracked
+  file written during the run.
