@@ -4,6 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 test tree-clean {after the tests git status --porcelain is empty: no tracked file rewritten, no stray file} -body {
     exec git -C $::root status --porcelain --untracked-files=all
 } -result {}
+test tree-ignored {nothing written outside build/ hides behind .gitignore (a log, a .mag or a waveform in the checkout)} -body {
+    lsearch -all -inline -not -glob [split [exec git -C $::root status --porcelain --ignored --untracked-files=all] \n] {!! build/*}
+} -result {}
 test tree-untouched {no tracked file was written during the run, not even with the same content (its mtime)} -body {
     set out {}
     foreach f [split [exec git -C $::root ls-files] \n] {
