@@ -21,10 +21,17 @@ the brief not built yet. The tests fail when an unlisted check fails, when a lis
 not-built item exists. A spec row whose bench did not run is MISSING and fails; a test file that errors at top level
 or a skipped test counts as failed.
 
-Needs on PATH: `tclsh` 8.6 (with tcltest), `ngspice` 45, `magic` 8.3, `klayout` 0.30, `netgen`, `openvaf`, and
-the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`). `flow/check_tools.sh` checks them all and
-names what is missing. agbench sets `PDK=ihp-sg13g2` itself for ngspice (a shell may carry `PDK=sky130A`, and the
-kit's `.spiceinit` resolves `$PDK`). KLayout DRC/LVS run with `$PYTHON_EXE` (the kit runners' Python).
+Needs on PATH (not installed by the project): `ngspice` 45, `magic` 8.3, `klayout` 0.30.8, `netgen`, `xschem`,
+`openvaf`, and the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) with its ngspice `.spiceinit` and
+OSDI models. `flow/check_tools.sh` (`make check-tools`, run by `make` and `make test`) checks them all, prints each
+one's version line and names what is missing. `.ci/run` installs the rest on a fresh Debian machine:
+`flow/install_debian.sh` checks each Debian package and runs apt-get only for the missing ones (`tcl8.6` and `tcl` for
+`tclsh` 8.6 with tcltest, `make`, `coreutils`, `dash`; `python3` and `python3-venv` only when the venv's Python cannot
+make a venv). `make venv` (run by `make` and `make test`) makes `build/venv` from `python3` (or `VENV_PYTHON`) with
+the exact pins of `flow/requirements.txt` (klayout 0.30.8, the KLayout binary's version; numpy 2.4.6), once: it is
+kept while its stamp holds the pins' checksum. The Makefile sets `PYTHON_EXE` to `build/venv/bin/python`: KLayout
+DRC/LVS (the kit's runners) and flow/*.py run with it. CI runs the tests with `HOME` an empty folder. agbench sets
+`PDK=ihp-sg13g2` itself for ngspice (a shell may carry `PDK=sky130A`, and the kit's `.spiceinit` resolves `$PDK`).
 
 ## Commands
 
