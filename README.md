@@ -26,11 +26,19 @@ Needs on PATH (not installed by the project): `ngspice` 45, `magic` 8.3, `klayou
 OSDI models. `flow/check_tools.sh` (`make check-tools`, run by `make` and `make test`) checks them all, prints each
 one's version line and names what is missing. `.ci/run` installs the rest on a fresh Debian machine:
 `flow/install_debian.sh` checks each Debian package and runs apt-get only for the missing ones (`tcl8.6` and `tcl` for
-`tclsh` 8.6 with tcltest, `make`, `coreutils`, `dash`; `python3` and `python3-venv` only when the venv's Python cannot
+`tclsh` 8.6 with tcltest, `make`, `coreutils`, `git`, `dash`; `python3` and `python3-venv` only when the venv's Python cannot
 make a venv). `make venv` (run by `make` and `make test`) makes `build/venv` from `python3` (or `VENV_PYTHON`) with
 the exact pins of `flow/requirements.txt` (klayout 0.30.8, the KLayout binary's version; numpy 2.4.6), once: it is
 kept while its stamp holds the pins' checksum. The Makefile sets `PYTHON_EXE` to `build/venv/bin/python`: KLayout
-DRC/LVS (the kit's runners) and flow/*.py run with it. CI runs the tests with `HOME` an empty folder. agbench sets
+DRC/LVS (the kit's runners) and flow/*.py run with it. CI runs the tests with `HOME` an empty folder.
+
+A test run leaves the checkout as it found it: tests write only under build/, each run into a folder of its own
+(`build/<stage>/<name>-N`, made atomically, never shared by two workers), and the committed reports, LEF, plots, views
+and datasheet are written by `make`, never by `make test`; the last test (tests/zz_tree.test) holds
+`git status --porcelain` empty. Each test file passes alone (`tclsh tests/all.tcl -file <name>.test`): a test makes
+what it needs. One thread per ngspice run, fixed seeds, and limits by count, never by seconds: the kit's DRC runs
+with one thread and no time limit, a KLayout crash is run again up to 3 runs in all (`AGBENCH_DRC_TRIES`) and is
+then a tool failure (docs/flow.md, "Run folders, threads and limits"). agbench sets
 `PDK=ihp-sg13g2` itself for ngspice (a shell may carry `PDK=sky130A`, and the kit's `.spiceinit` resolves `$PDK`).
 
 ## Commands
@@ -81,8 +89,9 @@ MOS corner with the matching resistor and capacitor corner: tt = mos_tt/res_typ/
 ff = mos_ff/res_bcs/cap_bcs, sf = mos_sf/res_typ/cap_typ, fs = mos_fs/res_typ/cap_typ. Temperatures -40 to 125 C.
 
 ## Packages
-Everything the brief names is installed on the machine (ngspice 45, KLayout 0.30, Magic 8.3, Netgen, xschem,
-OpenVAF, the IHP kit); agbench installs nothing else. tcltest comes with Tcl 8.6.
+The tools the brief names (ngspice 45, KLayout 0.30, Magic 8.3, Netgen, xschem, OpenVAF, the IHP kit) are on the
+machine and checked, not installed. `.ci/run` installs the missing Debian packages of flow/install_debian.sh, and
+`make venv` the Python packages agbench imports (klayout, numpy) at the pins of flow/requirements.txt into build/venv.
 
 ## State of the design (measured, 2026-12-16, session 6)
 - Schematic level with the real bias block inside, all 15 PVT points (full-form benches, `make corners`): **every row
