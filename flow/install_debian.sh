@@ -9,6 +9,7 @@ need tcl8.6     # tclsh8.6 and the tcltest package (libtcl8.6): bin/agbench, tes
 need tcl        # the name `tclsh` that the Makefile, bin/agbench and the tests call
 need make       # the README's two commands, `make` and `make test`
 need coreutils  # md5sum (tests), nproc (lib/corners.tcl), mktemp (.ci/run), env (tests), mkdir (lib/util.tcl's run folders)
+need findutils  # find (tests/zz_tree.test: files written during the test run)
 need git        # tests/zz_tree.test: the checkout as the tests found it (git status, git ls-files)
 need dash       # /bin/sh: flow/*.sh run with `sh`, and the kit's run_drc.py starts klayout through a shell
 # python3 + python3-venv: only when the Python that makes build/venv (VENV_PYTHON, default python3) cannot
@@ -16,7 +17,7 @@ need dash       # /bin/sh: flow/*.sh run with `sh`, and the kit's run_drc.py sta
 py=${VENV_PYTHON:-python3}
 if ! "$py" -c 'import venv, ensurepip' >/dev/null 2>&1; then need python3; need python3-venv; fi
 if [ -z "$missing" ]; then
-    echo "debian: all Debian packages present (tcl8.6 tcl make coreutils git dash; Python venv from $py)"
+    echo "debian: all Debian packages present (tcl8.6 tcl make coreutils findutils git dash; Python venv from $py)"
     exit 0
 fi
 echo "debian: missing:$missing; installing with apt-get"

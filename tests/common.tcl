@@ -2,8 +2,12 @@
 package require tcltest
 namespace import -force ::tcltest::*
 set ::root [file dirname [file dirname [file normalize [info script]]]]
-# when this test run began (the first file to load this sets it): tests/zz_tree.test finds tracked files written since
-if {![info exists ::test_start]} { set ::test_start [clock seconds] }
+# a mark of when this test run began (the first file to load this makes it, under build/): tests/zz_tree.test lists
+# the files of the checkout written after it (find -newer: the file system's own time stamps, finer than a second)
+if {![info exists ::test_mark]} {
+    set ::test_mark [file join $::root build test-start-[pid]]
+    file mkdir [file dirname $::test_mark]; close [open $::test_mark w]
+}
 foreach f {util spec unmet brief plot bench run corners mc hand handcmd init spiral signoff budget extract tile fault views datasheet} { source $::root/lib/$f.tcl }
 source $::root/pdk/ihp-sg13g2.tcl
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]

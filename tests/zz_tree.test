@@ -7,12 +7,10 @@ test tree-clean {after the tests git status --porcelain is empty: no tracked fil
 test tree-ignored {nothing written outside build/ hides behind .gitignore (a log, a .mag or a waveform in the checkout)} -body {
     lsearch -all -inline -not -glob [split [exec git -C $::root status --porcelain --ignored --untracked-files=all] \n] {!! build/*}
 } -result {}
-test tree-untouched {no tracked file was written during the run, not even with the same content (its mtime)} -body {
-    set out {}
-    foreach f [split [exec git -C $::root ls-files] \n] {
-        set p [file join $::root $f]
-        if {[file exists $p] && [file mtime $p] >= $::test_start} { lappend out $f }
-    }
-    set out
+test tree-untouched {no file of the checkout outside build/ was written during the run, not even with the same content} -body {
+    set r $::root
+    lsort [lmap f [split [exec find $r -path $r/build -prune -o -path $r/.git -prune -o -type f -newer $::test_mark -print] \n] {
+        string range $f [string length $r/] end
+    }]
 } -result {}
 cleanupTests
