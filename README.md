@@ -26,8 +26,8 @@ Needs on PATH (not installed by the project): `ngspice` 45, `magic` 8.3, `klayou
 OSDI models. `flow/check_tools.sh` (`make check-tools`, run by `make` and `make test`) checks them all, prints each
 one's version line and names what is missing. `.ci/run` installs the rest on a fresh Debian machine:
 `flow/install_debian.sh` checks each Debian package and runs apt-get only for the missing ones (`tcl8.6` and `tcl` for
-`tclsh` 8.6 with tcltest, `make`, `coreutils`, `findutils`, `git`, `dash`; `python3` and `python3-venv` only when the venv's Python cannot
-make a venv). `make venv` (run by `make` and `make test`) makes `build/venv` from `python3` (or `VENV_PYTHON`) with
+`tclsh` 8.6 with tcltest, `make`, `coreutils`, `findutils`, `git`, `dash`; `python3` and `python3-venv` only when
+the venv's Python cannot make a venv). `make venv` (run by `make` and `make test`) makes `build/venv` from `python3` (or `VENV_PYTHON`) with
 the exact pins of `flow/requirements.txt` (klayout 0.30.8, the KLayout binary's version; numpy 2.4.6), once: it is
 kept while its stamp holds the pins' checksum. The Makefile sets `PYTHON_EXE` to `build/venv/bin/python`: KLayout
 DRC/LVS (the kit's runners) and flow/*.py run with it. CI runs the tests with `HOME` an empty folder.
