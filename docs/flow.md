@@ -77,8 +77,8 @@ mc:    id_spread_pct (3 sigma over |mean|, sample sigma) id_mean_ma id_sigma_ma 
   `drc.log.K`, and the deck run again, `AGBENCH_DRC_TRIES` runs in all (3); a crash in every run is a tool failure
   (exit 2), never a count.
 - Threads of the kit's DRC, measured on uwb_lna's layout (KLayout 0.30.8, full deck without density): 8 threads
-  segfaulted once and hung once (2026-12-15); 2 threads crashed twice in a row in the maximal deck in one CI run
-  (2026-12-16), and ran 6 of 6 clean on 2026-12-17 (34-40 s each, 2 cores): the crash comes and goes; 1 thread ran
+  segfaulted once and hung once (an earlier session); 2 threads crashed twice in a row in the maximal deck in one
+  recent run (issue 16), and ran 6 of 6 clean on 2026-12-17 (34-40 s each, 2 cores): the crash comes and goes; 1 thread ran
   6 of 6 clean (40-45 s each, 2 cores, 2026-12-17) and never crashed in any run measured, so it is the setting.
 - Committed outputs (signoff.md, the LEF, plots, views, hand.md, the datasheet) are written by `make`; `make test`
   writes only under build/, and its last test (tests/zz_tree.test) holds `git status --porcelain` empty and no tracked
