@@ -53,6 +53,43 @@ test init-uwb-lna {init works for uwb_lna} -body {
 } -result {0 1}
 unset env(AGBENCH_DESIGNS)
 file delete -force $d
+# check_tools: what agbench cannot install is checked and a missing one named. PATH: the tools given, then a folder of
+# links to every other command of /usr/local/bin, /usr/bin and /bin (the tools sit in more than one of them)
+set ::tools {ngspice magic klayout netgen xschem openvaf}
+proc tool_farm {} {
+    if {[info exists ::farm]} { return $::farm }
+    set ::farm [tmpdir tools-farm]
+    foreach dir {/usr/local/bin /usr/bin /bin} {
+        foreach f [glob -nocomplain -directory $dir *] {
+            set n [file tail $f]
+            if {$n in $::tools || [file exists $::farm/$n]} continue
+            catch { file link -symbolic $::farm/$n $f }
+        }
+    }
+    return $::farm
+}
+proc check_tools {drop {pdkroot ""}} {
+    set d [tmpdir tools-$drop]
+    foreach t $::tools { if {$t ne $drop} { file link -symbolic $d/$t [lindex [auto_execok $t] 0] } }
+    set root [expr {$pdkroot eq "" ? $::env(PDK_ROOT) : $pdkroot}]
+    set rc [util::status [catch {exec env PATH=$d:[tool_farm] PDK_ROOT=$root PYTHON_EXE=[pdk::python] sh $::root/flow/check_tools.sh} out opts] $opts]
+    list $rc $out
+}
+test cli-tools-all {every tool and the kit present: versions printed once each, exit 0} -body {
+    lassign [check_tools none] rc out
+    list $rc [regexp -all -line {^  ngspice-45} $out] [regexp -all -line {^  magic 8\.3} $out] [regexp -all -line {^  KLayout 0\.30} $out] \
+        [regexp -all -line {^  kit } $out] [string match "*tools: all found*" $out]
+} -result {0 1 1 1 1 1}
+foreach t {ngspice magic klayout netgen xschem openvaf} {
+    test cli-tools-no-$t "a missing $t is named, with what would be right; exit 1" -body {
+        lassign [check_tools $t] rc out
+        list $rc [regexp -all -line "^MISSING $t: not on PATH \\(" $out] [regexp -all -line {^MISSING} $out]
+    } -result {1 1 1}
+}
+test cli-tools-no-kit {a PDK_ROOT without the kit is named; exit 1} -body {
+    lassign [check_tools none [tmpdir tools-nokit]] rc out
+    list $rc [string match "*MISSING kit: no */ihp-sg13g2 (the IHP Open PDK's ihp-sg13g2; set PDK_ROOT*" $out]
+} -result {1 1}
 test cli-kit-names {the tests name no kit installed beside ihp-sg13g2 (a wrong kit name is the made-up nokit)} -body {
     set others [lmap k [glob -nocomplain -type d -tails -directory $::env(PDK_ROOT) *] { if {$k eq "ihp-sg13g2"} continue; set k }]
     set kits {}
