@@ -5,7 +5,9 @@ test tree-clean {after the tests git status --porcelain is empty: no tracked fil
     exec git -C $::root status --porcelain --untracked-files=all
 } -result {}
 test tree-ignored {nothing written outside build/ hides behind .gitignore (a log, a .mag or a waveform in the checkout)} -body {
-    lsearch -all -inline -not -glob [split [exec git -C $::root status --porcelain --ignored --untracked-files=all] \n] {!! build/*}
+    # -z: names as they are (a name with a space is not quoted); build/ collapses to one entry
+    set out [lsearch -all -inline -not -glob [split [exec git -C $::root status --porcelain -z --ignored] \0] {!! build/*}]
+    lsearch -all -inline -not -exact $out {}
 } -result {}
 test tree-untouched {no file of the checkout outside build/ was written during the run, not even with the same content} -body {
     set r $::root
