@@ -1283,7 +1283,7 @@ proc tile::run {block check png} {
     catch {exec $py [file join $home flow spiral_marks.py] $gds}
     util::spit [file join $out $top.cdl] [lvs_cdl $block]
     puts [format "TILE %s: built %s in %.1f s" $block $gds [expr {([clock milliseconds]-$t0)/1000.0}]]
-    set area [areas $block $gds $out $py]
+    set area [areas $block $top $gds $out $py]
     util::save_result $block tile [dict create top $top areas [dict get $area all] core_area_mm2 [dict get $area top] gds $gds dir $out \
         figures [dict create core_area_mm2 [dict get $area top]] point "layout bbox" status ok when [util::now]]
     set rc [judge $block [dict get $area top]]
@@ -1296,8 +1296,7 @@ proc tile::run {block check png} {
 }
 
 # areas: bounding box per cell of the design from the GDS itself (no pads); the brief's area row reads the top
-proc tile::areas {block gds out py} {
-    set top [lindex [cells_of $block] end 1]
+proc tile::areas {block top gds out py} {
     set apy [file join $out area.py]
     util::spit $apy "import klayout.db as db, sys\nly = db.Layout(); ly.read(sys.argv\[1\])\nfor c in ly.each_cell():\n    b = c.dbbox()\n    print(c.name, b.width(), b.height())\n"
     set areas [dict create]

@@ -624,13 +624,15 @@ proc views::lef {block {dest ""}} {
     if {$d eq "" || ![file exists [file join $d $block.mag]]} {
         return "LEF: not yet available (no layout in [expr {$d eq "" ? [file join [util::build] tile] : $d}]; run agbench tile $block first)"
     }
-    # Magic writes the LEF from the tiler's own .mag views (pins on their layers, the rest as OBS)
-    set tcl [file join $d lef_write.tcl]
-    util::spit $tcl "load $block\nlef write $block.lef -hide\nquit -noprompt\n"
+    # Magic writes the LEF from the tiler's own .mag views (pins on their layers, the rest as OBS), read in the tile
+    # run's folder; what it writes goes to a fresh folder of this run
+    set w [util::fresh_dir [file join [util::build] views] $block-lef]
+    set tcl [file join $w lef_write.tcl]
+    util::spit $tcl "load $block\nlef write [file join $w $block] -hide\nquit -noprompt\n"
     set here [pwd]; cd $d
     catch {exec [util::need_tool magic] -dnull -noconsole -rcfile [pdk::magicrc] $tcl 2>@1} log
     cd $here
-    set lef [file join $d $block.lef]
+    set lef [file join $w $block.lef]
     if {![file exists $lef]} { return "LEF: Magic wrote no LEF ([string range $log end-300 end])" }
     if {$dest eq ""} { set dest [util::design_dir $block] }
     file mkdir $dest
